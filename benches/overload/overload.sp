@@ -1,0 +1,93 @@
+overload recovery, full scale then a quarter of full scale
+.include spice/sp_modulator.spice
+
+* SUPPLIES
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+IBIAS 0 ibias 10u
+
+* INPUT, +1.0 FS FOR 128 CLOCKS, THEN +0.25 FS, 500 OHM A SIDE
+VINP inp_s 0 pwl(0 2.0 100u 2.0 101u 1.625)
+VINN inn_s 0 pwl(0 1.0 100u 1.0 101u 1.375)
+RSP inp_s inp 500
+RSN inn_s inn 500
+
+* REFERENCE THROUGH 50 OHM
+VREFP vrefp_s 0 2.0
+VREFN vrefn_s 0 1.0
+RRP vrefp_s vrefp 50
+RRN vrefn_s vrefn 50
+
+* CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM
+VCLK clk_s 0 pulse(0 {vdd} 10n 2n 2n 388.625n 781.25n)
+RCLK clk_s clk 50
+
+* CODE 7, TRIM REPLICA OFF
+VT0 t0 0 {vdd}
+VT1 t1 0 {vdd}
+VT2 t2 0 {vdd}
+VT3 t3 0 0
+VTEN ten 0 0
+
+* MODULATOR WITH 50 fF ON UP AND DN
+XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_modulator
+CUP up 0 50f
+CDN dn 0 50f
+
+.options method=gear
+.control
+set num_threads=1
+save v(vdda) v(up) v(dn) v(ibias) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
++ v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail)
++ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail)
++ v(xmod.xint1.et1) v(xmod.xint1.et2) v(xmod.xint1.et3) v(xmod.xint1.et4) v(xmod.xint1.et5) v(xmod.xint1.et6) v(xmod.xint1.et7) v(xmod.xint1.et8)
++ v(xmod.xint2.et1) v(xmod.xint2.et2) v(xmod.xint2.et3) v(xmod.xint2.et4)
+tran 20n 600.011u
+let vdd_v = v(vdda)[0]
+print vdd_v
+wrdata codes.txt v(up) v(dn)
+
+* LARGEST COLLECTOR-EMITTER VOLTAGE
+let vce_pair1p_w = v(xmod.xint1.cp) - v(xmod.xint1.ep)
+meas tran vce_pair1p_v max vce_pair1p_w
+let vce_pair1n_w = v(xmod.xint1.cn) - v(xmod.xint1.en)
+meas tran vce_pair1n_v max vce_pair1n_w
+let vce_pair2p_w = v(xmod.xint2.cp) - v(xmod.xint2.ep)
+meas tran vce_pair2p_v max vce_pair2p_w
+let vce_pair2n_w = v(xmod.xint2.cn) - v(xmod.xint2.en)
+meas tran vce_pair2n_v max vce_pair2n_w
+meas tran vce_ref_v max v(ibias)
+let vce_tail1u1_w = v(xmod.xint1.tail) - v(xmod.xint1.et1)
+meas tran vce_tail1u1_v max vce_tail1u1_w
+let vce_tail1u2_w = v(xmod.xint1.tail) - v(xmod.xint1.et2)
+meas tran vce_tail1u2_v max vce_tail1u2_w
+let vce_tail1u3_w = v(xmod.xint1.tail) - v(xmod.xint1.et3)
+meas tran vce_tail1u3_v max vce_tail1u3_w
+let vce_tail1u4_w = v(xmod.xint1.tail) - v(xmod.xint1.et4)
+meas tran vce_tail1u4_v max vce_tail1u4_w
+let vce_tail1u5_w = v(xmod.xint1.tail) - v(xmod.xint1.et5)
+meas tran vce_tail1u5_v max vce_tail1u5_w
+let vce_tail1u6_w = v(xmod.xint1.tail) - v(xmod.xint1.et6)
+meas tran vce_tail1u6_v max vce_tail1u6_w
+let vce_tail1u7_w = v(xmod.xint1.tail) - v(xmod.xint1.et7)
+meas tran vce_tail1u7_v max vce_tail1u7_w
+let vce_tail1u8_w = v(xmod.xint1.tail) - v(xmod.xint1.et8)
+meas tran vce_tail1u8_v max vce_tail1u8_w
+let vce_tail2u1_w = v(xmod.xint2.tail) - v(xmod.xint2.et1)
+meas tran vce_tail2u1_v max vce_tail2u1_w
+let vce_tail2u2_w = v(xmod.xint2.tail) - v(xmod.xint2.et2)
+meas tran vce_tail2u2_v max vce_tail2u2_w
+let vce_tail2u3_w = v(xmod.xint2.tail) - v(xmod.xint2.et3)
+meas tran vce_tail2u3_v max vce_tail2u3_w
+let vce_tail2u4_w = v(xmod.xint2.tail) - v(xmod.xint2.et4)
+meas tran vce_tail2u4_v max vce_tail2u4_w
+compose vce_all values $&vce_pair1p_v $&vce_pair1n_v $&vce_pair2p_v $&vce_pair2n_v $&vce_ref_v $&vce_tail1u1_v $&vce_tail1u2_v $&vce_tail1u3_v $&vce_tail1u4_v $&vce_tail1u5_v $&vce_tail1u6_v $&vce_tail1u7_v $&vce_tail1u8_v $&vce_tail2u1_v $&vce_tail2u2_v $&vce_tail2u3_v $&vce_tail2u4_v
+let vce_max_v = vecmax(vce_all)
+print vce_max_v
+let y1d = v(xmod.y1p) - v(xmod.y1n)
+let y2d = v(xmod.y2p) - v(xmod.y2n)
+meas tran y1_peak_v max y1d from=0 to=100u
+meas tran y2_peak_v max y2d from=0 to=100u
+rusage totcpu
+.endc
+.end

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.spice_io import read_figures, read_wrdata  # noqa: E402
+from measure.trim import (  # noqa: E402
+    REPLICA_DESIGN_COUNT, averaged_count, count_from_time, error_pct, pick_code,
+    predicted_ugf_ratio)
+from measure.ugf import unity_gain_hz  # noqa: E402
+from model.loop import INT1_UGF_HZ, TRIM_DESIGN_CODE  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+FIXTURE = ROOT / "benches" / "int1" / "ac_fixture.sp"
+TEMP_C = 27
+
+
+class BenchError(Exception):
+    pass
+
+
+# RUN SET-UP
+def spiceinit_text():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = (Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    return text.replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2")
+
+
+def hand_setup(corner, run_dir):
+    """Header and netlist for a run outside signoff, as benches/hand_run makes them."""
+    corner_file = ROOT / "benches" / "corners" / f"{corner}.inc"
+    if not corner_file.is_file():
+        raise BenchError(f"no corner file {corner_file}")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    header = run_dir / "header.inc"
+    header.write_text(corner_file.read_text().replace("$PDK_ROOT", pdk_root)
+                      + f".option seed={os.environ.get('SEED', '1')}\n")
+    netlist = run_dir / "netlist.inc"
+    netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "spice").glob("*.spice"))))
+    (run_dir / ".spiceinit").write_text(spiceinit_text())
+    return header, netlist
+
+
+def signoff_setup():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; outside signoff use --hand CORNER")
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    # The kit's models are OSDI modules that ngspice loads from .spiceinit
+    if not (run_dir / ".spiceinit").exists():
+        (run_dir / ".spiceinit").write_text(spiceinit_text())
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), run_dir
+
+
+# NGSPICE
+def run_deck(run_dir, name, text):
+    deck = run_dir / f"{name}.sp"
+    log = run_dir / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
+    for hazard in ("timestep too small", "simulation(s) aborted", "singular matrix",
+                   "no such vector", "could not find"):
+        if hazard in result.stdout.lower():
+            raise BenchError(f"{deck.name}: '{hazard}' in {log}")
+    return result.stdout
+
+
+# REPLICA COUNT
+def replica_count(run_dir, header, netlist, swap):
+    text = (HERE / "replica.sp").read_text()
+    text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
+    text = text.replace("@SWAP@", str(swap))
+    log = run_deck(run_dir, f"replica_swap{swap}", text)
+
+    read_figures(log, ["start_s"])
+    try:
+        trip_s = read_figures(log, ["trip_s"])["trip_s"]
+    except ValueError:
+        trip_s = math.inf                       # no trip before the counter ran out
+    return trip_s, count_from_time(trip_s)
+
+
+# INT1 UNITY-GAIN FREQUENCY
+def ac_deck(fixture_text, header, netlist, code, table):
+    lines = fixture_text.splitlines()
+    body = "\n".join(lines[1:])
+    netlist_part, separator, control = body.partition(".control")
+    if not separator:
+        raise BenchError(f"{FIXTURE}: no control block")
+
+    # CODE PINS
+    netlist_part = re.sub(r"(?m)^\* CODE \d+\s*$", f"* CODE {code}", netlist_part)
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        netlist_part, found = re.subn(rf"(?im)^(VT{bit}\s+t{bit}\s+0)\s+.*$",
+                                      rf"\g<1> {level}", netlist_part)
+        if found != 1:
+            raise BenchError(f"{FIXTURE}: expected one source VT{bit} on t{bit}")
+
+    transfer = re.search(r"(?m)^\s*let\s+h\s*=\s*(.+)$", control)
+    if not transfer:
+        raise BenchError(f"{FIXTURE}: no 'let h = ...' transfer in its control block")
+    pair_gain = re.search(r"(?m)^\s*let\s+a\s*=\s*(.+)$", control)
+    gain_lines = [f"let a = {pair_gain.group(1).strip()}", "let amag = mag(a)",
+                  "meas ac gain_a_at_1k find amag at=1k", "let pair_gain = gain_a_at_1k",
+                  "print pair_gain"] if pair_gain else []
+
+    text = "\n".join([
+        f"Int1 unity-gain frequency at code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        netlist_part.rstrip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        f"option temp={TEMP_C}",
+        "ac dec 50 1k 1meg",
+        f"let h = {transfer.group(1).strip()}",
+        "let hmag = mag(h)",
+        f"wrdata {table} hmag",
+        *gain_lines,
+        ".endc",
+        ".end",
+        "",
+    ])
+    return text, bool(gain_lines)
+
+
+def int1_ugf_hz(run_dir, header, netlist, code):
+    if not FIXTURE.is_file():
+        raise BenchError(f"{FIXTURE} is missing, so the unity-gain frequency cannot be measured")
+    table = run_dir / f"int1_code{code}.txt"
+    table.unlink(missing_ok=True)
+    text, has_gain = ac_deck(FIXTURE.read_text(), header, netlist, code, table.name)
+    log = run_deck(run_dir, f"int1_code{code}", text)
+    ((frequency, magnitude),) = read_wrdata(table, pairs=1)
+    pair_gain = read_figures(log, ["pair_gain"])["pair_gain"] if has_gain else None
+    return unity_gain_hz(frequency, magnitude), pair_gain
+
+
+# PROCEDURE
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim the first integrator at one corner, at 27 C.")
+    parser.add_argument("--hand", metavar="CORNER",
+                        help="run outside signoff with benches/corners/CORNER.inc and spice/*.spice")
+    parser.add_argument("--dir", type=Path, help="run folder for --hand (default /tmp/sinter_trim_CORNER)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.hand:
+            run_dir = (args.dir or Path(f"/tmp/sinter_trim_{args.hand}")).resolve()
+            header, netlist = hand_setup(args.hand, run_dir)
+        else:
+            if args.dir:
+                raise BenchError("--dir goes with --hand")
+            header, netlist, run_dir = signoff_setup()
+
+        trip_low_s, count_low = replica_count(run_dir, header, netlist, 0)
+        trip_high_s, count_high = replica_count(run_dir, header, netlist, 1)
+        for name, trip_s in (("trip_low_us", trip_low_s), ("trip_high_us", trip_high_s)):
+            if math.isfinite(trip_s):
+                print(f"{name} = {trip_s * 1e6:.4f}")
+        print(f"count_low = {count_low}")
+        print(f"count_high = {count_high}")
+        count = averaged_count(count_low, count_high)
+        print(f"count = {count:g}")
+
+        code = pick_code(count)
+        print(f"code = {code}")
+        print(f"predicted_error_signed_pct = {100 * (predicted_ugf_ratio(count, code) - 1):.3f}")
+
+        ugf_hz, pair_gain = int1_ugf_hz(run_dir, header, netlist, code)
+        untrimmed_hz, _ = int1_ugf_hz(run_dir, header, netlist, TRIM_DESIGN_CODE)
+        signed = error_pct(ugf_hz, INT1_UGF_HZ)
+        print(f"ugf_hz = {ugf_hz:.1f}")
+        print(f"untrimmed_ugf_hz = {untrimmed_hz:.1f}")
+        if pair_gain is not None:
+            print(f"pair_gain = {pair_gain:.4f}")
+        print(f"ugf_error_signed_pct = {signed:.3f}")
+        print(f"ugf_error_pct = {abs(signed):.3f}")
+        print(f"untrimmed_error_signed_pct = {error_pct(untrimmed_hz, INT1_UGF_HZ):.3f}")
+        print(f"design_count = {REPLICA_DESIGN_COUNT:g}")
+    except (BenchError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.trim import (
+    COUNT_LIMIT, TCLK_PERIOD_S, averaged_count, bank_ratio, checked_count, count_from_time,
+    error_pct, pick_code, predicted_ugf_ratio)
+
+DESIGN_COUNT = 672.0
+PERIOD_NS = 1e3 / 81.92
+
+
+# COUNT
+def test_period_is_the_bench_clock():
+    assert TCLK_PERIOD_S * 1e9 == pytest.approx(12.207, abs=1e-3)
+
+
+def test_count_is_whole_periods():
+    assert count_from_time(8e-6) == 655                          # 655.36 periods
+    assert count_from_time(650.9 * PERIOD_NS * 1e-9) == 650      # never rounds up
+    assert count_from_time(651.0001 * PERIOD_NS * 1e-9) == 651
+    assert count_from_time(0.0) == 0
+
+
+def test_count_saturates():
+    assert count_from_time(1022.5 * PERIOD_NS * 1e-9) == 1022
+    assert count_from_time(1023.5 * PERIOD_NS * 1e-9) == COUNT_LIMIT
+    assert count_from_time(20e-6) == COUNT_LIMIT
+    assert count_from_time(math.inf) == COUNT_LIMIT
+
+
+@pytest.mark.parametrize("trip", [None, -1e-9, math.nan, "late"])
+def test_count_refuses_bad_time(trip):
+    with pytest.raises(ValueError):
+        count_from_time(trip)
+
+
+# CHECKED AND AVERAGED COUNT
+def test_checked_count_passes_good_values():
+    assert checked_count(672) == 672
+    assert checked_count(1022) == 1022
+    assert checked_count(np.int64(5)) == 5
+
+
+@pytest.mark.parametrize("count", [None, COUNT_LIMIT, 1024, -1, 650.5, "650", True, math.nan])
+def test_checked_count_rejects(count):
+    with pytest.raises(ValueError):
+        checked_count(count)
+
+
+def test_average_of_swapped_counts():
+    assert averaged_count(674, 670) == 672.0
+    assert averaged_count(670, 675) == 672.5
+    assert averaged_count(675, 670) == 672.5
+
+
+@pytest.mark.parametrize("low, high", [(COUNT_LIMIT, 670), (670, COUNT_LIMIT), (None, 670), (670, None)])
+def test_average_rejects_saturated_or_missing(low, high):
+    with pytest.raises(ValueError):
+        averaged_count(low, high)
+
+
+def _trip_s(threshold, tau=7.38e-6, start=1.0, final=2.0):
+    return tau * math.log((final - start) / (final - threshold))
+
+
+def test_comparator_offset_cancels():
+    # 5 mV moves a single count by about nine, the average by at most one
+    threshold = 1.0 + 2.0 / 3.0
+    clean = count_from_time(_trip_s(threshold))
+    low = count_from_time(_trip_s(threshold + 5e-3))
+    high = count_from_time(_trip_s(threshold - 5e-3))
+    assert low - clean > 5 and clean - high > 5
+    assert abs(averaged_count(low, high) - clean) <= 1
+
+
+# CODE PICKER
+def test_bank_law():
+    assert bank_ratio(0) == pytest.approx(0.75)
+    assert bank_ratio(7) == pytest.approx(0.75 + 7 / 30)
+    assert bank_ratio(15) == pytest.approx(1.25)
+    for code in (-1, 16, 2.5, None, "7"):
+        with pytest.raises(ValueError):
+            bank_ratio(code)
+
+
+def test_design_count_picks_design_code():
+    assert pick_code(DESIGN_COUNT, DESIGN_COUNT) == 7
+    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT) == pytest.approx(1.0)
+
+
+def test_picker_moves_the_right_way():
+    # a long count means a large RC, which needs less C, so a lower code
+    assert pick_code(1.21 * DESIGN_COUNT, DESIGN_COUNT) == 2
+    assert pick_code(0.81 * DESIGN_COUNT, DESIGN_COUNT) == 14
+    assert pick_code(1.04 * DESIGN_COUNT, DESIGN_COUNT) == 6
+    assert pick_code(0.96 * DESIGN_COUNT, DESIGN_COUNT) == 8
+
+
+def test_predicted_ratio_sign():
+    # f_u falls with count and with code
+    assert predicted_ugf_ratio(1.1 * DESIGN_COUNT, 7, DESIGN_COUNT) == pytest.approx(1 / 1.1)
+    assert predicted_ugf_ratio(DESIGN_COUNT, 8, DESIGN_COUNT) < 1.0 < predicted_ugf_ratio(DESIGN_COUNT, 6, DESIGN_COUNT)
+
+
+def test_picker_is_nearest_in_inverse_capacitance():
+    # between codes 2 and 3, RC 1.180235 times design is nearer code 3 in 1/C
+    # (errors +2.02% and -1.98%), though nearer code 2 in C
+    assert pick_code(1.180235 * DESIGN_COUNT, DESIGN_COUNT) == 3
+
+
+@pytest.mark.parametrize("lower", [1, 2, 6, 7, 13, 14])
+def test_midway_residual_within_half_step(lower):
+    upper = lower + 1
+    ratio = bank_ratio(7) * (1 / bank_ratio(lower) + 1 / bank_ratio(upper)) / 2
+    half_step = (predicted_ugf_ratio(DESIGN_COUNT, lower, DESIGN_COUNT)
+                 - predicted_ugf_ratio(DESIGN_COUNT, upper, DESIGN_COUNT)) / (2 * ratio)
+    for nudge in (1 - 1e-6, 1.0, 1 + 1e-6):
+        count = ratio * nudge * DESIGN_COUNT
+        code = pick_code(count, DESIGN_COUNT)
+        assert code in (lower, upper)
+        residual = abs(predicted_ugf_ratio(count, code, DESIGN_COUNT) - 1)
+        assert residual <= half_step * (1 + 1e-5)
+    assert pick_code(ratio * (1 - 1e-6) * DESIGN_COUNT, DESIGN_COUNT) == upper
+    assert pick_code(ratio * (1 + 1e-6) * DESIGN_COUNT, DESIGN_COUNT) == lower
+
+
+def test_picker_clamps_beyond_the_bank():
+    assert pick_code(2.0 * DESIGN_COUNT, DESIGN_COUNT) == 0
+    assert pick_code(0.5 * DESIGN_COUNT, DESIGN_COUNT) == 15
+
+
+@pytest.mark.parametrize("count", [None, 0, -5.0, math.nan, "672"])
+def test_picker_refuses_bad_count(count):
+    with pytest.raises(ValueError):
+        pick_code(count, DESIGN_COUNT)
+
+
+# ERROR FIGURE
+def test_error_pct_sign_and_scale():
+    assert error_pct(61.2e3, 60e3) == pytest.approx(2.0)
+    assert error_pct(58.8e3, 60e3) == pytest.approx(-2.0)
+    for measured, design in ((None, 60e3), (60e3, 0.0), (math.nan, 60e3)):
+        with pytest.raises(ValueError):
+            error_pct(measured, design)
