@@ -1,4 +1,4 @@
-.subckt sp_int1 inp inn dacp dacn fbp fbn resp resn xp xn outp outn t0 t1 t2 t3 vtail vcas vdda vssa
+.subckt sp_int1 inp inn dacp dacn fbp fbn resp resn xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda vssa
 
 * SUMMING NODE
 XRINP inp xp vssa rppd w=1u l=576u b=0          ; Rin1 150 kohm, sets the thermal noise floor
@@ -14,31 +14,31 @@ XCWXN xn vssa cparasitic c=75f
 
 * INTEGRATING CAPACITOR
 * C1 is floating, so the time constant is 2 Rin1 C1. Fixed part 0.75 C_span,
-* bank C_span/30 per LSB, C_span = 66 pF.
-XC1A xp xn cap_cmim w=90.8u l=90.8u             ; 12.4 pF each, 49.5 pF in all
-XC1B xn xp cap_cmim w=90.8u l=90.8u
-XC1C xp xn cap_cmim w=90.8u l=90.8u
-XC1D xn xp cap_cmim w=90.8u l=90.8u
+* bank C_span/30 per LSB, C_span = 65.8 pF.
+XC1A xp xn cap_cmim w=90.66u l=90.66u           ; 12.3 pF each, 49.3 pF in all
+XC1B xn xp cap_cmim w=90.66u l=90.66u
+XC1C xp xn cap_cmim w=90.66u l=90.66u
+XC1D xn xp cap_cmim w=90.66u l=90.66u
 
 * TRIM BANK
 * Each bit is split into two halves of opposite orientation, so that x1p and x1n
 * see the same plates and switch junctions. An open unit leaves its plate floating,
 * because grounding it would add the same differential load as a closed one.
-XCB0P xp b0p cap_cmim w=27.1u l=27.1u           ; bit 0 half, 1.1 pF
+XCB0P xp b0p cap_cmim w=27.06u l=27.06u         ; bit 0 half, 1.1 pF
 XMB0P b0p t0 xn vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-XCB0N xn b0n cap_cmim w=27.1u l=27.1u
+XCB0N xn b0n cap_cmim w=27.06u l=27.06u
 XMB0N b0n t0 xp vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-XCB1P xp b1p cap_cmim w=38.3u l=38.3u           ; bit 1 half, 2.2 pF
+XCB1P xp b1p cap_cmim w=38.24u l=38.24u         ; bit 1 half, 2.2 pF
 XMB1P b1p t1 xn vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB1N xn b1n cap_cmim w=38.3u l=38.3u
+XCB1N xn b1n cap_cmim w=38.24u l=38.24u
 XMB1N b1n t1 xp vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB2P xp b2p cap_cmim w=54.2u l=54.2u               ; bit 2 half, 4.4 pF
+XCB2P xp b2p cap_cmim w=54.12u l=54.12u             ; bit 2 half, 4.4 pF
 XMB2P b2p t2 xn vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
-XCB2N xn b2n cap_cmim w=54.2u l=54.2u
+XCB2N xn b2n cap_cmim w=54.12u l=54.12u
 XMB2N b2n t2 xp vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
-XCB3P xp b3p cap_cmim w=76.6u l=76.6u           ; bit 3 half, 8.8 pF
+XCB3P xp b3p cap_cmim w=76.48u l=76.48u         ; bit 3 half, 8.8 pF
 XMB3P b3p t3 xn vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u ps=35.84u
-XCB3N xn b3n cap_cmim w=76.6u l=76.6u
+XCB3N xn b3n cap_cmim w=76.48u l=76.48u
 XMB3N b3n t3 xp vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u ps=35.84u
 
 * PAIR
@@ -147,6 +147,9 @@ XQT7 tail vtail et7 vssa npn13G2 Nx=8 selft=0
 XRT7 et7 vssa vssa rppd w=1u l=20.4u b=0
 XQT8 tail vtail et8 vssa npn13G2 Nx=8 selft=0
 XRT8 et8 vssa vssa rppd w=1u l=20.4u b=0
+
+* TAIL CLAMP
+XMCL tail clamp vssa vssa sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; parks the tail node while IBIAS is absent
 
 * CASCODES AND LOADS
 * The cascode holds the pair's Vce near 0.8 V, so the npn13G2 never sees the

@@ -1,4 +1,4 @@
-.subckt sp_int2 inp inn bp bn dacp dacn fbp fbn xp xn outp outn t0 t1 t2 t3 vtail vcas vdda vssa
+.subckt sp_int2 inp inn bp bn dacp dacn fbp fbn xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda vssa
 
 * SUMMING NODE
 XRINP inp xp vssa rppd w=0.5u l=960u b=0        ; Rin2 500 kohm from y1'
@@ -69,6 +69,9 @@ XQT3 tail vtail et3 vssa npn13G2 Nx=8 selft=0
 XRT3 et3 vssa vssa rppd w=1u l=20.4u b=0
 XQT4 tail vtail et4 vssa npn13G2 Nx=8 selft=0
 XRT4 et4 vssa vssa rppd w=1u l=20.4u b=0
+
+* TAIL CLAMP
+XMCL tail clamp vssa vssa sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; parks the tail node while IBIAS is absent
 
 * CASCODES AND LOADS
 XMCP outn vcas cp vssa sg13_hv_nmos w=10u l=1u ng=1 ad=4.8p as=4.8p pd=20.96u ps=20.96u

@@ -1,4 +1,3 @@
-* sp_replica
 .subckt sp_replica en start swap trip vrefp vrefn vdda vssa
 
 * CONTROL LOGIC

@@ -1,6 +1,7 @@
 Comparator trip points with device mismatch, one sample per run
 .param cm=1.75 per=781.25n td=200n step=1m span=32
 .param va=-56m vb=24m tb={td+span*per}
+.csparam vhalf={vdd/2}
 
 * SUPPLY AND CLOCK
 Vdda vdda 0 {vdd}
@@ -39,6 +40,8 @@ XRd1n fn1 node 0 rppd w=1u l=576u b=0
 XRd2p fp2 node 0 rppd w=0.5u l=2690u b=0
 XRd2n fn2 node 0 rppd w=0.5u l=2690u b=0
 Vnode node 0 1.5
+Cup up 0 50f
+Cdn dn 0 50f
 
 .option method=gear reltol=1e-4
 .control
@@ -47,8 +50,8 @@ save v(hi) v(lo)
 tran 1n 50.4u 0 5n
 let t_lo = -1
 let t_hi = -1
-meas tran t_lo when v(lo)=1.5 rise=1 from=201n
-meas tran t_hi when v(hi)=1.5 rise=1 from=24.9u
+meas tran t_lo when v(lo)=$&vhalf rise=1 from=201n
+meas tran t_hi when v(hi)=$&vhalf rise=1 from=24.9u
 if t_lo < 0 or t_hi < 0
   echo "ERROR: no trip found"
   quit 1

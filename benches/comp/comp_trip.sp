@@ -1,6 +1,7 @@
 Comparator trip points at both input common modes
 .param cm=1.4 per=781.25n td=200n step=0.5m span=48
 .param va=-52m vb=28m tb={td+span*per}
+.csparam vhalf={vdd/2}
 
 * SUPPLY AND CLOCK
 Vdda vdda 0 {vdd}
@@ -39,6 +40,8 @@ XRd1n fn1 node 0 rppd w=1u l=576u b=0
 XRd2p fp2 node 0 rppd w=0.5u l=2690u b=0
 XRd2n fn2 node 0 rppd w=0.5u l=2690u b=0
 Vnode node 0 1.5
+Cup up 0 50f
+Cdn dn 0 50f
 
 .option method=gear reltol=1e-4
 .control
@@ -52,8 +55,8 @@ foreach mode 1.4 2.15
   tran 1n 75.3u 0 5n
   let t_lo = -1
   let t_hi = -1
-  meas tran t_lo when v(lo)=1.5 rise=1 from=201n
-  meas tran t_hi when v(hi)=1.5 rise=1 from=37.3u
+  meas tran t_lo when v(lo)=$&vhalf rise=1 from=201n
+  meas tran t_hi when v(hi)=$&vhalf rise=1 from=37.3u
   if t_lo < 0 or t_hi < 0
     echo "ERROR: no trip found at cm $mode"
     quit 1
@@ -71,7 +74,6 @@ foreach mode 1.4 2.15
   let worst = max(worst, max(error_lo, error_hi))
   let trip_lo_mv = 1000*trip_lo
   let trip_hi_mv = 1000*trip_hi
-  set tag = "$mode"
   if $mode = 1.4
     echo "trip_pos_cm140_mv = $&trip_hi_mv"
     echo "trip_neg_cm140_mv = $&trip_lo_mv"

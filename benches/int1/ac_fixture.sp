@@ -8,7 +8,7 @@ VREFP vrefp_s 0 2.0
 VREFN vrefn_s 0 1.0
 RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
-XBIAS ibias vcas vrefp vrefn thp thn vdda 0 sp_bias
+XBIAS ibias vcas vrefp vrefn thp thn vtail clamp vdda 0 sp_bias
 
 * INPUT, 1.5 V COMMON MODE THROUGH 500 OHM
 VINCM incm 0 1.5
@@ -24,7 +24,7 @@ VT2 t2 0 {vdd}
 VT3 t3 0 0
 
 * INTEGRATOR WITH ITS OWN LEVEL SHIFT, DAC IN ZERO, RESONATOR INPUT AT y2' LEVEL
-XINT inp inn dz dz y1p y1n yrp yrn xp xn outp outn t0 t1 t2 t3 ibias vcas vdda 0 sp_int1
+XINT inp inn dz dz y1p y1n yrp yrn xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int1
 XLS outp outn y1p y1n 0 sp_lshift
 XLSR outr outr yrp yrn 0 sp_lshift
 XRL2P y1p x2cm 0 rppd w=0.5u l=960u b=0
@@ -33,7 +33,7 @@ VX2CM x2cm 0 1.7
 VOUTR outr 0 2.31
 
 * SAME INTEGRATOR WITH THE LEAK COMPENSATION OPEN
-XOPEN inp inn dzo dzo ycp ycn yrp yrn xop xon outop outon t0 t1 t2 t3 ibias vcas vdda 0 sp_int1
+XOPEN inp inn dzo dzo ycp ycn yrp yrn xop xon outop outon t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int1
 XLSO outop outon yop yon 0 sp_lshift
 XLSC outr outr ycp ycn 0 sp_lshift
 

@@ -8,7 +8,7 @@ VREFP vrefp_s 0 2.0
 VREFN vrefn_s 0 1.0
 RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
-XBIAS ibias vcas vrefp vrefn thp thn vdda 0 sp_bias
+XBIAS ibias vcas vrefp vrefn thp thn vtail clamp vdda 0 sp_bias
 
 * y1' DRIVE THROUGH A LEVEL SHIFT, MODULATOR INPUT AT ITS COMMON MODE
 VO1 o1cm 0 2.31
@@ -24,11 +24,11 @@ VT2 t2 0 {vdd}
 VT3 t3 0 0
 
 * INTEGRATOR WITH ITS OWN LEVEL SHIFT, DAC IN ZERO, COMPARATOR INPUTS NOT LOADED
-XINT y1p y1n incm incm dz dz y2p y2n xp xn outp outn t0 t1 t2 t3 ibias vcas vdda 0 sp_int2
+XINT y1p y1n incm incm dz dz y2p y2n xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int2
 XLS outp outn y2p y2n 0 sp_lshift
 
 * SAME INTEGRATOR WITH THE LEAK COMPENSATION OPEN
-XOPEN y1p y1n incm incm dzo dzo ycp ycn xop xon outop outon t0 t1 t2 t3 ibias vcas vdda 0 sp_int2
+XOPEN y1p y1n incm incm dzo dzo ycp ycn xop xon outop outon t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int2
 XLSO outop outon yop yon 0 sp_lshift
 XLSC o1cm o1cm ycp ycn 0 sp_lshift
 

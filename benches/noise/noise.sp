@@ -8,7 +8,7 @@ VREFP vrefp_s 0 2.0
 VREFN vrefn_s 0 1.0
 RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
-XBIAS ibias vcas vrefp vrefn thp thn vdda 0 sp_bias
+XBIAS ibias vcas vrefp vrefn thp thn vtail clamp vdda 0 sp_bias
 
 * DIFFERENTIAL INPUT FROM ONE SOURCE, 500 OHM A SIDE
 VINCM incm 0 1.5
@@ -30,7 +30,7 @@ VZEROB zerob 0 0
 XDAC d1p d1n vrefp vrefn up upb dn dnb zero zerob vdda 0 sp_dac
 
 * INTEGRATOR, LEVEL SHIFT, SECOND-STAGE INPUT AS LOAD, RESONATOR INPUT AT y2' LEVEL
-XINT inp inn d1p d1n y1p y1n yrp yrn xp xn outp outn t0 t1 t2 t3 ibias vcas vdda 0 sp_int1
+XINT inp inn d1p d1n y1p y1n yrp yrn xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int1
 XLS outp outn y1p y1n 0 sp_lshift
 XRL2P y1p x2cm 0 rppd w=0.5u l=960u b=0
 XRL2N y1n x2cm 0 rppd w=0.5u l=960u b=0
