@@ -50,7 +50,7 @@ XCTAIL vtail vssa cap_cmim w=26u l=26u          ; 1 pF, holds the tail bases aga
 * the summing node up to about 1.8 V, and a cascode left on lets the collector of a
 * pair side that is off rise towards vcas.
 XMPD det pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XRD det vssa vssa rppd w=0.5u l=2880u b=0       ; 1.46 Mohm, det near 1.9 V at tt
+XRD det vssa vssa rppd w=0.5u l=2880u b=0       ; 1.46 Mohm, det near 1.8 V at tt
 XQD dc ibias vssa vssa npn13G2 Nx=1 selft=0     ; copy of IBIAS, trips near 1 uA
 XMCD dx vlow dc vssa sg13_hv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; holds XQD below vlow
 XMND dn det dx vssa sg13_hv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u

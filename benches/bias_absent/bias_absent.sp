@@ -34,10 +34,8 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-* With the default tolerances the run stops with "timestep too small" at a clock edge
-* at tt and slow_cold, so reltol, abstol and chgtol are tighter than in the other benches
-* and the step is held to 5 ns.
-.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* Tight tolerance and a 2 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(ibias) v(xmod.clamp) v(xmod.vtail)
@@ -49,7 +47,7 @@ save v(vdda) v(ibias) v(xmod.clamp) v(xmod.vtail)
 + @q.xmod.xint1.xqt1.qnpn13g2[ic] @q.xmod.xint1.xqt2.qnpn13g2[ic] @q.xmod.xint1.xqt3.qnpn13g2[ic] @q.xmod.xint1.xqt4.qnpn13g2[ic]
 + @q.xmod.xint1.xqt5.qnpn13g2[ic] @q.xmod.xint1.xqt6.qnpn13g2[ic] @q.xmod.xint1.xqt7.qnpn13g2[ic] @q.xmod.xint1.xqt8.qnpn13g2[ic]
 + @q.xmod.xint2.xqt1.qnpn13g2[ic] @q.xmod.xint2.xqt2.qnpn13g2[ic] @q.xmod.xint2.xqt3.qnpn13g2[ic] @q.xmod.xint2.xqt4.qnpn13g2[ic]
-tran 20n 55u 0 5n
+tran 20n 55u 0 2n
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
 

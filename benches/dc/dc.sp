@@ -34,13 +34,15 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-.options method=gear
+* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(up) v(dn) v(ibias) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail) v(xmod.xint1.et1)
 + v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail) v(xmod.xint2.et1)
-tran 20n 450.011u
++ v(xmod.xbias.ca) v(xmod.xbias.ea) v(xmod.xbias.cb) v(xmod.xbias.eb) v(xmod.xbias.rb) v(xmod.vtail) v(xmod.xbias.dc)
+tran 20n 450.011u 0 3n
 let vdd_v = v(vdda)[0]
 print vdd_v
 wrdata codes.txt v(up) v(dn)
@@ -59,6 +61,13 @@ meas tran vce_pair2_v avg vce_pair2_w from=50u to=450u
 let vce_tail2_w = v(xmod.xint2.tail) - v(xmod.xint2.et1)
 meas tran vce_tail2_v avg vce_tail2_w from=50u to=450u
 meas tran vce_ref_v avg v(ibias) from=50u to=450u
+let vce_cella_w = v(xmod.xbias.ca) - v(xmod.xbias.ea)
+meas tran vce_cella_v avg vce_cella_w from=50u to=450u
+let vce_cellb_w = v(xmod.xbias.cb) - v(xmod.xbias.eb)
+meas tran vce_cellb_v avg vce_cellb_w from=50u to=450u
+meas tran vce_refb_v avg v(xmod.xbias.rb) from=50u to=450u
+meas tran vce_reft_v avg v(xmod.vtail) from=50u to=450u
+meas tran vce_detect_v avg v(xmod.xbias.dc) from=50u to=450u
 let y1d = v(xmod.y1p) - v(xmod.y1n)
 let y2d = v(xmod.y2p) - v(xmod.y2n)
 wrdata integrators.txt y1d y2d

@@ -34,15 +34,17 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-.options method=gear
+* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(up) v(dn) v(ibias) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail)
 + v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail)
++ v(xmod.xbias.ca) v(xmod.xbias.ea) v(xmod.xbias.cb) v(xmod.xbias.eb) v(xmod.xbias.rb) v(xmod.vtail) v(xmod.xbias.dc)
 + v(xmod.xint1.et1) v(xmod.xint1.et2) v(xmod.xint1.et3) v(xmod.xint1.et4) v(xmod.xint1.et5) v(xmod.xint1.et6) v(xmod.xint1.et7) v(xmod.xint1.et8)
 + v(xmod.xint2.et1) v(xmod.xint2.et2) v(xmod.xint2.et3) v(xmod.xint2.et4)
-tran 20n 600.011u
+tran 20n 600.011u 0 3n
 let vdd_v = v(vdda)[0]
 print vdd_v
 wrdata codes.txt v(up) v(dn)
@@ -57,6 +59,13 @@ meas tran vce_pair2p_v max vce_pair2p_w
 let vce_pair2n_w = v(xmod.xint2.cn) - v(xmod.xint2.en)
 meas tran vce_pair2n_v max vce_pair2n_w
 meas tran vce_ref_v max v(ibias)
+let vce_cella_w = v(xmod.xbias.ca) - v(xmod.xbias.ea)
+meas tran vce_cella_v max vce_cella_w
+let vce_cellb_w = v(xmod.xbias.cb) - v(xmod.xbias.eb)
+meas tran vce_cellb_v max vce_cellb_w
+meas tran vce_refb_v max v(xmod.xbias.rb)
+meas tran vce_reft_v max v(xmod.vtail)
+meas tran vce_detect_v max v(xmod.xbias.dc)
 let vce_tail1u1_w = v(xmod.xint1.tail) - v(xmod.xint1.et1)
 meas tran vce_tail1u1_v max vce_tail1u1_w
 let vce_tail1u2_w = v(xmod.xint1.tail) - v(xmod.xint1.et2)
@@ -81,7 +90,7 @@ let vce_tail2u3_w = v(xmod.xint2.tail) - v(xmod.xint2.et3)
 meas tran vce_tail2u3_v max vce_tail2u3_w
 let vce_tail2u4_w = v(xmod.xint2.tail) - v(xmod.xint2.et4)
 meas tran vce_tail2u4_v max vce_tail2u4_w
-compose vce_all values $&vce_pair1p_v $&vce_pair1n_v $&vce_pair2p_v $&vce_pair2n_v $&vce_ref_v $&vce_tail1u1_v $&vce_tail1u2_v $&vce_tail1u3_v $&vce_tail1u4_v $&vce_tail1u5_v $&vce_tail1u6_v $&vce_tail1u7_v $&vce_tail1u8_v $&vce_tail2u1_v $&vce_tail2u2_v $&vce_tail2u3_v $&vce_tail2u4_v
+compose vce_all values $&vce_pair1p_v $&vce_pair1n_v $&vce_pair2p_v $&vce_pair2n_v $&vce_ref_v $&vce_cella_v $&vce_cellb_v $&vce_refb_v $&vce_reft_v $&vce_detect_v $&vce_tail1u1_v $&vce_tail1u2_v $&vce_tail1u3_v $&vce_tail1u4_v $&vce_tail1u5_v $&vce_tail1u6_v $&vce_tail1u7_v $&vce_tail1u8_v $&vce_tail2u1_v $&vce_tail2u2_v $&vce_tail2u3_v $&vce_tail2u4_v
 let vce_max_v = vecmax(vce_all)
 print vce_max_v
 let y1d = v(xmod.y1p) - v(xmod.y1n)

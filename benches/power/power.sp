@@ -34,13 +34,14 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-.options method=gear
+* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdda) i(VDDA) i(VDDD) i(VREFP) i(VREFN) v(ibias)
+save v(vdda) v(vddd) i(VDDA) i(VDDD) i(VREFP) i(VREFN) v(ibias)
 
 * 64 CLOCKS TO SETTLE, 64 CLOCKS AVERAGED
-tran 20n 100.011u
+tran 20n 100.011u 0 3n
 meas tran idda avg i(VDDA) from=50.011u to=100.011u
 meas tran iddd avg i(VDDD) from=50.011u to=100.011u
 meas tran irefp avg i(VREFP) from=50.011u to=100.011u
@@ -48,7 +49,7 @@ meas tran irefn avg i(VREFN) from=50.011u to=100.011u
 
 * IBIAS is counted as drawn from VDDA, and both references by magnitude
 let vdda_mw = -idda * v(vdda)[0] * 1e3
-let vddd_mw = -iddd * {vddd} * 1e3
+let vddd_mw = -iddd * v(vddd)[0] * 1e3
 let ibias_mw = 10e-6 * v(vdda)[0] * 1e3
 let vref_mw = (abs(irefp) * 2.0 + abs(irefn) * 1.0) * 1e3
 let total_mw = vdda_mw + vddd_mw + ibias_mw + vref_mw

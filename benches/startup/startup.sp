@@ -34,11 +34,12 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-.options method=gear
+* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(xmod.xint1.et1) v(xmod.xint2.et1)
-tran 20n 60u
+tran 20n 60u 0 3n
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
 wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)
