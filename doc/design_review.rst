@@ -25,7 +25,8 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - In UP, x1p's Rd goes to VREFN and x1n's to VREFP, in both DACs
        (``sp_dac``).
      - ``dc`` at tt. Planted fault ``tests/faults/dac1_polarity.patch`` must fail
-       ``spec:dc_typical``.
+       ``spec:dc_typical``. In a 60 us hand run at tt the faulty loop settled to a
+       mean near 0.4 for a 0.25 FS input.
    * - R2
      - With DAC2 on x2, y1' must hold a DC term and int1's finite gain leaves
        0.5 to 1.1 % FS of error at 0.25 FS.
@@ -39,10 +40,12 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - A fixed tail current leaves re out of the rppd ratio, so the pair gain A
        falls 2.7 % at fast_hot and the trim residual nears 3.7 %.
      - blocks trim
-     - Delta-Vbe tails from IBIAS (``sp_int1``, ``sp_int2``). The schematic still
-       shows A at +1.2 % and -1.5 % of tt over process at 27 C, because IBIAS is
-       a constant current inside the log term. See
-       ``doc/failures/trim_pair_gain_spread.md``.
+     - Delta-Vbe tails (``sp_int1``, ``sp_int2``) whose reference comes from two
+       further Delta-Vbe cells in cascade from IBIAS (``sp_bias``). A single cell
+       left A at +1.2 % and -1.5 % of tt over process at 27 C, because IBIAS is a
+       constant current inside its log term
+       (``doc/failures/trim_pair_gain_spread.md``). With the cascade A stays
+       within 0.29 % of tt over process at 27 C and 0.24 % over the corners.
      - ``trim`` at every corner prints A, count, code and f_u. ``make
        integrators`` prints A, beta, f_u and the leak pole at three corners
        (``doc/integrators_schematic.txt``).
@@ -52,7 +55,10 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - costs SNDR
      - Delta-Vbe tails as in R3. Budget 2.5 kHz at tt and 3.2 kHz at every
        corner for the mean of both leak poles.
-     - ``make integrators``. The model's SNDR at fast_hot is not built yet.
+     - ``make integrators`` gives a mean leak pole of 2.43 kHz at tt, 1.99 kHz at
+       slow_cold and 2.49 kHz at fast_hot. Beta now follows the pair's input
+       resistance over process (0.803 to 0.876 in int1), which the budget of
+       0.83 to 0.86 does not cover. The model's SNDR at fast_hot is not built yet.
    * - R5
      - The pair output follows VDDA - Ic Rc, so a divider set for 1.5 V at tt
        leaves int2's tail about 0.24 V at slow_cold and puts 1.9 V on an npn sink
@@ -89,7 +95,10 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - The final current must also lie within 25 % of design, otherwise the
        bench prints 1000 (``measure/settle.py``).
      - ``startup``, its tests in ``tests/test_settle.py``, and the planted fault
-       ``tests/faults/mirror_reference_open.patch``.
+       ``tests/faults/mirror_reference_open.patch``, which opens the tail
+       mirror's reference diode (tails at 322 and 106 uA, so ``settle_us`` reads
+       1000 in a hand run at tt). Late IBIAS is run by ``bias_absent``. Late CLK
+       has not been run.
    * - R10
      - signoff fails a figure that meets a lone max only by being negative.
      - fails a working circuit
@@ -116,8 +125,12 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - With VDDA on and IBIAS absent, the loads carry no current, x2 rises to
        2.15 V and int2's off tail sees 1.79 V (1.56 V in int1) at fast_hot.
      - over the 1.5 V Vce limit
-     - Open. A clamp of the tail nodes while IBIAS is absent is being designed.
-     - Measured by hand with IBIAS at zero (operating point at tt and fast_hot).
+     - A detector in ``sp_bias`` parks both integrators while IBIAS is below
+       about 1 uA or the bias cascade is not up. It pulls each tail node and the
+       cascode gate to VSSA, so every pair saturates at low Vce.
+     - ``bias_absent`` at every corner (IBIAS absent, then late, then removed)
+       against the project's row ``vce_bias_absent``. Hand runs gave 1.06, 1.14
+       and 1.11 V at tt, slow_cold and fast_hot.
    * - S3
      - A 10-bit count wraps at 1023 inside the trim range, and a wrapped count
        picks code 15 for a slow part.

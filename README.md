@@ -15,24 +15,33 @@ Rpos feeds each stage's level-shifted output back to its own node with positive 
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads. None comes from an extracted layout yet, and the behavioural model is not built yet. The limit column is the specification's.
+Every figure below is from a schematic simulation with estimated wire loads, in one `signoff run` of `signoff/sinter_pair.toml`. None comes from an extracted layout yet, and the behavioural model is not built yet. The limit column is the specification's.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| DC mean error at 0.25 FS (% FS) | 1.5 | see below | | | `signoff sim ... dc` |
-| Input-referred noise, 100 Hz to 20 kHz (uV rms) | 20 | 16.8 | 15.5 | 17.0 | `signoff sim ... noise` |
-| First integrator offset, sigma of 30 samples (mV) | 2 | 1.46 | | | `signoff sim ... offset` |
-| f_u after trim at 27 C (%) | 3 | 0.45 | 0.18 | 2.15 | `signoff sim ... trim` |
+| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.195 | 0.195 | 0.195 | `dc` |
+| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | SLOWCOLD_OV | 0.000 | `overload` |
+| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | SLOWCOLD_VCE | 1.47 | `overload` |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 1.06 | 1.14 | 1.11 | `bias_absent` |
+| Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | `startup` |
+| Supply power including IBIAS and VREF (mW) | 2.5 | 0.795 | | | `power` |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | `noise` |
+| First integrator offset, sigma of 30 samples (mV) | 2 | 1.66 | | | `offset` |
+| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.17 | -0.98 | -0.30 | `trim` |
 
-`signoff/pending` lists every row that is not met or not run yet, with its figure and reason, and CI prints it.
+The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). Untrimmed, it spreads from -16.7 % (slow_cold) to +20.9 % (fast_hot) at 27 C. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason, and CI prints it.
+
+![Code and both integrator outputs at tt](doc/plots/dc_tt.png)
+
+The plot is made by `benches/dc/plot.py` from the `dc` run at tt of the same `signoff run` (schematic).
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of this project's kind, from the repository root:
 
 ```
-make main     # transistor modulator at tt: 512-clock mean and doc/plots/dc_tt.png
-make test     # what .ci/run calls: unit tests, then signoff run on signoff/sinter_pair.toml
+make main     # transistor modulator at tt: 512-clock mean and doc/plots/dc_tt.png (about 30 min)
+make test     # what .ci/run calls: unit tests, then signoff run (about 90 min on 8 cores)
 ```
 
 The project needs these tools, which the machine provides:
