@@ -20,8 +20,8 @@ Every figure below is from a schematic simulation with estimated wire loads, in 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.195 | 0.195 | 0.195 | `dc` |
-| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | SLOWCOLD_OV | 0.000 | `overload` |
-| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | SLOWCOLD_VCE | 1.47 | `overload` |
+| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.195 | 0.000 | `overload` |
+| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 1.13 | 1.47 | `overload` |
 | Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 1.06 | 1.14 | 1.11 | `bias_absent` |
 | Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | `startup` |
 | Supply power including IBIAS and VREF (mW) | 2.5 | 0.795 | | | `power` |
@@ -41,7 +41,7 @@ Two commands do all set-up on a fresh machine of this project's kind, from the r
 
 ```
 make main     # transistor modulator at tt: 512-clock mean and doc/plots/dc_tt.png (about 30 min)
-make test     # what .ci/run calls: unit tests, then signoff run (about 90 min on 8 cores)
+make test     # what .ci/run calls: unit tests, then signoff run (about 95 min on 8 cores)
 ```
 
 The project needs these tools, which the machine provides:

@@ -5,7 +5,7 @@ Each ngspice run uses one thread. The times below are wall-clock times of one `s
 | Bench | tt | slow_cold | fast_hot | Simulated time |
 | --- | --- | --- | --- | --- |
 | `dc` | 30.0 min | 45 min | 29.5 min | 576 clocks |
-| `overload` | 37.6 min | see below | 36.2 min | 768 clocks |
+| `overload` | 37.6 min | 58 min | 36.2 min | 768 clocks |
 | `power` | 6.7 min | | | 128 clocks |
 | `startup` | 3.9 min | 6.2 min | 3.5 min | 60 us |
 | `bias_absent` | 3.6 min | 5.4 min | 3.2 min | 55 us |
