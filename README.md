@@ -41,7 +41,7 @@ Two commands do all set-up on a fresh machine of this project's kind, from the r
 
 ```
 make main     # transistor modulator at tt: 512-clock mean and doc/plots/dc_tt.png (about 30 min)
-make test     # what .ci/run calls: unit tests, then signoff run (about 95 min on 8 cores)
+make test     # what .ci/run calls: unit tests, then signoff run (about 80 min on 8 cores)
 ```
 
 The project needs these tools, which the machine provides:

@@ -15,3 +15,5 @@ Each ngspice run uses one thread. The times below are wall-clock times of one `s
 The full-modulator decks cost about 3 s of CPU per microsecond of simulated time, which is about twice the cost at ngspice's default tolerance. Those tolerances are kept because the default ones stopped at comparator decisions (`doc/failures/transient_convergence.md`).
 
 The planted DAC fault reruns the `dc` bench at tt, and the mirror fault reruns `startup` at three corners, after the main benches.
+
+The whole `.ci/run` took 80 minutes of wall time (304 minutes of CPU): 58 minutes for the spec group and 22 minutes for the two planted faults, most of it the faulty `dc` run at tt.
