@@ -16,4 +16,4 @@ The NaN came from the VBIC thermal node.
 - The quantizer blocks carry estimated wire loads on their internal nodes, which they had lacked (5 to 10 fF in `sp_comp`, 30 fF on the decoder outputs that cross the macro, 20 fF on each DAC far end).
 - The full-modulator decks run with gear integration, reltol=1e-4 and a 3 ns maximum step (2 and 5 ns also passed 200 us at tt), which keeps the predictor close enough through each decision. The same decks with the default reltol or without the step limit still stopped in some runs.
 
-The CPU time per clock roughly doubled against the default tolerances (see `doc/cpu_time.md`).
+The CPU time per clock roughly doubled against the default tolerances (see `doc/cpu_time.md`). These settings were later replaced (`doc/failures/transient_default_tolerance.md`).

@@ -1,0 +1,25 @@
+# Modulator transient at the default tolerance stops inside a decision
+
+## Symptom
+
+The whole-modulator decks with ngspice's default tolerances and no step limit stopped with "Timestep too small" at every corner, at times that moved with every change of solver option: 14.1 us at tt, 22.7 us and 35.2 us at slow_cold, always 4 to 8 ns after a rising clock edge. The step was cut to 2.5e-20 s before the run gave up, and the named device was an npn13G2 of the bias chain (the tail reference, the second Delta-Vbe cell or the first pair unit), which is only the first device that the convergence test visits. With KLU and the default tolerance the operating point itself failed at fast_hot.
+
+## Cause
+
+A dump of every node up to the stop showed the quantizer in the middle of a decision. The step had grown to 0.9 ns while `clk_late` was still ramping and the StrongARM drains were falling slowly, and the regeneration then took off inside one step. Newton did not converge there, and not at any shorter step either, down to 2.5e-20 s. A tighter reltol (1e-4) or a 3 ns step limit kept the step short through the decision, which is why the first decks needed them, at about twice the cost.
+
+The failed operating point came from nodes that have no DC conductance at the first Newton iteration, when every switch is off: the disabled replica's resistor chains (`mid`, `lad1`, `foot`) and the far ends of DAC2. The default solver recovers from that through gmin stepping, and KLU at fast_hot did not.
+
+## Tried
+
+- Raising itl4 to 50 left the first failure unchanged to the iteration.
+- A larger trtol (14, 20, 70) or looser vntol and abstol moved the failure earlier.
+- A sharper `clk_late` (two inverters after the weak pull-up) made the tail switch an abrupt event. The decks then failed within the first two clocks, and the comparator delay at slow_cold rose from 6.0 to 10.3 ns, so it was not kept.
+
+## Fix
+
+- The clock source is a PWL with the same edges and extra vertices on its flat parts, every 0.5 ns for 10 ns after the rising edge, and 1 and 2 ns after the falling edge. Each vertex is a breakpoint, where ngspice restarts the step small at first order, so the solver no longer strides into a decision or a reset. A sparser set (2, 4, 6 and 9 ns after the edge) passed 40 us at all three corners but still stopped in the full decks, at 241.4 us of `dc` at tt and 181.3 us of `overload` at fast_hot, both 6 to 7 ns after a rising edge.
+- The decks use KLU, which factors this matrix about five times faster than the default solver at slow_cold, and `rshunt=1e12`, which gives every node 1 pS to ground. That settles the operating point at fast_hot and adds under 0.01 % to the conductance of any loop node.
+- The 3 ns step limit and reltol=1e-4 are gone. Gear integration stays.
+
+The CPU cost before and after is in `doc/cpu_time.md`.
