@@ -11,6 +11,15 @@ COUNT_LIMIT = 1023                      # 10-bit counter stops here
 # Averaged replica count at tt, 27 C, taken as the design RC
 REPLICA_DESIGN_COUNT = 672.0
 
+# C(CODE) OF THE DRAWN FIRST INTEGRATOR
+# The replica does not see the wiring on x1, so the table adds it to every code.
+# From build/signoff/sinter_pair_int1/netlists/sp_int1.spice: 788 fF between x1p
+# and x1n, and 638 and 787 fF from each to other nets, which count a quarter each
+# as a floating load.
+UNIT_PF = 1.117                         # cap_cmim 27.235 um square
+X1_WIRING_PF = 0.788 + (0.638 + 0.787) / 4
+DESIGN_PF = 58 * UNIT_PF                # C(7) of the schematic, which gives the design f_u
+
 
 def count_from_time(trip_s):
     """Whole TCLK periods from start to trip, as the counter holds them.
@@ -65,7 +74,14 @@ def bank_ratio(code):
     return float(_bank_ratio(code))
 
 
-def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT):
+def capacitance_pf(code, wiring_pf=X1_WIRING_PF):
+    """Floating capacitance on x1 at a code, units and wiring."""
+    if not (isinstance(wiring_pf, (int, float)) and math.isfinite(wiring_pf) and wiring_pf >= 0):
+        raise ValueError(f"bad wiring capacitance {wiring_pf!r}")
+    return 60 * UNIT_PF * bank_ratio(code) + wiring_pf
+
+
+def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT, wiring_pf=X1_WIRING_PF):
     """f_u / design expected at a code, for a part whose replica gave count.
 
     The count is proportional to RC, and f_u to 1 / (R C(code)).
@@ -73,16 +89,16 @@ def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT):
     if not all(isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value)
                and value > 0 for value in (count, design_count)):
         raise ValueError(f"bad count {count!r} or design count {design_count!r}")
-    return (design_count / count) * bank_ratio(TRIM_DESIGN_CODE) / bank_ratio(code)
+    return (design_count / count) * DESIGN_PF / capacitance_pf(code, wiring_pf)
 
 
-def pick_code(count, design_count=REPLICA_DESIGN_COUNT):
+def pick_code(count, design_count=REPLICA_DESIGN_COUNT, wiring_pf=X1_WIRING_PF):
     """Code whose f_u lies nearest the design value.
 
     Nearest in f_u is nearest in 1/C, not in C, which matters at the low codes
     where one step is the larger share of C.
     """
-    errors = [abs(predicted_ugf_ratio(count, code, design_count) - 1.0) for code in TRIM_CODES]
+    errors = [abs(predicted_ugf_ratio(count, code, design_count, wiring_pf) - 1.0) for code in TRIM_CODES]
     return int(TRIM_CODES[errors.index(min(errors))])
 
 

@@ -21,8 +21,8 @@ TRIM_DESIGN_CODE = 7
 
 
 def bank_ratio(code):
-    """C(code) / C_span for the 4-bit bank."""
-    return 0.75 + np.asarray(code) / 30.0
+    """C(code) / C_span for the 4-bit bank of 44 fixed half-LSB units and 2 per code."""
+    return 44.0 / 60.0 + np.asarray(code) / 30.0
 
 
 def expm(matrix):

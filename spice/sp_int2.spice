@@ -13,27 +13,92 @@ XCWXP xp vssa cparasitic c=50f                  ; wire load estimate
 XCWXN xn vssa cparasitic c=50f
 
 * INTEGRATING CAPACITOR
-* Floating, fixed part 0.75 C_span, bank C_span/30 per LSB, C_span = 27.25 pF.
-XC2A xp xn cap_cmim w=82.5u l=82.5u             ; 10.2 pF each
-XC2B xn xp cap_cmim w=82.5u l=82.5u
+* Floating, with units of half an LSB as in sp_int1, 44 fixed and 2 per LSB,
+* so C(code) = C_span (44/60 + code/30), C_span = 27.75 pF.
+XC2P1 xp xn cap_cmim w=17.505u l=17.505u        ; unit 0.4625 pF, C(7) = 58 units
+XC2P2 xp xn cap_cmim w=17.505u l=17.505u
+XC2P3 xp xn cap_cmim w=17.505u l=17.505u
+XC2P4 xp xn cap_cmim w=17.505u l=17.505u
+XC2P5 xp xn cap_cmim w=17.505u l=17.505u
+XC2P6 xp xn cap_cmim w=17.505u l=17.505u
+XC2P7 xp xn cap_cmim w=17.505u l=17.505u
+XC2P8 xp xn cap_cmim w=17.505u l=17.505u
+XC2P9 xp xn cap_cmim w=17.505u l=17.505u
+XC2P10 xp xn cap_cmim w=17.505u l=17.505u
+XC2P11 xp xn cap_cmim w=17.505u l=17.505u
+XC2P12 xp xn cap_cmim w=17.505u l=17.505u
+XC2P13 xp xn cap_cmim w=17.505u l=17.505u
+XC2P14 xp xn cap_cmim w=17.505u l=17.505u
+XC2P15 xp xn cap_cmim w=17.505u l=17.505u
+XC2P16 xp xn cap_cmim w=17.505u l=17.505u
+XC2P17 xp xn cap_cmim w=17.505u l=17.505u
+XC2P18 xp xn cap_cmim w=17.505u l=17.505u
+XC2P19 xp xn cap_cmim w=17.505u l=17.505u
+XC2P20 xp xn cap_cmim w=17.505u l=17.505u
+XC2P21 xp xn cap_cmim w=17.505u l=17.505u
+XC2P22 xp xn cap_cmim w=17.505u l=17.505u
+XC2N1 xn xp cap_cmim w=17.505u l=17.505u
+XC2N2 xn xp cap_cmim w=17.505u l=17.505u
+XC2N3 xn xp cap_cmim w=17.505u l=17.505u
+XC2N4 xn xp cap_cmim w=17.505u l=17.505u
+XC2N5 xn xp cap_cmim w=17.505u l=17.505u
+XC2N6 xn xp cap_cmim w=17.505u l=17.505u
+XC2N7 xn xp cap_cmim w=17.505u l=17.505u
+XC2N8 xn xp cap_cmim w=17.505u l=17.505u
+XC2N9 xn xp cap_cmim w=17.505u l=17.505u
+XC2N10 xn xp cap_cmim w=17.505u l=17.505u
+XC2N11 xn xp cap_cmim w=17.505u l=17.505u
+XC2N12 xn xp cap_cmim w=17.505u l=17.505u
+XC2N13 xn xp cap_cmim w=17.505u l=17.505u
+XC2N14 xn xp cap_cmim w=17.505u l=17.505u
+XC2N15 xn xp cap_cmim w=17.505u l=17.505u
+XC2N16 xn xp cap_cmim w=17.505u l=17.505u
+XC2N17 xn xp cap_cmim w=17.505u l=17.505u
+XC2N18 xn xp cap_cmim w=17.505u l=17.505u
+XC2N19 xn xp cap_cmim w=17.505u l=17.505u
+XC2N20 xn xp cap_cmim w=17.505u l=17.505u
+XC2N21 xn xp cap_cmim w=17.505u l=17.505u
+XC2N22 xn xp cap_cmim w=17.505u l=17.505u
 
 * TRIM BANK
 * Same split halves as in sp_int1, so one code moves both time constants alike.
-XCB0P xp b0p cap_cmim w=17.4u l=17.4u           ; bit 0 half, 0.47 pF
-XMB0P b0p t0 xn vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
-XCB0N xn b0n cap_cmim w=17.4u l=17.4u
+XCB0P1 xp b0p cap_cmim w=17.505u l=17.505u          ; bit 0 half, 1 unit
+XMB0P b0p t0 xn vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; 1u per unit switched, as in sp_int1
+XCB0N1 xn b0n cap_cmim w=17.505u l=17.505u
 XMB0N b0n t0 xp vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
-XCB1P xp b1p cap_cmim w=24.6u l=24.6u           ; bit 1 half, 0.93 pF
+XCB1P1 xp b1p cap_cmim w=17.505u l=17.505u          ; bit 1 half, 2 units
+XCB1P2 xp b1p cap_cmim w=17.505u l=17.505u
 XMB1P b1p t1 xn vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-XCB1N xn b1n cap_cmim w=24.6u l=24.6u
+XCB1N1 xn b1n cap_cmim w=17.505u l=17.505u
+XCB1N2 xn b1n cap_cmim w=17.505u l=17.505u
 XMB1N b1n t1 xp vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-XCB2P xp b2p cap_cmim w=34.8u l=34.8u           ; bit 2 half, 1.87 pF
+XCB2P1 xp b2p cap_cmim w=17.505u l=17.505u          ; bit 2 half, 4 units
+XCB2P2 xp b2p cap_cmim w=17.505u l=17.505u
+XCB2P3 xp b2p cap_cmim w=17.505u l=17.505u
+XCB2P4 xp b2p cap_cmim w=17.505u l=17.505u
 XMB2P b2p t2 xn vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB2N xn b2n cap_cmim w=34.8u l=34.8u
+XCB2N1 xn b2n cap_cmim w=17.505u l=17.505u
+XCB2N2 xn b2n cap_cmim w=17.505u l=17.505u
+XCB2N3 xn b2n cap_cmim w=17.505u l=17.505u
+XCB2N4 xn b2n cap_cmim w=17.505u l=17.505u
 XMB2N b2n t2 xp vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB3P xp b3p cap_cmim w=49.2u l=49.2u           ; bit 3 half, 3.73 pF
+XCB3P1 xp b3p cap_cmim w=17.505u l=17.505u          ; bit 3 half, 8 units
+XCB3P2 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P3 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P4 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P5 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P6 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P7 xp b3p cap_cmim w=17.505u l=17.505u
+XCB3P8 xp b3p cap_cmim w=17.505u l=17.505u
 XMB3P b3p t3 xn vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
-XCB3N xn b3n cap_cmim w=49.2u l=49.2u
+XCB3N1 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N2 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N3 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N4 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N5 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N6 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N7 xn b3n cap_cmim w=17.505u l=17.505u
+XCB3N8 xn b3n cap_cmim w=17.505u l=17.505u
 XMB3N b3n t3 xp vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
 
 * PAIR

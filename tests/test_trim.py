@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from measure.trim import (
-    COUNT_LIMIT, TCLK_PERIOD_S, averaged_count, bank_ratio, checked_count, count_from_time,
-    error_pct, pick_code, predicted_ugf_ratio)
+    COUNT_LIMIT, TCLK_PERIOD_S, UNIT_PF, X1_WIRING_PF, averaged_count, bank_ratio, capacitance_pf,
+    checked_count, count_from_time, error_pct, pick_code, predicted_ugf_ratio)
 
 DESIGN_COUNT = 672.0
 PERIOD_NS = 1e3 / 81.92
@@ -77,64 +77,83 @@ def test_comparator_offset_cancels():
 
 # CODE PICKER
 def test_bank_law():
-    assert bank_ratio(0) == pytest.approx(0.75)
-    assert bank_ratio(7) == pytest.approx(0.75 + 7 / 30)
-    assert bank_ratio(15) == pytest.approx(1.25)
+    assert bank_ratio(0) == pytest.approx(44 / 60)
+    assert bank_ratio(7) == pytest.approx(58 / 60)
+    assert bank_ratio(15) == pytest.approx(74 / 60)
     for code in (-1, 16, 2.5, None, "7"):
         with pytest.raises(ValueError):
             bank_ratio(code)
 
 
 def test_design_count_picks_design_code():
-    assert pick_code(DESIGN_COUNT, DESIGN_COUNT) == 7
-    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT) == pytest.approx(1.0)
+    assert pick_code(DESIGN_COUNT, DESIGN_COUNT, 0.0) == 7
+    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT, 0.0) == pytest.approx(1.0)
 
 
 def test_picker_moves_the_right_way():
     # a long count means a large RC, which needs less C, so a lower code
-    assert pick_code(1.21 * DESIGN_COUNT, DESIGN_COUNT) == 2
-    assert pick_code(0.81 * DESIGN_COUNT, DESIGN_COUNT) == 14
-    assert pick_code(1.04 * DESIGN_COUNT, DESIGN_COUNT) == 6
-    assert pick_code(0.96 * DESIGN_COUNT, DESIGN_COUNT) == 8
+    assert pick_code(1.21 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 2
+    assert pick_code(0.81 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 14
+    assert pick_code(1.04 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 6
+    assert pick_code(0.96 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 8
 
 
 def test_predicted_ratio_sign():
     # f_u falls with count and with code
-    assert predicted_ugf_ratio(1.1 * DESIGN_COUNT, 7, DESIGN_COUNT) == pytest.approx(1 / 1.1)
-    assert predicted_ugf_ratio(DESIGN_COUNT, 8, DESIGN_COUNT) < 1.0 < predicted_ugf_ratio(DESIGN_COUNT, 6, DESIGN_COUNT)
+    assert predicted_ugf_ratio(1.1 * DESIGN_COUNT, 7, DESIGN_COUNT, 0.0) == pytest.approx(1 / 1.1)
+    assert predicted_ugf_ratio(DESIGN_COUNT, 8, DESIGN_COUNT, 0.0) < 1.0 < predicted_ugf_ratio(DESIGN_COUNT, 6, DESIGN_COUNT, 0.0)
 
 
 def test_picker_is_nearest_in_inverse_capacitance():
-    # between codes 2 and 3, RC 1.180235 times design is nearer code 3 in 1/C
-    # (errors +2.02% and -1.98%), though nearer code 2 in C
-    assert pick_code(1.180235 * DESIGN_COUNT, DESIGN_COUNT) == 3
+    # between codes 2 and 3, RC 1.1839 times design is nearer code 3 in 1/C
+    # (errors +2.06% and -2.02%), though nearer code 2 in C
+    assert pick_code(1.1839 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 3
 
 
 @pytest.mark.parametrize("lower", [1, 2, 6, 7, 13, 14])
 def test_midway_residual_within_half_step(lower):
     upper = lower + 1
     ratio = bank_ratio(7) * (1 / bank_ratio(lower) + 1 / bank_ratio(upper)) / 2
-    half_step = (predicted_ugf_ratio(DESIGN_COUNT, lower, DESIGN_COUNT)
-                 - predicted_ugf_ratio(DESIGN_COUNT, upper, DESIGN_COUNT)) / (2 * ratio)
+    half_step = (predicted_ugf_ratio(DESIGN_COUNT, lower, DESIGN_COUNT, 0.0)
+                 - predicted_ugf_ratio(DESIGN_COUNT, upper, DESIGN_COUNT, 0.0)) / (2 * ratio)
     for nudge in (1 - 1e-6, 1.0, 1 + 1e-6):
         count = ratio * nudge * DESIGN_COUNT
-        code = pick_code(count, DESIGN_COUNT)
+        code = pick_code(count, DESIGN_COUNT, 0.0)
         assert code in (lower, upper)
-        residual = abs(predicted_ugf_ratio(count, code, DESIGN_COUNT) - 1)
+        residual = abs(predicted_ugf_ratio(count, code, DESIGN_COUNT, 0.0) - 1)
         assert residual <= half_step * (1 + 1e-5)
-    assert pick_code(ratio * (1 - 1e-6) * DESIGN_COUNT, DESIGN_COUNT) == upper
-    assert pick_code(ratio * (1 + 1e-6) * DESIGN_COUNT, DESIGN_COUNT) == lower
+    assert pick_code(ratio * (1 - 1e-6) * DESIGN_COUNT, DESIGN_COUNT, 0.0) == upper
+    assert pick_code(ratio * (1 + 1e-6) * DESIGN_COUNT, DESIGN_COUNT, 0.0) == lower
 
 
 def test_picker_clamps_beyond_the_bank():
-    assert pick_code(2.0 * DESIGN_COUNT, DESIGN_COUNT) == 0
-    assert pick_code(0.5 * DESIGN_COUNT, DESIGN_COUNT) == 15
+    assert pick_code(2.0 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 0
+    assert pick_code(0.5 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 15
+
+
+def test_wiring_adds_to_every_code():
+    assert capacitance_pf(7, 0.0) == pytest.approx(58 * UNIT_PF)
+    assert capacitance_pf(0, 1.0) - capacitance_pf(0, 0.0) == pytest.approx(1.0)
+    assert capacitance_pf(15, 1.0) - capacitance_pf(15, 0.0) == pytest.approx(1.0)
+    for wiring in (-0.1, math.nan, None):
+        with pytest.raises(ValueError):
+            capacitance_pf(7, wiring)
+
+
+def test_wiring_lowers_the_prediction():
+    # 1 pF more on x1 at the design count gives f_u 58 U / (58 U + 1 pF) of design
+    ratio = predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT, 1.0)
+    assert ratio == pytest.approx(58 * UNIT_PF / (58 * UNIT_PF + 1.0))
+    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT) < 1.0
+    # so a part at the design count takes a lower code than the bank law alone
+    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 7
+    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 2 * X1_WIRING_PF) == 6
 
 
 @pytest.mark.parametrize("count", [None, 0, -5.0, math.nan, "672"])
 def test_picker_refuses_bad_count(count):
     with pytest.raises(ValueError):
-        pick_code(count, DESIGN_COUNT)
+        pick_code(count, DESIGN_COUNT, 0.0)
 
 
 # ERROR FIGURE
