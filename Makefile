@@ -2,16 +2,27 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 RUN := build/hand
 
-.PHONY: setup main test pytest signoff integrators clean
+.PHONY: setup main plots test pytest signoff integrators crossings cpu layout clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # TRANSISTOR MODULATOR AT TT
+# The main job is 64 + 128 clocks, so that it stays near 5 minutes. The 512-clock
+# figure of the specification is the dc bench's, in signoff and in `make plots`.
+MAIN_CLOCKS := 192
 main: setup
-	benches/hand_run benches/dc/dc.sp tt $(RUN)/main
-	$(PYTHON) benches/dc/mean.py --settle 64 --count 512 --input 0.25 --dir $(RUN)/main
-	$(PYTHON) benches/dc/plot.py $(RUN)/main doc/plots/dc_tt.png
+	@mkdir -p build/main
+	sed 's/^tran 20n [^ ]*/tran 20n 150.011u/' benches/dc/dc.sp > build/main/main.sp
+	benches/hand_run build/main/main.sp tt build/main/run
+	$(PYTHON) benches/dc/mean.py --settle 64 --count 128 --input 0.25 --dir build/main/run
+	$(PYTHON) benches/dc/plot.py build/main/run build/main/dc_tt.png $(MAIN_CLOCKS)
+
+# COMMITTED PLOT, FROM THE FULL dc DECK AT TT
+plots: setup
+	benches/hand_run benches/dc/dc.sp tt build/plots/dc_tt
+	$(PYTHON) benches/dc/mean.py --settle 64 --count 512 --input 0.25 --dir build/plots/dc_tt
+	$(PYTHON) benches/dc/plot.py build/plots/dc_tt doc/plots/dc_tt.png
 
 # WHAT CI RUNS
 test: setup pytest signoff
@@ -19,10 +30,18 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/sinter_pair.toml
-	@echo "== signoff/pending"
-	@cat signoff/pending
+# Both configurations run even when the first fails, and the pending list is printed last
+signoff: layout
+	@status=0; \
+	signoff run signoff/sinter_pair_int1.toml || status=1; \
+	signoff run signoff/sinter_pair.toml || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# TRANSIENT COST, 40 us OF THE dc DECK AT ONE CORNER
+CORNER ?= tt
+cpu:
+	$(PYTHON) benches/cpu/cpu.py --corner $(CORNER)
 
 # INTEGRATOR FIGURES AT EVERY CORNER
 integrators:
@@ -33,6 +52,14 @@ integrators:
 	    grep -E '^(gain_a|gain_dc|ugf_hz|beta|leak_hz) ' $(RUN)/$$block-$$corner/run.log | awk '{printf "%s %s  ", $$1, $$3}' && echo; \
 	  done; \
 	done
+
+# BLOCK DECKS AT THE CROSSINGS, OUTSIDE CI
+crossings:
+	$(PYTHON) benches/crossings/run.py --dir $(RUN)/crossings --out doc/crossings.md
+
+# DRAWN FIRST INTEGRATOR
+layout:
+	$${PYTHON_EXE:-python3} layout/sp_int1.py
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases by hand arithmetic and an ideal loop model, and each finding
 below was recomputed before the plan took its fix. A second reading of the plan
-added the cases S1 to S3. No limit of the specification was eased for any of them.
+added the cases R12 to R14. No limit of the specification was eased for any of them.
 
 The last column names what covers each case in this tree, and says what has not
 been run yet. Figures come from schematic runs unless a row says otherwise.
@@ -113,7 +113,7 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
        periods of TCLK.
      - ``trim`` at slow_cold prints the code and the residual.
        ``tests/test_trim.py`` picks codes midway between steps.
-   * - S1
+   * - R12
      - A 5 mV offset of the replica comparator shifts the trip by about 68 ns, or
        0.7 %, which the budget did not count.
      - blocks trim
@@ -121,7 +121,7 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
        TRIM_SWAP) and the procedure averages the counts.
      - ``trim`` prints both counts. ``tests/test_trim.py`` takes a 5 mV offset and
        a part midway between two codes.
-   * - S2
+   * - R13
      - With VDDA on and IBIAS absent, the loads carry no current, x2 rises to
        2.15 V and int2's off tail sees 1.79 V (1.56 V in int1) at fast_hot.
      - over the 1.5 V Vce limit
@@ -131,7 +131,7 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - ``bias_absent`` at every corner (IBIAS absent, then late, then removed)
        against the project's row ``vce_bias_absent``. Hand runs gave 1.06, 1.14
        and 1.11 V at tt, slow_cold and fast_hot.
-   * - S3
+   * - R14
      - A 10-bit count wraps at 1023 inside the trim range, and a wrapped count
        picks code 15 for a slow part.
      - blocks trim
@@ -141,7 +141,124 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - ``tests/test_trim.py`` rejects a saturated count. The counter logic is not
        built yet.
 
+Review of the first transistor landing
+--------------------------------------
+
+The netlists, the main decks, the configuration and the CPU record of the first
+transistor landing were read again, and the figures were rerun with ``signoff
+sim`` or hand runs of the ``dc`` deck (schematic). The plan for the drawn first
+integrator was read by two reviewers who had no part in it (cases P1 to P6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The whole-modulator transient costs 3 to 6 CPU s per simulated us, with
+       230 time points a clock. The default tolerance stops with "timestep too
+       small" during the start-up overload.
+     - blocks landing
+     - Breakpoints every 0.5 ns for 10 ns after each rising clock edge and after
+       the falling edge, so the step restarts small at each decision. KLU, and
+       1 Tohm node shunts for the operating point. Default reltol, no step
+       limit (``doc/failures/transient_default_tolerance.md``). A sharper
+       ``clk_late`` was tried and not kept.
+     - ``make cpu`` and ``doc/cpu_time.md``. The 1.0 CPU s/us aim is not met
+       (about 3 CPU s/us at tt on a loaded machine, half the cost before).
+   * - S2
+     - The largest npn13G2 Vce in overload is 1.47 V at fast_hot, 2 % under the
+       limit, with the cascode gate a fixed fraction of VDDA.
+     - margin
+     - Not fixed. A lower cascode gate ratio was not run through the overload
+       deck at the three corners.
+     - ``overload`` at every corner against the ``vce`` row.
+   * - S3
+     - Offset sigma 1.66 mV against 2 mV, inside the spread of a 30-sample
+       estimate.
+     - margin
+     - The pair array is drawn common-centroid with dummies
+       (``layout/sp_int1.py``), and ``offset`` runs on the extracted integrator.
+     - ``offset`` on the extracted integrator (``doc/layout_int1.md``).
+   * - S4
+     - Untrimmed f_u spans -17.7 % to +23.2 %, so the trim picks codes 2 and 14
+       of 0 to 15, before extraction moves every code.
+     - margin
+     - The bank table of the procedure counts the wiring capacitance of the
+       extracted x1 nodes (``measure/trim.py``).
+     - ``trim`` on the extracted integrator at every corner.
+   * - S5
+     - The README's untrimmed spread disagreed with the ``trim`` bench.
+     - docs
+     - Each figure in the README names the run that made it.
+     - README.
+   * - S6
+     - ``make main`` took 30 minutes and overwrote a committed plot.
+     - use
+     - ``make main`` runs 64 + 192 clocks into ``build/main``. ``make plots``
+       remakes the committed plot from the full deck.
+     - ``make main``.
+   * - S7
+     - The drift of f_u over temperature after the 27 C trim was not reported.
+     - spec
+     - ``trim`` also prints f_u at -40 and 85 C with the code picked at 27 C.
+     - ``trim`` at every corner.
+   * - S8
+     - The crossings of the specification's ranges were not run.
+     - spec
+     - ``make crossings`` runs each block's short decks at four crossings and
+       writes ``doc/crossings.md``. It found the leak-compensation loop gain
+       following the HBT current gain: beta 0.923 at ff with wcs passives and a
+       mean leak pole of 4.5 kHz at ss with bcs passives. Not mended; listed in
+       ``signoff/pending``.
+     - ``doc/crossings.md``.
+   * - S9
+     - Device comments mixed ``;`` and ``$``.
+     - style
+     - Every netlist uses ``;``.
+     - Reading of ``spice/``.
+   * - S10
+     - The bias detector's XQD sits saturated while converting and draws 32 nA
+       of base current from the IBIAS node.
+     - minor
+     - Not fixed. XQD is the sink of a current comparison that it wins, so it
+       saturates by design. The extra 19 nA is 0.2 % of IBIAS and moves the
+       tails by about that, not the pair gain.
+     - Operating point of ``sp_bias`` alone.
+   * - P1
+     - On two cores, stage 3's 6,900 simulated us of transients at 3 CPU s/us
+       take over 100 minutes before DRC, LVS and the flow.
+     - blocks landing
+     - As S1, and the whole CI's CPU minutes are recorded.
+     - ``doc/cpu_time.md``. Not met at 1.0 CPU s/us.
+   * - P3
+     - Extraction adds wiring capacitance on x1 that the replica does not see,
+       which moves every residual.
+     - costs trim margin
+     - The layout keeps each x1 node's wiring small and the procedure's C(code)
+       table counts it.
+     - ``trim`` on the extracted integrator.
+   * - P5
+     - A fixed part of 45 half-LSB units cannot split into two equal
+       orientations.
+     - minor
+     - 44 fixed units, so C(code) = C_span (44/60 + code/30), plus and minus
+       25.4 % in equal steps, with the unit set so that C(7) is unchanged.
+     - ``layout/sp_int1.py`` and LVS of the drawn integrator.
+   * - P6
+     - The leak-compensation loop's stability was not shown. At beta = 1 the
+       integrator latches.
+     - spec
+     - ``stability`` prints beta and the leak pole of both integrators by
+       double injection, with the loading kept, against the project's rows
+       ``leak_beta`` (every corner) and ``leak_beta_mismatch`` (30 samples).
+     - ``stability`` at every corner and over 30 samples.
+
 Not checked
 -----------
 
-No reviewer estimated CPU time. The bench times at tt are in ``doc/cpu_time.md``.
+No reviewer of the first plan estimated CPU time. The transient costs are in ``doc/cpu_time.md``.

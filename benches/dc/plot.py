@@ -13,16 +13,17 @@ from measure.spice_io import read_figures, read_wrdata
 
 FIRST_EDGE_S = 11e-9
 PERIOD_S = 781.25e-9
-CLOCKS = 576
+SETTLE = 64
 
 run, image = Path(sys.argv[1]), Path(sys.argv[2])
+clocks = int(sys.argv[3]) if len(sys.argv) > 3 else 576
 vdd = read_figures((run / "run.log").read_text(), ["vdd_v"])["vdd_v"]
 (time, up), (_, dn) = read_wrdata(run / "codes.txt", pairs=2)
-codes = sample_codes(time, up, dn, FIRST_EDGE_S, PERIOD_S, CLOCKS, vdd / 2)
+codes = sample_codes(time, up, dn, FIRST_EDGE_S, PERIOD_S, clocks, vdd / 2)
 (time_y, y1), (_, y2) = read_wrdata(run / "integrators.txt", pairs=2)
 
 figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
-clock_us = (FIRST_EDGE_S + np.arange(CLOCKS) * PERIOD_S) * 1e6
+clock_us = (FIRST_EDGE_S + np.arange(clocks) * PERIOD_S) * 1e6
 axes[0].step(clock_us, codes, where="post", lw=0.8)
 axes[0].set_ylabel("code")
 axes[0].set_yticks([-1, 0, 1])
@@ -34,8 +35,9 @@ axes[2].axhline(-40, color="gray", lw=0.5, ls="--")
 axes[2].set_ylabel("y2' (mV)")
 axes[2].set_xlabel("time (us)")
 for axis in axes:
-    axis.axvline(clock_us[64], color="gray", lw=0.5)
-axes[0].set_title("Transistor modulator at tt, +0.25 FS, mean of clocks 64 to 575 = %.4f" % codes[64:].mean(),
+    axis.axvline(clock_us[SETTLE], color="gray", lw=0.5)
+axes[0].set_title("Transistor modulator at tt, +0.25 FS, mean of clocks %d to %d = %.4f"
+                  % (SETTLE, clocks - 1, codes[SETTLE:].mean()),
                   fontsize=9)
 figure.tight_layout()
 image.parent.mkdir(parents=True, exist_ok=True)

@@ -29,7 +29,7 @@ Every figure below is from a schematic simulation with estimated wire loads, in 
 | First integrator offset, sigma of 30 samples (mV) | 2 | 1.66 | | | `offset` |
 | f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.17 | -0.98 | -0.30 | `trim` |
 
-The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). Untrimmed, it spreads from -16.7 % (slow_cold) to +20.9 % (fast_hot) at 27 C. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason, and CI prints it.
+The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). Untrimmed, it spreads from -17.6 % (slow_cold) to +23.2 % (fast_hot) at 27 C, in `signoff sim --schematic` runs of the `trim` bench at the three corners (schematic). The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason, and CI prints it.
 
 ![Code and both integrator outputs at tt](doc/plots/dc_tt.png)
 
