@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -11,14 +13,63 @@ COUNT_LIMIT = 1023                      # 10-bit counter stops here
 # Averaged replica count at tt, 27 C, taken as the design RC
 REPLICA_DESIGN_COUNT = 672.0
 
-# C(CODE) OF THE DRAWN FIRST INTEGRATOR
-# The replica does not see the wiring on x1, so the table adds it to every code.
-# From build/signoff/sinter_pair_int1/netlists/sp_int1.spice: 788 fF between x1p
-# and x1n, and 638 and 787 fF from each to other nets, which count a quarter each
-# as a floating load.
+# C(CODE) OF THE FIRST INTEGRATOR
+# The replica does not see the wiring on x1, so the table adds the extracted wiring of
+# sp_int1 to every code: the capacitance between x1p and x1n in full, and a quarter of
+# each node's capacitance to other nets, as a floating load. The schematic has none.
 UNIT_PF = 1.117                         # cap_cmim 27.235 um square
-X1_WIRING_PF = 0.788 + (0.638 + 0.787) / 4
 DESIGN_PF = 58 * UNIT_PF                # C(7) of the schematic, which gives the design f_u
+X1_NODES = ("xp", "xn")
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def _farads(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnu]?)[fF]?", text)
+    if not match:
+        raise ValueError(f"capacitance {text!r} not understood")
+    return float(match.group(1)) * SCALE.get(match.group(2).lower(), 1.0)
+
+
+def _netlist_lines(path, depth=0):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r"(?i)^\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if include and depth < 2:
+            lines += _netlist_lines(path.parent / include.group(1), depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def x1_wiring_pf(netlist, cell="sp_int1"):
+    """Floating wiring capacitance on x1 in the netlist that a run simulates, in pF."""
+    inside = found = False
+    total = 0.0
+    for line in _netlist_lines(netlist):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside = found = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(fields) < 4:
+                raise ValueError(f"capacitor line {line!r} is short")
+            ends = {fields[1].lower(), fields[2].lower()}
+            value = _farads(fields[3])
+            if ends == set(X1_NODES):
+                total += value
+            elif ends & set(X1_NODES):
+                total += value / 4
+    if not found:
+        raise ValueError(f"{netlist}: no subcircuit {cell}")
+    return total * 1e12
 
 
 def count_from_time(trip_s):
@@ -74,14 +125,14 @@ def bank_ratio(code):
     return float(_bank_ratio(code))
 
 
-def capacitance_pf(code, wiring_pf=X1_WIRING_PF):
+def capacitance_pf(code, wiring_pf=0.0):
     """Floating capacitance on x1 at a code, units and wiring."""
     if not (isinstance(wiring_pf, (int, float)) and math.isfinite(wiring_pf) and wiring_pf >= 0):
         raise ValueError(f"bad wiring capacitance {wiring_pf!r}")
     return 60 * UNIT_PF * bank_ratio(code) + wiring_pf
 
 
-def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT, wiring_pf=X1_WIRING_PF):
+def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT, wiring_pf=0.0):
     """f_u / design expected at a code, for a part whose replica gave count.
 
     The count is proportional to RC, and f_u to 1 / (R C(code)).
@@ -92,7 +143,7 @@ def predicted_ugf_ratio(count, code, design_count=REPLICA_DESIGN_COUNT, wiring_p
     return (design_count / count) * DESIGN_PF / capacitance_pf(code, wiring_pf)
 
 
-def pick_code(count, design_count=REPLICA_DESIGN_COUNT, wiring_pf=X1_WIRING_PF):
+def pick_code(count, design_count=REPLICA_DESIGN_COUNT, wiring_pf=0.0):
     """Code whose f_u lies nearest the design value.
 
     Nearest in f_u is nearest in 1/C, not in C, which matters at the low codes

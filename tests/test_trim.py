@@ -1,11 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.trim import (
-    COUNT_LIMIT, TCLK_PERIOD_S, UNIT_PF, X1_WIRING_PF, averaged_count, bank_ratio, capacitance_pf,
-    checked_count, count_from_time, error_pct, pick_code, predicted_ugf_ratio)
+    COUNT_LIMIT, TCLK_PERIOD_S, UNIT_PF, averaged_count, bank_ratio, capacitance_pf,
+    checked_count, count_from_time, error_pct, pick_code, predicted_ugf_ratio, x1_wiring_pf)
 
 DESIGN_COUNT = 672.0
 PERIOD_NS = 1e3 / 81.92
@@ -144,10 +145,10 @@ def test_wiring_lowers_the_prediction():
     # 1 pF more on x1 at the design count gives f_u 58 U / (58 U + 1 pF) of design
     ratio = predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT, 1.0)
     assert ratio == pytest.approx(58 * UNIT_PF / (58 * UNIT_PF + 1.0))
-    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT) < 1.0
+    assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT, 0.5) < 1.0
     # so a part at the design count takes a lower code than the bank law alone
     assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 7
-    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 2 * X1_WIRING_PF) == 6
+    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 2.3) == 6
 
 
 @pytest.mark.parametrize("count", [None, 0, -5.0, math.nan, "672"])
@@ -163,3 +164,50 @@ def test_error_pct_sign_and_scale():
     for measured, design in ((None, 60e3), (60e3, 0.0), (math.nan, 60e3)):
         with pytest.raises(ValueError):
             error_pct(measured, design)
+
+
+# WIRING FROM THE NETLIST
+EXTRACTED = """* extracted
+.subckt sp_int1 inp inn xp xn vssa
+Cw0 xp xn 8e-13
+Cw1 xp vssa 4e-13
+Cw2 b0p xn 2e-13
+Cw3 b0p b0n 5e-13
+.ends
+.subckt sp_int2 xp xn vssa
+Cw0 xp xn 9e-12
+.ends
+"""
+
+
+def test_wiring_of_an_extracted_netlist(tmp_path):
+    # 0.8 pF across x1 in full, 0.4 and 0.2 pF to other nets a quarter each, and
+    # the other integrator and the nets away from x1 not at all
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    assert x1_wiring_pf(netlist) == pytest.approx(0.8 + (0.4 + 0.2) / 4)
+
+
+def test_wiring_follows_includes_and_suffixes(tmp_path):
+    (tmp_path / "int1.spice").write_text(EXTRACTED.replace("8e-13", "800f"))
+    netlist = tmp_path / "netlist.inc"
+    netlist.write_text(f".include {tmp_path / 'int1.spice'}\n")
+    assert x1_wiring_pf(netlist) == pytest.approx(0.95)
+
+
+def test_schematic_has_no_wiring():
+    schematic = Path(__file__).resolve().parents[1] / "spice" / "sp_int1.spice"
+    assert x1_wiring_pf(schematic) == 0.0
+
+
+def test_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        x1_wiring_pf(tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt sp_int2 xp xn\n.ends\n")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        x1_wiring_pf(other)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(EXTRACTED.replace("4e-13", "4x"))
+    with pytest.raises(ValueError):
+        x1_wiring_pf(garbled)

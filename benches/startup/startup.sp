@@ -19,13 +19,7 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM, FROM THE END OF THE RAMP
-* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
-* 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
-* small, so the solver never strides into a comparator decision or reset.
-VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
-+ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
-+ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
-+ 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
+VCLK clk_s 0 pulse(0 {vdd} 10.01u 2n 2n 388.625n 781.25n)
 RCLK clk_s clk 50
 
 * CODE 7, TRIM REPLICA OFF
@@ -40,15 +34,12 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-* KLU factors this matrix several times faster than the default solver at slow_cold.
-* The 1 Tohm shunts give a DC path to the nodes that have none at the first Newton
-* iteration (the disabled replica's resistor chains, the DAC far ends), without which
-* the operating point fails with KLU at fast_hot.
-.options method=gear klu rshunt=1e12
+* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(xmod.xint1.et1) v(xmod.xint2.et1)
-tran 20n 60u
+tran 20n 60u 0 3n
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
 wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)

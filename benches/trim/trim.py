@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from measure.spice_io import read_figures, read_wrdata  # noqa: E402
 from measure.trim import (  # noqa: E402
     REPLICA_DESIGN_COUNT, averaged_count, count_from_time, error_pct, pick_code,
-    predicted_ugf_ratio)
+    predicted_ugf_ratio, x1_wiring_pf)
 from measure.ugf import unity_gain_hz  # noqa: E402
 from model.loop import INT1_UGF_HZ, TRIM_DESIGN_CODE  # noqa: E402
 
@@ -191,9 +191,11 @@ def main(argv=None):
         count = averaged_count(count_low, count_high)
         print(f"count = {count:g}")
 
-        code = pick_code(count)
+        wiring_pf = x1_wiring_pf(netlist)
+        print(f"x1_wiring_pf = {wiring_pf:.4f}")
+        code = pick_code(count, wiring_pf=wiring_pf)
         print(f"code = {code}")
-        print(f"predicted_error_signed_pct = {100 * (predicted_ugf_ratio(count, code) - 1):.3f}")
+        print(f"predicted_error_signed_pct = {100 * (predicted_ugf_ratio(count, code, wiring_pf=wiring_pf) - 1):.3f}")
 
         ugf_hz, pair_gain = int1_ugf_hz(run_dir, header, netlist, code)
         untrimmed_hz, _ = int1_ugf_hz(run_dir, header, netlist, TRIM_DESIGN_CODE)
