@@ -169,7 +169,10 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        limit (``doc/failures/transient_default_tolerance.md``). A sharper
        ``clk_late`` was tried and not kept.
      - ``make cpu`` and ``doc/cpu_time.md``. The 1.0 CPU s/us aim is not met
-       (about 3 CPU s/us at tt on a loaded machine, half the cost before).
+       (about 3 CPU s/us on a loaded machine, half the cost before at tt and a
+       third at slow_cold). On the extracted integrator two decks still
+       stopped, so the models configuration simulates the schematic
+       integrator (``signoff/pending``).
    * - S2
      - The largest npn13G2 Vce in overload is 1.47 V at fast_hot, 2 % under the
        limit, with the cascode gate a fixed fraction of VDDA.
@@ -183,14 +186,17 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - margin
      - The pair array is drawn common-centroid with dummies
        (``layout/sp_int1.py``), and ``offset`` runs on the extracted integrator.
-     - ``offset`` on the extracted integrator (``doc/layout_int1.md``).
+     - ``offset`` in CI on the schematic. A ``signoff sim`` run on the
+       extracted integrator gave 1.60 mV (``doc/layout_int1.md``), so the
+       1.5 mV aim is missed.
    * - S4
      - Untrimmed f_u spans -17.7 % to +23.2 %, so the trim picks codes 2 and 14
        of 0 to 15, before extraction moves every code.
      - margin
-     - The bank table of the procedure counts the wiring capacitance of the
-       extracted x1 nodes (``measure/trim.py``).
-     - ``trim`` on the extracted integrator at every corner.
+     - The procedure reads the x1 wiring from the netlist it simulates and
+       counts it in C(code) (``measure/trim.py``).
+     - ``trim`` at every corner. On the extracted integrator the codes were
+       6, 1 and 13, so one spare code is left at slow_cold.
    * - S5
      - The README's untrimmed spread disagreed with the ``trim`` bench.
      - docs
@@ -239,9 +245,11 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - Extraction adds wiring capacitance on x1 that the replica does not see,
        which moves every residual.
      - costs trim margin
-     - The layout keeps each x1 node's wiring small and the procedure's C(code)
-       table counts it.
-     - ``trim`` on the extracted integrator.
+     - The procedure's C(code) table counts the wiring that it reads from the
+       simulated netlist. The layout leaves 0.42 to 0.51 pF to VSSA and
+       0.79 pF across x1, over the 100 fF aim.
+     - ``trim``, and its tests of an extracted netlist in
+       ``tests/test_trim.py``.
    * - P5
      - A fixed part of 45 half-LSB units cannot split into two equal
        orientations.

@@ -13,9 +13,13 @@ Every ngspice run uses one thread. `make cpu CORNER=...` runs the first 40 us of
 | | slow_cold | 2.89 | 211 | 3.93 |
 | | fast_hot | 3.07 | 214 | 3.87 |
 
-The "before" decks are those of the first transistor landing, run from a copy of that tree. In the "before" run at slow_cold the matrix factorisation took 35 % of the CPU (139 of 398 s), against 10 % with KLU. The full decks gave the same cost as their first 40 us: the whole `dc` deck at tt (450 us) took 1395 CPU s (3.10 CPU s/us) and the whole `overload` deck at fast_hot (600 us) 1849 CPU s (3.08 CPU s/us).
+`startup` and `bias_absent` keep the settings of the first landing (reltol=1e-4, a 2 or 3 ns step limit), because they were not run through with the new ones. The "before" decks are those of the first transistor landing, run from a copy of that tree. In the "before" run at slow_cold the matrix factorisation took 35 % of the CPU (139 of 398 s), against 10 % with KLU. The full decks gave the same cost as their first 40 us: the whole `dc` deck at tt (450 us) took 1395 CPU s (3.10 CPU s/us) and the whole `overload` deck at fast_hot (600 us) 1849 CPU s (3.08 CPU s/us).
 
 The aim of 1.0 CPU s per simulated us is not met. Matrix load takes 77 % of the CPU, and a profile of the tt deck (perf, 25 s of a run) puts about 40 % of all CPU time in the PSP MOS model. Each clock still needs about 210 time points, most of them in the 10 ns after the rising edge and the 4 ns after the falling edge, where both comparators decide, reset and drive the decoder and DACs.
+
+## Extracted first integrator
+
+In one `signoff run` with the extracted first integrator, the whole `dc` deck at tt took 38 minutes of wall time against 23 minutes for the schematic hand run, on the same machine with six to eight simulations running. Two decks stopped with "timestep too small" and one operating point failed (`doc/failures/transient_default_tolerance.md`), so no CPU figure per simulated us on the extracted integrator is recorded. The 1.0 CPU s/us aim on the extracted integrator is not met.
 
 ## Attempts
 
