@@ -15,40 +15,49 @@ Rpos feeds each stage's level-shifted output back to its own node with positive 
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads, in one `signoff run` of `signoff/sinter_pair.toml`. None comes from an extracted layout yet, and the behavioural model is not built yet. The limit column is the specification's.
+The limit column is the specification's. The models configuration still simulates every block, `sp_int1` included, as its schematic, because the whole-modulator decks did not run through on the extracted first integrator (`signoff/pending`, `sp_int1_in_models`). The extracted columns take the first integrator from `layout/sp_int1.py` with every other block as its schematic. The behavioural model is not built yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-| --- | --- | --- | --- | --- | --- |
-| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.195 | 0.195 | 0.195 | `dc` |
-| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.195 | 0.000 | `overload` |
-| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 1.13 | 1.47 | `overload` |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 1.06 | 1.14 | 1.11 | `bias_absent` |
-| Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | `startup` |
-| Supply power including IBIAS and VREF (mW) | 2.5 | 0.795 | | | `power` |
-| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | `noise` |
-| First integrator offset, sigma of 30 samples (mV) | 2 | 1.66 | | | `offset` |
-| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.17 | -0.98 | -0.30 | `trim` |
+| Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.000 | 0.000 | 0.000 | 0.000 (a) | stopped (a) | no op (a) | `dc` |
+| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.000 | 0.195 | | | | `overload` |
+| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 0.81 | 1.47 | | | | `overload` |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 0.99 | 0.86 | 1.11 | 0.99 (a) | 0.86 (a) | stopped (a) | `bias_absent` |
+| Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | | | | `startup` |
+| Supply power including IBIAS and VREF (mW) | 2.5 | 0.793 | | | 0.789 (a) | | | `power` |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | 16.8 | 15.3 | 17.1 | `noise` |
+| First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.60 (b) | | | `offset` |
+| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | +0.78 (b) | +0.67 (b) | +0.02 (b) | `trim` |
+| Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | | | | `stability` |
 
-The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). Untrimmed, it spreads from -17.6 % (slow_cold) to +23.2 % (fast_hot) at 27 C, in `signoff sim --schematic` runs of the `trim` bench at the three corners (schematic). The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell and fault that is not met or not built yet, with its reason, and CI prints it.
+The schematic columns and the extracted noise column come from the `.ci/run` on a clean clone of the tree that holds this table (the extracted noise row is judged by `signoff/sinter_pair_int1.toml`). Figures marked (a) come from an earlier whole `signoff run` on a clean clone, before the trim procedure read its wiring from the netlist and with `sp_int1`'s layout key in the models configuration, in which `dc` at slow_cold and `bias_absent` at fast_hot stopped with "timestep too small" and the `dc` operating point at fast_hot failed, and which was stopped before its other rows were judged. Figures marked (b) come from `signoff sim` runs with that layout key. A blank cell was not run.
+
+The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -2.6 % (tt), -19.5 % (slow_cold) and +19.8 % (fast_hot), and the codes picked are 6, 1 and 13. With the 27 C code, f_u moves by +1.2 to +2.2 % at -40 C and by -0.6 to -1.2 % at 85 C (`signoff sim` runs with the layout key, extracted). On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14, in the `.ci/run` above. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
+
+The drawn first integrator, its floorplan and its extracted figures are described in `doc/layout_int1.md`. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the transient's CPU cost in `doc/cpu_time.md`.
 
 ![Code and both integrator outputs at tt](doc/plots/dc_tt.png)
 
-The plot is made by `benches/dc/plot.py` from the `dc` run at tt of the same `signoff run` (schematic).
+The plot is made by `benches/dc/plot.py` (`make plots`) from the `dc` deck at tt on the schematic. It was made by the first transistor landing's decks and not remade since.
+
+![First integrator layout](doc/plots/sp_int1_layout.png)
 
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine of this project's kind, from the repository root:
 
 ```
-make main     # transistor modulator at tt: 512-clock mean and doc/plots/dc_tt.png (about 30 min)
-make test     # what .ci/run calls: unit tests, then signoff run (about 80 min on 8 cores)
+make main     # transistor modulator at tt on the schematic: 128-clock mean and build/main/dc_tt.png (7.5 min)
+make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (54 min on 8 cores)
 ```
+
+`make main` writes only under `build/`. It took 7.5 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from the full `dc` deck, `make cpu CORNER=tt` measures the transient's cost, `make layout` draws the first integrator and `make crossings` runs the block decks at the crossings (outside CI).
 
 The project needs these tools, which the machine provides:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3 with the packages in `requirements.txt`, which `make setup` installs.
+- Python 3 with the packages in `requirements.txt`, which `make setup` installs, and the klayout module (`$PYTHON_EXE` or `python3`) for the layout.
 
 `benches/hand_run DECK CORNER RUNDIR` runs one deck at one corner outside signoff, with the kit's set-up copied beside it, for design work.
 
@@ -60,6 +69,7 @@ The project needs these tools, which the machine provides:
 | `benches/` | One folder per bench: plain ngspice decks, their post scripts and the command benches |
 | `measure/` | Measurements the benches use, each with tests in `tests/` |
 | `model/` | Loop design from the target NTF (`model/loop_design.py`) |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `layout/` | The klayout.db script of the drawn first integrator and its plot |
+| `signoff/` | Both configurations, the locked limits and the pending list |
 | `doc/` | Design review, design failure notes, CPU times and recorded runs |
 | `tests/` | Unit tests, cases written by the project (`tests/cases/`) and planted faults (`tests/faults/`) |

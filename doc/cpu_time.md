@@ -41,8 +41,8 @@ The kept settings give a `dc` mean error of -0.1953 % FS at tt (mean code 127/51
 
 ## Whole CI
 
-The whole `.ci/run` is recorded below from its run on a clean clone.
+One `.ci/run` on a clean clone with an empty HOME, on this 8-core machine with nothing else running, took 54.4 minutes of wall time and 288 CPU minutes (17,224 s user and 53 s system, from `/usr/bin/time`), with the models configuration on the schematic integrator. The faults took 18 minutes of it, most of them the faulty `dc` run at tt. That misses both aims: 45 minutes on 8 cores, and 200 CPU minutes, under which a 2-core machine would finish within CI's 120 minutes. On two cores this run would take about 145 minutes.
 
 ## Stage 3
 
-Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 8,300 CPU s (140 CPU minutes) at 3.1 CPU s/us.
+Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 8,300 CPU s (140 CPU minutes) at 3.1 CPU s/us, on top of the 288 CPU minutes above.
