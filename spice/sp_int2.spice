@@ -63,7 +63,7 @@ XC2N22 xn xp cap_cmim w=17.505u l=17.505u
 * TRIM BANK
 * Same split halves as in sp_int1, so one code moves both time constants alike.
 XCB0P1 xp b0p cap_cmim w=17.505u l=17.505u          ; bit 0 half, 1 unit
-XMB0P b0p t0 xn vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; 1u per unit switched, as in sp_int1
+XMB0P b0p t0 xn vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; 1u per unit switched, half of sp_int1 for a unit of 0.41 times its size
 XCB0N1 xn b0n cap_cmim w=17.505u l=17.505u
 XMB0N b0n t0 xp vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u
 XCB1P1 xp b1p cap_cmim w=17.505u l=17.505u          ; bit 1 half, 2 units
