@@ -263,7 +263,9 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - spec
      - ``stability`` prints beta and the leak pole of both integrators by
        double injection, with the loading kept, against the project's rows
-       ``leak_beta`` (every corner) and ``leak_beta_mismatch`` (30 samples).
+       ``leak_beta`` (every corner), ``leak_beta_mismatch`` (30 samples) and
+       ``leak_beta_low`` (the smaller beta at least 0.80). With Rpos2 opened in
+       a copy, beta2 read 5e-15 and only ``leak_beta_low`` failed.
      - ``stability`` at every corner and over 30 samples.
 
 Not checked

@@ -110,10 +110,11 @@ let loop2 = (ac2.return2_v * return2_i - 1) / (ac2.return2_v + return2_i - 2)
 let beta1 = real(loop1)
 let beta2 = real(loop2)
 let beta_max = max(beta1, beta2)
+let beta_min = min(beta1, beta2)
 let leak_mean_hz = (ac1.leak1_hz + ac1.leak2_hz) / 2
 let gain1_dc = ac1.gain1_dc
 let gain2_dc = ac1.gain2_dc
 print gain1_dc gain2_dc leak_mean_hz
-print beta1 beta2 beta_max
+print beta1 beta2 beta_max beta_min
 .endc
 .end

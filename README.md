@@ -29,8 +29,9 @@ The limit column is the specification's. The models configuration still simulate
 | First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.60 (b) | | | `offset` |
 | f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | +0.78 (b) | +0.67 (b) | +0.02 (b) | `trim` |
 | Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | | | | `stability` |
+| Smallest leak-compensation loop gain beta (project's row, minimum) | 0.80 | 0.863 | 0.867 | 0.882 | | | | `stability` (c) |
 
-The schematic columns and the extracted noise column come from the `.ci/run` on a clean clone of the tree that holds this table (the extracted noise row is judged by `signoff/sinter_pair_int1.toml`). Figures marked (a) come from an earlier whole `signoff run` on a clean clone, before the trim procedure read its wiring from the netlist and with `sp_int1`'s layout key in the models configuration, in which `dc` at slow_cold and `bias_absent` at fast_hot stopped with "timestep too small" and the `dc` operating point at fast_hot failed, and which was stopped before its other rows were judged. Figures marked (b) come from `signoff sim` runs with that layout key. A blank cell was not run.
+The schematic columns and the extracted noise column come from the `.ci/run` on a clean clone of the tree that holds this table (the extracted noise row is judged by `signoff/sinter_pair_int1.toml`). Figures marked (a) come from an earlier whole `signoff run` on a clean clone, before the trim procedure read its wiring from the netlist and with `sp_int1`'s layout key in the models configuration, in which `dc` at slow_cold and `bias_absent` at fast_hot stopped with "timestep too small" and the `dc` operating point at fast_hot failed, and which was stopped before its other rows were judged. Figures marked (b) come from `signoff sim` runs with that layout key. Figures marked (c) come from `signoff sim signoff/sinter_pair.toml stability` after that CI run, because the row was added later. A blank cell was not run.
 
 The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -2.6 % (tt), -19.5 % (slow_cold) and +19.8 % (fast_hot), and the codes picked are 6, 1 and 13. With the 27 C code, f_u moves by +1.2 to +2.2 % at -40 C and by -0.6 to -1.2 % at 85 C (`signoff sim` runs with the layout key, extracted). On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14, in the `.ci/run` above. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
 
