@@ -8,14 +8,14 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # TRANSISTOR MODULATOR AT TT
-# The main job is 64 + 128 clocks, so that it stays near 5 minutes. The 512-clock
+# The main job is 32 + 128 clocks, so that it stays under 5 minutes. The 512-clock
 # figure of the specification is the dc bench's, in signoff and in `make plots`.
-MAIN_CLOCKS := 192
+MAIN_CLOCKS := 160
 main: setup
 	@mkdir -p build/main
-	sed 's/^tran 20n [^ ]*/tran 20n 150.011u/' benches/dc/dc.sp > build/main/main.sp
+	sed 's/^tran 20n [^ ]*/tran 20n 125.011u/' benches/dc/dc.sp > build/main/main.sp
 	benches/hand_run build/main/main.sp tt build/main/run
-	$(PYTHON) benches/dc/mean.py --settle 64 --count 128 --input 0.25 --dir build/main/run
+	$(PYTHON) benches/dc/mean.py --settle 32 --count 128 --input 0.25 --dir build/main/run
 	$(PYTHON) benches/dc/plot.py build/main/run build/main/dc_tt.png $(MAIN_CLOCKS)
 
 # COMMITTED PLOT, FROM THE FULL dc DECK AT TT
@@ -39,9 +39,10 @@ signoff: layout
 	exit $$status
 
 # TRANSIENT COST, 40 us OF THE dc DECK AT ONE CORNER
+# NETLIST=build/extracted/sp_int1.spice runs it on the extracted first integrator
 CORNER ?= tt
 cpu:
-	$(PYTHON) benches/cpu/cpu.py --corner $(CORNER)
+	$(PYTHON) benches/cpu/cpu.py --corner $(CORNER) $(if $(NETLIST),--netlist $(NETLIST) --dir build/cpu/$(CORNER)-extracted)
 
 # INTEGRATOR FIGURES AT EVERY CORNER
 integrators:

@@ -169,10 +169,11 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        limit (``doc/failures/transient_default_tolerance.md``). A sharper
        ``clk_late`` was tried and not kept.
      - ``make cpu`` and ``doc/cpu_time.md``. The 1.0 CPU s/us aim is not met
-       (about 3 CPU s/us on a loaded machine, half the cost before at tt and a
-       third at slow_cold). On the extracted integrator two decks still
-       stopped, so the models configuration simulates the schematic
-       integrator (``signoff/pending``).
+       (2.1 to 2.6 CPU s/us on a loaded machine, schematic and extracted).
+       The extracted integrator's stops came from its shorted pair dummies
+       (``doc/failures/extracted_dummy_self_heating.md``). The models
+       configuration simulates the extracted integrator, and gmin of 10 pS
+       lets its operating point converge at fast_hot.
    * - S2
      - The largest npn13G2 Vce in overload is 1.47 V at fast_hot, 2 % under the
        limit, with the cascode gate a fixed fraction of VDDA.
@@ -186,9 +187,8 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - margin
      - The pair array is drawn common-centroid with dummies
        (``layout/sp_int1.py``), and ``offset`` runs on the extracted integrator.
-     - ``offset`` in CI on the schematic. A ``signoff sim`` run on the
-       extracted integrator gave 1.60 mV (``doc/layout_int1.md``), so the
-       1.5 mV aim is missed.
+     - ``offset`` in CI on the extracted integrator. A ``signoff sim`` run
+       gave 1.5003 mV, so the 1.5 mV aim is missed by a hair.
    * - S4
      - Untrimmed f_u spans -17.7 % to +23.2 %, so the trim picks codes 2 and 14
        of 0 to 15, before extraction moves every code.
@@ -205,8 +205,9 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
    * - S6
      - ``make main`` took 30 minutes and overwrote a committed plot.
      - use
-     - ``make main`` runs 64 + 192 clocks into ``build/main``. ``make plots``
-       remakes the committed plot from the full deck.
+     - ``make main`` runs 32 + 128 clocks into ``build/main`` (3.8 minutes on
+       a loaded machine). ``make plots`` remakes the committed plot from the
+       full deck.
      - ``make main``.
    * - S7
      - The drift of f_u over temperature after the 27 C trim was not reported.
@@ -266,7 +267,11 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        ``leak_beta`` (every corner), ``leak_beta_mismatch`` (30 samples) and
        ``leak_beta_low`` (the smaller beta at least 0.80). With Rpos2 opened in
        a copy, beta2 read 5e-15 and only ``leak_beta_low`` failed.
-     - ``stability`` at every corner and over 30 samples.
+     - ``stability`` at every corner and over 30 samples at tt. A
+       ``signoff sim`` run on the extracted first integrator also drew the 30
+       samples at slow_cold and fast_hot, outside the row. One sample at
+       fast_hot reached 0.931 in int2, over the 0.92 bound, so int2's margin
+       at fast_hot with mismatch is thin (``crossing_leak_beta``).
 
 Not checked
 -----------

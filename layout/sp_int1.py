@@ -39,6 +39,20 @@ kit_cells = db.Layout()
 kit_cells.read(str(PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
 NPN = layout.create_cell("npn13G2_pr")
 NPN.copy_tree(kit_cells.cell("npn13G2"))
+
+# Pair dummies are the kit's cell without its emitter window and emitter contact,
+# so extraction finds no device there. A shorted npn13G2 at zero current gave NaN
+# in its self-heating node. Metal1 covers the remaining contact bars by 0.05 um (CntB.h1).
+NPN_DUMMY = layout.create_cell("npn13G2_dummy")
+NPN_DUMMY.copy_tree(kit_cells.cell("npn13G2"))
+NPN_DUMMY.flatten(True)
+window_layer, contact_layer = layout.layer(33, 0), layout.layer(6, 0)
+window = db.Region(NPN_DUMMY.shapes(window_layer))
+contacts = db.Region(NPN_DUMMY.shapes(contact_layer)).not_interacting(window)
+NPN_DUMMY.shapes(window_layer).clear()
+NPN_DUMMY.shapes(contact_layer).clear()
+NPN_DUMMY.shapes(contact_layer).insert(contacts)
+NPN_DUMMY.shapes(layout.layer(*LAYERS["m1"])).insert(contacts.sized(50))
 _pcells = {}
 
 
@@ -93,6 +107,10 @@ def pin(layer, name, x, y):
     half = WIDE[layer] / 2
     top.shapes(layout.layer(number, 2)).insert(db.DBox(x - half, y - half, x + half, y + half))
     top.shapes(layout.layer(number, 2)).insert(db.DText(name, x, y))
+
+
+def label(layer, name, x, y):
+    top.shapes(layout.layer(LAYERS[layer][0], 25)).insert(db.DText(name, snap(x), snap(y)))
 
 
 def ptap(x, y):
@@ -211,10 +229,11 @@ strap_right = {"cp": col_x[11] + 7.0, "cn": col_x[11] + 8.0, "ep": col_x[11] + 9
 for row in range(10):
     for col in range(12):
         cx, cy = col_x[col], row_y[row]
-        place(NPN, cx, cy)
         if row in (0, 9) or col in (0, 11):
+            place(NPN_DUMMY, cx, cy)
             box("m1", cx - 0.975, cy - 1.26, cx + 0.975, cy + 1.25)
             continue
+        place(NPN, cx, cy)
         side = "p" if (row + col) % 2 == 0 else "n"
         y_c = cy + BAND["c" + side]
         vwire("m1", cx, cy + 1.2, y_c)
@@ -306,7 +325,9 @@ vwire("m3", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"], tail_y1 - PITCH_Y + B
 pin("m3", "vtail", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"])
 
 
-for x_e in rt_xs:
+# Tail emitters carry the schematic's names, which the benches probe
+for unit, x_e in enumerate(rt_xs, start=1):
+    label("m3", f"et{unit}", x_e, RT_Y0 + 20.4 + 0.28)
     place(pcell("rppd", w="1u", l="20.4u", b=0), x_e - 0.5, RT_Y0)
     via(x_e, RT_Y0 + 20.4 + 0.28, "m1", "m3")
     vwire("m1", x_e, RT_Y0 - 0.28, RT_Y0 - 1.6)

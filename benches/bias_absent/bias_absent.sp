@@ -19,7 +19,13 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM, FROM THE END OF THE RAMP
-VCLK clk_s 0 pulse(0 {vdd} 10.01u 2n 2n 388.625n 781.25n)
+* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
+* 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
+* small, so the solver never strides into a comparator decision or reset.
+VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
++ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
++ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
++ 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
 * CODE 7, TRIM REPLICA OFF
@@ -34,8 +40,11 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-* Tight tolerance and a 2 ns step limit carry Newton through each comparator decision
-.options method=gear reltol=1e-4
+* Settings of the dc deck with reltol=1e-4 and a 2 ns step limit, which carry Newton
+* through the bias collapse after IBIAS is removed. Either alone stopped there at
+* tt or fast_hot. KLU keeps the extracted first integrator at about 5 minutes a
+* corner, where the default solver took over an hour at slow_cold.
+.options method=gear klu rshunt=1e12 gmin=1e-11 reltol=1e-4
 .control
 set num_threads=1
 save v(vdda) v(ibias) v(xmod.clamp) v(xmod.vtail)

@@ -33,6 +33,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--us", type=float, default=40.0)
     parser.add_argument("--dir", type=Path)
+    parser.add_argument("--netlist", type=Path, action="append", default=[],
+                        help="netlist that replaces the schematic of the cell it defines")
     args = parser.parse_args()
     run = (args.dir or ROOT / "build" / "cpu" / args.corner).resolve()
     run.mkdir(parents=True, exist_ok=True)
@@ -42,7 +44,8 @@ def main():
 
     # CPU of the finished ngspice child, from rusage
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run([str(ROOT / "benches" / "hand_run"), str(deck), args.corner, str(run / "sim")],
+    netlists = [str(path.resolve()) for path in args.netlist]
+    result = subprocess.run([str(ROOT / "benches" / "hand_run"), str(deck), args.corner, str(run / "sim")] + netlists,
                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -55,6 +58,7 @@ def main():
     stats = read_statistics(log)
     figures = cost(cpu_s, args.us * 1e-6, stats["accepted"], stats["iterations"], PERIOD_S)
     print(f"corner = {args.corner}")
+    print(f"netlist = {' '.join(path.name for path in args.netlist) or 'schematic'}")
     print(f"simulated_us = {args.us:g}")
     print(f"cpu_s = {cpu_s:.1f}")
     print(f"cpu_s_per_us = {figures['cpu_s_per_us']:.3f}")

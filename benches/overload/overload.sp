@@ -43,8 +43,10 @@ CDN dn 0 50f
 * KLU factors this matrix several times faster than the default solver at slow_cold.
 * The 1 Tohm shunts give a DC path to the nodes that have none at the first Newton
 * iteration (the disabled replica's resistor chains, the DAC far ends), without which
-* the operating point fails with KLU at fast_hot.
-.options method=gear klu rshunt=1e12
+* the operating point fails with KLU at fast_hot. With the extracted first integrator
+* it still failed there and fell back to a transient operating point, and gmin of
+* 10 pS, against 1 pS, lets it converge.
+.options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
 save v(vdda) v(up) v(dn) v(ibias) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)

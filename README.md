@@ -15,7 +15,7 @@ Rpos feeds each stage's level-shifted output back to its own node with positive 
 
 ## Results
 
-The limit column is the specification's. The models configuration still simulates every block, `sp_int1` included, as its schematic, because the whole-modulator decks did not run through on the extracted first integrator (`signoff/pending`, `sp_int1_in_models`). The extracted columns take the first integrator from `layout/sp_int1.py` with every other block as its schematic. The behavioural model is not built yet.
+The limit column is the specification's. The models configuration simulates the extracted first integrator from `layout/sp_int1.py`, with every other block as its schematic. The schematic columns come from an earlier run in which the models configuration simulated `sp_int1` as its schematic. The behavioural model is not built yet.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

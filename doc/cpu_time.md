@@ -13,13 +13,27 @@ Every ngspice run uses one thread. `make cpu CORNER=...` runs the first 40 us of
 | | slow_cold | 2.89 | 211 | 3.93 |
 | | fast_hot | 3.07 | 214 | 3.87 |
 
-`startup` and `bias_absent` keep the settings of the first landing (reltol=1e-4, a 2 or 3 ns step limit), because they were not run through with the new ones. The "before" decks are those of the first transistor landing, run from a copy of that tree. In the "before" run at slow_cold the matrix factorisation took 35 % of the CPU (139 of 398 s), against 10 % with KLU. The full decks gave the same cost as their first 40 us: the whole `dc` deck at tt (450 us) took 1395 CPU s (3.10 CPU s/us) and the whole `overload` deck at fast_hot (600 us) 1849 CPU s (3.08 CPU s/us).
+`startup` keeps the settings of the first landing (reltol=1e-4, a 3 ns step limit, the default solver). `bias_absent` now uses the `dc` deck's solver settings and clock with reltol=1e-4 and a 2 ns step limit, because either of those alone stopped after IBIAS was removed (at tt or fast_hot, on the extracted integrator). With the first landing's settings the whole `bias_absent` deck at slow_cold took 8 minutes of wall time on the schematic and had not finished after 72 minutes on the extracted integrator. With the new settings it took about 5 minutes a corner on the extracted integrator. All three were hand runs on the machine with eight simulations running. The "before" decks are those of the first transistor landing, run from a copy of that tree. In the "before" run at slow_cold the matrix factorisation took 35 % of the CPU (139 of 398 s), against 10 % with KLU. The full decks gave the same cost as their first 40 us: the whole `dc` deck at tt (450 us) took 1395 CPU s (3.10 CPU s/us) and the whole `overload` deck at fast_hot (600 us) 1849 CPU s (3.08 CPU s/us).
 
 The aim of 1.0 CPU s per simulated us is not met. Matrix load takes 77 % of the CPU, and a profile of the tt deck (perf, 25 s of a run) puts about 40 % of all CPU time in the PSP MOS model. Each clock still needs about 210 time points, most of them in the 10 ns after the rising edge and the 4 ns after the falling edge, where both comparators decide, reset and drive the decoder and DACs.
 
 ## Extracted first integrator
 
-In one `signoff run` with the extracted first integrator, the whole `dc` deck at tt took 38 minutes of wall time against 23 minutes for the schematic hand run, on the same machine with six to eight simulations running. Two decks stopped with "timestep too small" and one operating point failed (`doc/failures/transient_default_tolerance.md`), so no CPU figure per simulated us on the extracted integrator is recorded. The 1.0 CPU s/us aim on the extracted integrator is not met.
+`make cpu NETLIST=build/extracted/sp_int1.spice` runs the same 40 us on the extracted first integrator (88 npn13G2, 172 rppd segments against 20 in the schematic, and 1,220 wiring capacitors), with every other block as its schematic. The runs below were made in pairs on the same machine with eight simulations running, before and after gmin=1e-11 was added to the whole-modulator decks. The "before" decks are those of the commit that precedes the change.
+
+| Netlist and deck | Corner | CPU s per simulated us | Points per clock | Iterations per point |
+| --- | --- | --- | --- | --- |
+| Schematic, before | tt | 2.20 | 213 | 3.86 |
+| Schematic, after | tt | 2.05 | 212 | 3.85 |
+| Extracted, before | tt | 2.78 | 213 | 3.92 |
+| Extracted, after | tt | 2.58 | 213 | 3.92 |
+| Schematic, before | slow_cold | 2.10 | 211 | 3.93 |
+| Schematic, after | slow_cold | 2.22 | 212 | 3.93 |
+| Extracted, before | slow_cold | 2.81 | 212 | 3.98 |
+| Extracted, after | slow_cold | 2.61 | 212 | 3.98 |
+| Extracted, after | fast_hot | 2.52 | 216 | 3.94 |
+
+gmin leaves the time points and iterations unchanged, and the differences of 5 to 7 % between pairs are within the spread of runs on a loaded machine. The extracted integrator costs about 20 to 25 % more than the schematic, from its resistor segments and wiring capacitors. With its 40 pair dummies still extracted as devices, one 20 us run at tt on an idle machine gave 2.37 CPU s/us against 2.01 for the schematic. The 1.0 CPU s/us aim on the extracted integrator is not met.
 
 ## Attempts
 

@@ -7,7 +7,7 @@
 ## Floorplan
 
 - The resistor block runs along the bottom edge: Rres and Rpos of each side as plain chains mirrored about the block's axis, and Rin1 and Rd1 as five equal segments a side, interdigitated PNNP with their partners. Each chain has one pin at its far end and meets its x1 node on Metal4.
-- The pair array sits right of the resistors: 8 x 10 npn13G2 with side P where row plus column is even, inside a ring of shorted dummies tied to the substrate. The two Re/2 halves of each side lie on the array's axis, PNNP, and the eight tail units (npn13G2 Nx=8) form two rows of four centred on the same axis, with their emitter resistors below.
+- The pair array sits right of the resistors: 8 x 10 npn13G2 with side P where row plus column is even, inside a ring of 40 dummies tied to the substrate. A dummy is the kit's npn13G2 cell without its emitter window and emitter contact, so it matches its neighbours' surroundings but extracts as no device (`doc/failures/extracted_dummy_self_heating.md`). The two Re/2 halves of each side lie on the array's axis, PNNP, and the eight tail units (npn13G2 Nx=8) form two rows of four centred on the same axis, with their emitter resistors below.
 - The cascodes and the Rc chains (two segments a side, PNNP) sit to the right of the pair array.
 - The capacitor array fills the top: 8 x 10 sites of the 27.235 um unit (1.117 pF), with the 44 fixed units in both orientations, the two halves of each bit, and 6 inner dummies. The upper half is the lower half turned about the centre with the orientations and the bit halves exchanged, so both are common-centroid. A ring of dummy plates, tied to the substrate, surrounds the array.
 - The bank switches form one row between the pair and the capacitor array, and x1p and x1n reach every part through two spines on TopMetal1.

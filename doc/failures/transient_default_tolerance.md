@@ -26,5 +26,5 @@ The CPU cost before and after is in `doc/cpu_time.md`.
 
 ## Extracted first integrator
 
-With `sp_int1` extracted (about 170 resistor segments and 2,000 wiring capacitors more), the same settings stopped in one `signoff run`: `dc` at slow_cold at 246.1 us, 1 ns into a rising clock edge, and `bias_absent` at fast_hot. The operating point of `dc` at fast_hot failed with KLU, while the default solver, or KLU with gmin=1e-11, found one in an operating-point-only run of the same deck. `dc` at tt took 38 minutes of wall time against 23 on the schematic. The models configuration therefore still simulates the schematic integrator, and `startup` and `bias_absent` keep reltol=1e-4 and the step limit. This is open in `signoff/pending`.
+With `sp_int1` extracted (152 more resistor segments and 1,220 wiring capacitors), the same settings stopped in one `signoff run`: `dc` at slow_cold at 246.1 us, 1 ns into a rising clock edge, and `bias_absent` at fast_hot. The operating point of `dc` at fast_hot failed with KLU, while the default solver, or KLU with gmin=1e-11, found one in an operating-point-only run of the same deck. `dc` at tt took 38 minutes of wall time against 23 on the schematic. The cause was the pair array's shorted dummies, which extracted as npn13G2 at zero current with self-heating (`doc/failures/extracted_dummy_self_heating.md`). `startup` keeps reltol=1e-4 and the step limit, and `bias_absent` keeps both on top of the `dc` deck's other settings (`doc/cpu_time.md`).
 
