@@ -15,25 +15,26 @@ Rpos feeds each stage's level-shifted output back to its own node with positive 
 
 ## Results
 
-The limit column is the specification's. The models configuration simulates the extracted first integrator from `layout/sp_int1.py`, with every other block as its schematic. The schematic columns come from an earlier run in which the models configuration simulated `sp_int1` as its schematic. The behavioural model is not built yet.
+The limit column is the specification's. The models configuration simulates the extracted first integrator from `layout/sp_int1.py`, with every other block as its schematic, and the extracted columns below come from the `.ci/run` on a clean clone of commit ed43042. The schematic columns come from the `.ci/run` of commit d83d424, in which the models configuration simulated `sp_int1` as its schematic. The behavioural model is not built yet.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.000 | 0.000 | 0.000 | 0.000 (a) | stopped (a) | no op (a) | `dc` |
-| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.000 | 0.195 | | | | `overload` |
-| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 0.81 | 1.47 | | | | `overload` |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 0.99 | 0.86 | 1.11 | 0.99 (a) | 0.86 (a) | stopped (a) | `bias_absent` |
-| Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | | | | `startup` |
-| Supply power including IBIAS and VREF (mW) | 2.5 | 0.793 | | | 0.789 (a) | | | `power` |
+| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | `dc` |
+| Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.000 | 0.195 | 0.000 | 0.000 | 0.000 | `overload` |
+| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 0.81 | 1.47 | 1.30 | 0.81 | 1.47 | `overload` |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 0.99 | 0.86 | 1.11 | 0.98 | 1.05 | 1.11 | `bias_absent` |
+| Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | 0 | 0 | 0 | `startup` |
+| Supply power including IBIAS and VREF (mW) | 2.5 | 0.793 | | | 0.789 | | | `power` |
 | Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | 16.8 | 15.3 | 17.1 | `noise` |
-| First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.60 (b) | | | `offset` |
-| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | +0.78 (b) | +0.67 (b) | +0.02 (b) | `trim` |
-| Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | | | | `stability` |
-| Smallest leak-compensation loop gain beta (project's row, minimum) | 0.80 | 0.863 | 0.867 | 0.882 | | | | `stability` (c) |
+| First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.50 | | | `offset` |
+| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | +0.78 | +0.67 | +0.02 | `trim` |
+| Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | 0.870 | 0.872 | 0.894 | `stability` |
+| Largest beta over 30 mismatch samples at tt (project's row) | 0.92 | 0.891 | | | 0.898 | | | `stability` |
+| Smallest leak-compensation loop gain beta (project's row, minimum) | 0.80 | 0.863 (c) | 0.867 (c) | 0.882 (c) | 0.863 | 0.867 | 0.883 | `stability` |
 
-The schematic columns and the extracted noise column come from the `.ci/run` on a clean clone of the tree that holds this table (the extracted noise row is judged by `signoff/sinter_pair_int1.toml`). Figures marked (a) come from an earlier whole `signoff run` on a clean clone, before the trim procedure read its wiring from the netlist and with `sp_int1`'s layout key in the models configuration, in which `dc` at slow_cold and `bias_absent` at fast_hot stopped with "timestep too small" and the `dc` operating point at fast_hot failed, and which was stopped before its other rows were judged. Figures marked (b) come from `signoff sim` runs with that layout key. Figures marked (c) come from `signoff sim signoff/sinter_pair.toml stability` after that CI run, because the row was added later. A blank cell was not run.
+Figures marked (c) come from `signoff sim signoff/sinter_pair.toml stability` after that CI run, because the row was added later. A blank cell was not run. The schematic bias_absent column used the first landing's solver settings, and the extracted one the present settings (`doc/cpu_time.md`). The 1.47 V in overload at fast_hot is int2's tail at the operating point, against the design aim of 1.40 V (`signoff/pending`).
 
-The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -2.6 % (tt), -19.5 % (slow_cold) and +19.8 % (fast_hot), and the codes picked are 6, 1 and 13. With the 27 C code, f_u moves by +1.2 to +2.2 % at -40 C and by -0.6 to -1.2 % at 85 C (`signoff sim` runs with the layout key, extracted). On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14, in the `.ci/run` above. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
+The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -2.6 % (tt), -19.5 % (slow_cold) and +19.8 % (fast_hot), and the codes picked are 6, 1 and 13. With the 27 C code, f_u moves by +1.2 to +2.2 % at -40 C and by -0.6 to -1.2 % at 85 C. On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
 
 The drawn first integrator, its floorplan and its extracted figures are described in `doc/layout_int1.md`. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the transient's CPU cost in `doc/cpu_time.md`.
 
@@ -48,11 +49,11 @@ The plot is made by `benches/dc/plot.py` (`make plots`) from the `dc` deck at tt
 Two commands do all set-up on a fresh machine of this project's kind, from the repository root:
 
 ```
-make main     # transistor modulator at tt on the schematic: 128-clock mean and build/main/dc_tt.png (7.5 min)
-make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (54 min on 8 cores)
+make main     # transistor modulator at tt on the schematic: 128-clock mean and build/main/dc_tt.png (about 4 min)
+make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (45 min on 8 cores)
 ```
 
-`make main` writes only under `build/`. It took 7.5 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from the full `dc` deck, `make cpu CORNER=tt` measures the transient's cost, `make layout` draws the first integrator and `make crossings` runs the block decks at the crossings (outside CI).
+`make main` writes only under `build/`. It took 3.8 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from the full `dc` deck, `make cpu CORNER=tt` measures the transient's cost (on the extracted first integrator with `NETLIST=build/extracted/sp_int1.spice`, written by `signoff extract signoff/sinter_pair_int1.toml sp_int1`), `make layout` draws the first integrator and `make crossings` runs the block decks at the crossings (outside CI).
 
 The project needs these tools, which the machine provides:
 

@@ -55,8 +55,10 @@ The kept settings give a `dc` mean error of -0.1953 % FS at tt (mean code 127/51
 
 ## Whole CI
 
-One `.ci/run` on a clean clone with an empty HOME, on this 8-core machine with nothing else running, took 54.4 minutes of wall time and 288 CPU minutes (17,224 s user and 53 s system, from `/usr/bin/time`), with the models configuration on the schematic integrator. The faults took 18 minutes of it, most of them the faulty `dc` run at tt. That misses both aims: 45 minutes on 8 cores, and 200 CPU minutes, under which a 2-core machine would finish within CI's 120 minutes. On two cores this run would take about 145 minutes.
+One `.ci/run` on a clean clone of commit ed43042 with an empty HOME, on this 8-core machine with nothing else running, took 44.4 minutes of wall time and 235 CPU minutes (14,072 s user and 47 s system, from `/usr/bin/time`), with the models configuration on the extracted first integrator. The spec group of `signoff/sinter_pair.toml` took 29 minutes, led by `overload` (600 us), and the two faults 15 minutes, most of it the faulty `dc` run at tt. The 45-minute aim is met, narrowly. The 200 CPU-minute aim is missed, so a 2-core machine would need about 118 minutes, at the edge of CI's 120.
+
+The run before it (commit d83d424, schematic integrator, the pair dummies still in the layout) took 54.4 minutes and 288 CPU minutes. Its per-bench times were not kept, so the share of each change since (`bias_absent` on KLU, the dummies that no longer extract, gmin) is not known.
 
 ## Stage 3
 
-Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 8,300 CPU s (140 CPU minutes) at 3.1 CPU s/us, on top of the 288 CPU minutes above.
+Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 7,000 CPU s (115 CPU minutes) at 2.6 CPU s/us, on top of the 235 CPU minutes above. That cannot fit in 200 CPU minutes without a cheaper transient.

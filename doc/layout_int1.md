@@ -18,19 +18,19 @@
 
 ## Results on the extracted integrator
 
-These figures come from `signoff sim` runs of `signoff/sinter_pair.toml` while `sp_int1` carried its layout key there, so that the benches simulated the extracted integrator with the other blocks as schematics. That configuration now simulates the schematic again (`signoff/pending`, `sp_int1_in_models`), and only the noise row of `signoff/sinter_pair_int1.toml` is judged on the extracted netlist in CI.
+The models configuration simulates this extracted integrator with the other blocks as schematics. These figures come from the `.ci/run` on a clean clone of commit ed43042.
 
-| Figure | tt | slow_cold | fast_hot | Run |
-| --- | --- | --- | --- | --- |
-| Noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 16.8 | 15.3 | 17.1 | `signoff sim ... noise` |
-| Offset, sigma of 30 samples (mV) | 1.60 | | | `signoff sim ... offset` |
-| Trim code | 6 | 1 | 13 | `signoff sim ... trim` |
-| f_u after trim at 27 C (%) | +0.78 | +0.67 | +0.02 | same |
-| f_u untrimmed at 27 C (%) | -2.6 | -19.5 | +19.8 | same |
-| f_u at -40 C with the 27 C code (%) | +2.08 | +2.24 | +1.15 | same |
-| f_u at 85 C with the 27 C code (%) | -0.59 | -0.94 | -1.20 | same |
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 16.8 | 15.3 | 17.1 |
+| Offset, sigma of 30 samples (mV) | 1.50 | | |
+| Trim code | 6 | 1 | 13 |
+| f_u after trim at 27 C (%) | +0.78 | +0.67 | +0.02 |
+| f_u untrimmed at 27 C (%) | -2.6 | -19.5 | +19.8 |
+| f_u at -40 C with the 27 C code (%) | +2.08 | +2.24 | +1.15 |
+| f_u at 85 C with the 27 C code (%) | -0.59 | -0.94 | -1.20 |
 
-Code 1 at slow_cold leaves one spare code below it. The offset aim of 1.5 mV is missed (1.60 mV), while the specification's 2 mV is met. DRC, LVS and extraction are judged by `signoff run signoff/sinter_pair_int1.toml`, whose result is in the README.
+Code 1 at slow_cold leaves one spare code below it. The offset sigma is 1.5003 mV, a hair over the aim of 1.5 mV, while the specification's 2 mV is met. With the shorted dummies still extracted as devices, an earlier `signoff sim` gave 1.60 mV, because the mismatch draws follow the devices in the netlist. DRC, LVS and extraction are judged by `signoff run signoff/sinter_pair_int1.toml`, which passed in the same run.
 
 ## Planted layout fault
 
