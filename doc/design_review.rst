@@ -178,8 +178,10 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - The largest npn13G2 Vce in overload is 1.47 V at fast_hot, 2 % under the
        limit, with the cascode gate a fixed fraction of VDDA.
      - margin
-     - Not fixed. A lower cascode gate ratio was not run through the overload
-       deck at the three corners.
+     - Not fixed. The 1.47 V is int2's tail at the operating point, where the
+       quantizer holds DN under the full-scale input and x2p sits at 2.22 V.
+       A resistor between the tail node and the tail collectors, or a lower
+       x2 common mode, were not run.
      - ``overload`` at every corner against the ``vce`` row.
    * - S3
      - Offset sigma 1.66 mV against 2 mV, inside the spread of a 30-sample
