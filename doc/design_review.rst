@@ -180,8 +180,10 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - margin
      - Not fixed. The 1.47 V is int2's tail at the operating point, where the
        quantizer holds DN under the full-scale input and x2p sits at 2.22 V.
-       A resistor between the tail node and the tail collectors, or a lower
-       x2 common mode, were not run.
+       Hand runs of a copy with 5 kohm between int2's tail node and its tail
+       collectors gave 1.28 V at fast_hot in overload, with int1's tail then
+       the largest, and converted at tt, slow_cold and fast_hot. That change
+       is not in the design yet, because CI was not run on it.
      - ``overload`` at every corner against the ``vce`` row.
    * - S3
      - Offset sigma 1.66 mV against 2 mV, inside the spread of a 30-sample
