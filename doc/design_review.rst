@@ -182,7 +182,7 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        quantizer holds DN under the full-scale input and x2p sits at 2.22 V.
        Hand runs of a copy with 5 kohm between int2's tail node and its tail
        collectors gave 1.28 V at fast_hot in overload, with int1's tail then
-       the largest, and converted at tt, slow_cold and fast_hot. That change
+       the largest, and recovered from overload at all three corners. That change
        is not in the design yet, because CI was not run on it.
      - ``overload`` at every corner against the ``vce`` row.
    * - S3
