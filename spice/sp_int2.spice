@@ -126,13 +126,16 @@ XREN en tail vssa rppd w=4u l=13.1u b=0
 
 * TAIL
 * Four units of npn13G2 Nx=8 with 5.38 kohm, as in sp_int1, 40 uA in all.
-XQT1 tail vtail et1 vssa npn13G2 Nx=8 selft=0
+* Under full-scale input the quantizer holds DN and x2p sits near 2.2 V at fast_hot,
+* so the resistor takes 0.2 V off the units' Vce in overload.
+XRTC tail tc vssa rppd w=2u l=38.5u b=0          ; 5 kohm, keeps the units' Vce under 1.4 V in overload
+XQT1 tc vtail et1 vssa npn13G2 Nx=8 selft=0
 XRT1 et1 vssa vssa rppd w=1u l=20.4u b=0
-XQT2 tail vtail et2 vssa npn13G2 Nx=8 selft=0
+XQT2 tc vtail et2 vssa npn13G2 Nx=8 selft=0
 XRT2 et2 vssa vssa rppd w=1u l=20.4u b=0
-XQT3 tail vtail et3 vssa npn13G2 Nx=8 selft=0
+XQT3 tc vtail et3 vssa npn13G2 Nx=8 selft=0
 XRT3 et3 vssa vssa rppd w=1u l=20.4u b=0
-XQT4 tail vtail et4 vssa npn13G2 Nx=8 selft=0
+XQT4 tc vtail et4 vssa npn13G2 Nx=8 selft=0
 XRT4 et4 vssa vssa rppd w=1u l=20.4u b=0
 
 * TAIL CLAMP

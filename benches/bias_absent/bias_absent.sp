@@ -49,7 +49,7 @@ CDN dn 0 50f
 set num_threads=1
 save v(vdda) v(ibias) v(xmod.clamp) v(xmod.vtail)
 + v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail)
-+ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail)
++ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail) v(xmod.xint2.tc)
 + v(xmod.xint1.et1) v(xmod.xint1.et2) v(xmod.xint1.et3) v(xmod.xint1.et4) v(xmod.xint1.et5) v(xmod.xint1.et6) v(xmod.xint1.et7) v(xmod.xint1.et8)
 + v(xmod.xint2.et1) v(xmod.xint2.et2) v(xmod.xint2.et3) v(xmod.xint2.et4)
 + v(xmod.xbias.ca) v(xmod.xbias.ea) v(xmod.xbias.rb) v(xmod.xbias.cb) v(xmod.xbias.eb) v(xmod.xbias.dc)
@@ -98,13 +98,13 @@ let vce_tail1u7_w = v(xmod.xint1.tail) - v(xmod.xint1.et7)
 meas tran vce_tail1u7_v max vce_tail1u7_w
 let vce_tail1u8_w = v(xmod.xint1.tail) - v(xmod.xint1.et8)
 meas tran vce_tail1u8_v max vce_tail1u8_w
-let vce_tail2u1_w = v(xmod.xint2.tail) - v(xmod.xint2.et1)
+let vce_tail2u1_w = v(xmod.xint2.tc) - v(xmod.xint2.et1)
 meas tran vce_tail2u1_v max vce_tail2u1_w
-let vce_tail2u2_w = v(xmod.xint2.tail) - v(xmod.xint2.et2)
+let vce_tail2u2_w = v(xmod.xint2.tc) - v(xmod.xint2.et2)
 meas tran vce_tail2u2_v max vce_tail2u2_w
-let vce_tail2u3_w = v(xmod.xint2.tail) - v(xmod.xint2.et3)
+let vce_tail2u3_w = v(xmod.xint2.tc) - v(xmod.xint2.et3)
 meas tran vce_tail2u3_v max vce_tail2u3_w
-let vce_tail2u4_w = v(xmod.xint2.tail) - v(xmod.xint2.et4)
+let vce_tail2u4_w = v(xmod.xint2.tc) - v(xmod.xint2.et4)
 meas tran vce_tail2u4_v max vce_tail2u4_w
 meas tran vce_ref_v max v(ibias)
 let vce_cell1_w = v(xmod.xbias.ca) - v(xmod.xbias.ea)
