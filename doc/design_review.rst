@@ -178,12 +178,13 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - The largest npn13G2 Vce in overload is 1.47 V at fast_hot, 2 % under the
        limit, with the cascode gate a fixed fraction of VDDA.
      - margin
-     - Not fixed. The 1.47 V is int2's tail at the operating point, where the
-       quantizer holds DN under the full-scale input and x2p sits at 2.22 V.
-       Hand runs of a copy with 5 kohm between int2's tail node and its tail
-       collectors gave 1.28 V at fast_hot in overload, with int1's tail then
-       the largest, and recovered from overload at all three corners. That change
-       is not in the design yet, because CI was not run on it.
+     - The 1.47 V was int2's tail at the operating point, where the quantizer
+       holds DN under the full-scale input and x2p sits at 2.22 V. ``sp_int2``
+       now has 5 kohm (XRTC) between its tail node and the tail collectors,
+       which takes 0.2 V off their Vce. A hand run of ``overload`` at fast_hot
+       on the extracted first integrator gave 1.28 V, with int1's tail then
+       the largest, and a recovery error of 0.000 % FS. In ``dc`` int2's tail
+       Vce is 0.60 V at slow_cold.
      - ``overload`` at every corner against the ``vce`` row.
    * - S3
      - Offset sigma 1.66 mV against 2 mV, inside the spread of a 30-sample
@@ -236,10 +237,15 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - The bias detector's XQD sits saturated while converting and draws 32 nA
        of base current from the IBIAS node.
      - minor
-     - Not fixed. XQD is the sink of a current comparison that it wins, so it
-       saturates by design. The extra 19 nA is 0.2 % of IBIAS and moves the
-       tails by about that, not the pair gain.
-     - Operating point of ``sp_bias`` alone.
+     - XMKD, an nmos from VDDA to the cascode source of XMND with its gate on
+       vlow, supplies the part of XQD's current that the pull-up cannot, so XQD
+       carries its full 10 uA out of saturation. It turns on only once dn has
+       fallen, so the trip current moves by 0.03 uA at most (1.04, 0.89 and 1.25 uA at tt,
+       slow_cold and fast_hot, against 1.04, 0.86 and 1.26 uA before). XQD's
+       Ic/Ib went from 52, 65 and 55 to 751, 774 and 1009, with Vce 0.32,
+       0.17 and 0.47 V. The cost is 10 uA from VDDA.
+     - ``benches/bias/detector.sp`` (operating point and IBIAS sweep of
+       ``sp_bias`` alone) by ``benches/hand_run`` at the three corners.
    * - P1
      - On two cores, stage 3's 6,900 simulated us of transients at 3 CPU s/us
        take over 100 minutes before DRC, LVS and the flow.

@@ -52,7 +52,8 @@ XCTAIL vtail vssa cap_cmim w=26u l=26u          ; 1 pF, holds the tail bases aga
 XMPD det pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 XRD det vssa vssa rppd w=0.5u l=2880u b=0       ; 1.46 Mohm, det near 1.8 V at tt
 XQD dc ibias vssa vssa npn13G2 Nx=1 selft=0     ; copy of IBIAS, trips near 1 uA
-XMCD dx vlow dc vssa sg13_hv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; holds XQD below vlow
+XMCD dx vlow dc vssa sg13_hv_nmos w=8u l=1u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u ; holds XQD below vlow, wide for its Vce at 10 uA
+XMKD vdda vlow dx vssa sg13_hv_nmos w=8u l=1u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u ; takes the excess of IBIAS over the pull-up, so XQD stays out of saturation
 XMND dn det dx vssa sg13_hv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
 XRPU vdda dn vssa rppd w=0.5u l=3840u b=0       ; 1.95 Mohm, 1.7 uA while biased
 XMP1 run dn vdda vdda sg13_hv_pmos w=1u l=1u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u

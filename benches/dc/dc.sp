@@ -19,12 +19,11 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM
-* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
+* The flat parts carry extra vertices every 1 ns for 10 ns after the rising edge, and
 * 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
 * small, so the solver never strides into a comparator decision or reset.
 VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
-+ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
-+ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
++ 13n {vdd} 14n {vdd} 15n {vdd} 16n {vdd} 17n {vdd} 18n {vdd} 19n {vdd} 20n {vdd} 21n {vdd} 22n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0
 RCLK clk_s clk 50
 
@@ -51,7 +50,7 @@ CDN dn 0 50f
 set num_threads=1
 save v(vdda) v(up) v(dn) v(ibias) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail) v(xmod.xint1.et1)
-+ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail) v(xmod.xint2.et1)
++ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail) v(xmod.xint2.tc) v(xmod.xint2.et1)
 + v(xmod.xbias.ca) v(xmod.xbias.ea) v(xmod.xbias.cb) v(xmod.xbias.eb) v(xmod.xbias.rb) v(xmod.vtail) v(xmod.xbias.dc)
 tran 20n 450.011u
 let vdd_v = v(vdda)[0]
@@ -69,7 +68,7 @@ let vce_tail1_w = v(xmod.xint1.tail) - v(xmod.xint1.et1)
 meas tran vce_tail1_v avg vce_tail1_w from=50u to=450u
 let vce_pair2_w = v(xmod.xint2.cp) - v(xmod.xint2.ep)
 meas tran vce_pair2_v avg vce_pair2_w from=50u to=450u
-let vce_tail2_w = v(xmod.xint2.tail) - v(xmod.xint2.et1)
+let vce_tail2_w = v(xmod.xint2.tc) - v(xmod.xint2.et1)
 meas tran vce_tail2_v avg vce_tail2_w from=50u to=450u
 meas tran vce_ref_v avg v(ibias) from=50u to=450u
 let vce_cella_w = v(xmod.xbias.ca) - v(xmod.xbias.ea)

@@ -19,12 +19,11 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM
-* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
+* The flat parts carry extra vertices every 1 ns for 10 ns after the rising edge, and
 * 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
 * small, so the solver never strides into a comparator decision or reset.
 VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
-+ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
-+ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
++ 13n {vdd} 14n {vdd} 15n {vdd} 16n {vdd} 17n {vdd} 18n {vdd} 19n {vdd} 20n {vdd} 21n {vdd} 22n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0
 RCLK clk_s clk 50
 
@@ -51,7 +50,7 @@ CDN dn 0 50f
 set num_threads=1
 save v(vdda) v(up) v(dn) v(ibias) v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 + v(xmod.xint1.cp) v(xmod.xint1.ep) v(xmod.xint1.cn) v(xmod.xint1.en) v(xmod.xint1.tail)
-+ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail)
++ v(xmod.xint2.cp) v(xmod.xint2.ep) v(xmod.xint2.cn) v(xmod.xint2.en) v(xmod.xint2.tail) v(xmod.xint2.tc)
 + v(xmod.xbias.ca) v(xmod.xbias.ea) v(xmod.xbias.cb) v(xmod.xbias.eb) v(xmod.xbias.rb) v(xmod.vtail) v(xmod.xbias.dc)
 + v(xmod.xint1.et1) v(xmod.xint1.et2) v(xmod.xint1.et3) v(xmod.xint1.et4) v(xmod.xint1.et5) v(xmod.xint1.et6) v(xmod.xint1.et7) v(xmod.xint1.et8)
 + v(xmod.xint2.et1) v(xmod.xint2.et2) v(xmod.xint2.et3) v(xmod.xint2.et4)
@@ -93,13 +92,13 @@ let vce_tail1u7_w = v(xmod.xint1.tail) - v(xmod.xint1.et7)
 meas tran vce_tail1u7_v max vce_tail1u7_w
 let vce_tail1u8_w = v(xmod.xint1.tail) - v(xmod.xint1.et8)
 meas tran vce_tail1u8_v max vce_tail1u8_w
-let vce_tail2u1_w = v(xmod.xint2.tail) - v(xmod.xint2.et1)
+let vce_tail2u1_w = v(xmod.xint2.tc) - v(xmod.xint2.et1)
 meas tran vce_tail2u1_v max vce_tail2u1_w
-let vce_tail2u2_w = v(xmod.xint2.tail) - v(xmod.xint2.et2)
+let vce_tail2u2_w = v(xmod.xint2.tc) - v(xmod.xint2.et2)
 meas tran vce_tail2u2_v max vce_tail2u2_w
-let vce_tail2u3_w = v(xmod.xint2.tail) - v(xmod.xint2.et3)
+let vce_tail2u3_w = v(xmod.xint2.tc) - v(xmod.xint2.et3)
 meas tran vce_tail2u3_v max vce_tail2u3_w
-let vce_tail2u4_w = v(xmod.xint2.tail) - v(xmod.xint2.et4)
+let vce_tail2u4_w = v(xmod.xint2.tc) - v(xmod.xint2.et4)
 meas tran vce_tail2u4_v max vce_tail2u4_w
 compose vce_all values $&vce_pair1p_v $&vce_pair1n_v $&vce_pair2p_v $&vce_pair2n_v $&vce_ref_v $&vce_cella_v $&vce_cellb_v $&vce_refb_v $&vce_reft_v $&vce_detect_v $&vce_tail1u1_v $&vce_tail1u2_v $&vce_tail1u3_v $&vce_tail1u4_v $&vce_tail1u5_v $&vce_tail1u6_v $&vce_tail1u7_v $&vce_tail1u8_v $&vce_tail2u1_v $&vce_tail2u2_v $&vce_tail2u3_v $&vce_tail2u4_v
 let vce_max_v = vecmax(vce_all)
