@@ -19,12 +19,11 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM
-* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
+* The flat parts carry extra vertices every 1 ns for 10 ns after the rising edge, and
 * 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
 * small, so the solver never strides into a comparator decision or reset.
 VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
-+ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
-+ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
++ 13n {vdd} 14n {vdd} 15n {vdd} 16n {vdd} 17n {vdd} 18n {vdd} 19n {vdd} 20n {vdd} 21n {vdd} 22n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0
 RCLK clk_s clk 50
 

@@ -19,7 +19,12 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM, FROM THE END OF THE RAMP
-VCLK clk_s 0 pulse(0 {vdd} 10.01u 2n 2n 388.625n 781.25n)
+* The flat parts carry extra vertices every 1 ns for 10 ns after the rising edge, and
+* 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
+* small, so the solver never strides into a comparator decision or reset.
+VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
++ 13n {vdd} 14n {vdd} 15n {vdd} 16n {vdd} 17n {vdd} 18n {vdd} 19n {vdd} 20n {vdd} 21n {vdd} 22n {vdd}
++ 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
 * CODE 7, TRIM REPLICA OFF
@@ -34,12 +39,12 @@ XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-* Tight tolerance and a 3 ns step limit carry Newton through each comparator decision
-.options method=gear reltol=1e-4
+* Solver settings of the dc deck
+.options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
 save v(vdda) v(xmod.xint1.et1) v(xmod.xint2.et1)
-tran 20n 60u 0 3n
+tran 20n 60u
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
 wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)
