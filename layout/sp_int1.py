@@ -449,9 +449,10 @@ cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X
 unit_x = [cap_x0 + col * CAP_PITCH_X for col in range(10)]
 unit_y = [CAP_Y0 + row * CAP_PITCH_Y for row in range(8)]
 cap_right = unit_x[9] + UNIT_UM + CAP_GAP_X + DUMMY_UM
-BOTTOM_NETS = ["xp", "xn", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
+# x1p first and x1n last, so that the bank nets keep the two x1 tracks and straps apart
+BOTTOM_NETS = ["xp", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n", "xn"]
 bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(BOTTOM_NETS)}
-xn_strap_x = bottom_strap["b3n"] + 3.5
+xn_strap_x = bottom_strap["xn"] + 3.5
 xp_strap_x = cap_x0 - CAP_GAP_X - DUMMY_UM - 6.5
 unit = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
 
@@ -488,7 +489,9 @@ for row in range(8):
     y = unit_y[row]
     tm2_y[row] = {"xp": y + UNIT_UM / 2 + 6.0, "xn": y + UNIT_UM / 2 - 6.0}
     nets = [net for net in BOTTOM_NETS if any(plates(site)[1] == net for site in grid[row] if site != "D")]
-    track_y = {net: y - 1.2 - k * 0.9 for k, net in enumerate(nets)}
+    track_pitch = 4.2 / (len(nets) - 1)
+    track_y = {net: y - 1.2 - k * track_pitch for k, net in enumerate(nets)}
+    track_start = {}
     for col in range(10):
         site = grid[row][col]
         x = unit_x[col]
@@ -504,8 +507,9 @@ for row in range(8):
         tab_x = x + 4.0 + 2.0 * BOTTOM_NETS.index(bottom_net)
         vwire("m5", tab_x, y - 0.6, track_y[bottom_net], 1.0)
         via(tab_x, track_y[bottom_net], "m4", "m5")
+        track_start.setdefault(bottom_net, tab_x)
     for net, y_track in track_y.items():
-        hwire("m4", unit_x[0], bottom_strap[net], y_track)
+        hwire("m4", track_start[net], bottom_strap[net], y_track)
         via(bottom_strap[net], y_track, "m3", "m4")
     hwire("tm2", xp_strap_x, unit_x[9] + UNIT_UM, tm2_y[row]["xp"])
     cut("tv2", xp_strap_x, tm2_y[row]["xp"], 0.9)
