@@ -449,10 +449,12 @@ cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X
 unit_x = [cap_x0 + col * CAP_PITCH_X for col in range(10)]
 unit_y = [CAP_Y0 + row * CAP_PITCH_Y for row in range(8)]
 cap_right = unit_x[9] + UNIT_UM + CAP_GAP_X + DUMMY_UM
-# x1p first and x1n last, so that the bank nets keep the two x1 tracks and straps apart
+# x1p first and x1n last, so that the bank tracks keep the two x1 tracks apart
 BOTTOM_NETS = ["xp", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n", "xn"]
-bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(BOTTOM_NETS)}
-xn_strap_x = bottom_strap["xn"] + 3.5
+bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(BOTTOM_NETS[1:-1])}
+x1_strap = {"xp": unit_x[4] - CAP_GAP_X / 2, "xn": unit_x[6] - CAP_GAP_X / 2}
+bottom_strap.update(x1_strap)
+xn_strap_x = bottom_strap["b3n"] + 3.5
 xp_strap_x = cap_x0 - CAP_GAP_X - DUMMY_UM - 6.5
 unit = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
 
@@ -484,39 +486,53 @@ def tie_down(x, y):
     ptap(x, y)
 
 
+# Rows 2k and 2k + 1 share the bottom-plate tracks in the gap between them, the
+# lower row reaching up to them and the upper row down.
 tm2_y = {}
-for row in range(8):
-    y = unit_y[row]
-    tm2_y[row] = {"xp": y + UNIT_UM / 2 + 6.0, "xn": y + UNIT_UM / 2 - 6.0}
-    nets = [net for net in BOTTOM_NETS if any(plates(site)[1] == net for site in grid[row] if site != "D")]
+track_top = {}
+for pair in range(4):
+    lower, upper = 2 * pair, 2 * pair + 1
+    y_gap = unit_y[upper]
+    nets = [net for net in BOTTOM_NETS
+            if any(plates(site)[1] == net for row in (lower, upper) for site in grid[row] if site != "D")]
     track_pitch = 4.2 / (len(nets) - 1)
-    track_y = {net: y - 1.2 - k * track_pitch for k, net in enumerate(nets)}
-    track_start = {}
-    for col in range(10):
-        site = grid[row][col]
-        x = unit_x[col]
-        if site == "D":
-            # joined to the neighbouring edge dummy across the gap
-            shorted_dummy(x, y, UNIT_UM, UNIT_UM, "left" if col == 0 else "right", CAP_GAP_X)
-            continue
-        place(unit, x, y)
-        top_net, bottom_net = plates(site)
-        xc = x + UNIT_UM / 2
-        for dx in (-2.0, 2.0):
-            cut("tv2", xc + dx, tm2_y[row][top_net], 0.9)
-        tab_x = x + 4.0 + 2.0 * BOTTOM_NETS.index(bottom_net)
-        vwire("m5", tab_x, y - 0.6, track_y[bottom_net], 1.0)
-        via(tab_x, track_y[bottom_net], "m4", "m5")
-        track_start.setdefault(bottom_net, tab_x)
+    track_y = {net: y_gap - 1.2 - k * track_pitch for k, net in enumerate(nets)}
+    track_x = {net: [bottom_strap[net]] for net in nets}
+    for row in (lower, upper):
+        y = unit_y[row]
+        tm2_y[row] = {"xp": y + UNIT_UM / 2 + 6.0, "xn": y + UNIT_UM / 2 - 6.0}
+        for col in range(10):
+            site = grid[row][col]
+            x = unit_x[col]
+            if site == "D":
+                # joined to the neighbouring edge dummy across the gap
+                shorted_dummy(x, y, UNIT_UM, UNIT_UM, "left" if col == 0 else "right", CAP_GAP_X)
+                continue
+            place(unit, x, y)
+            top_net, bottom_net = plates(site)
+            xc = x + UNIT_UM / 2
+            for dx in (-2.0, 2.0):
+                cut("tv2", xc + dx, tm2_y[row][top_net], 0.9)
+            tab_x = x + 4.0 + 2.0 * BOTTOM_NETS.index(bottom_net)
+            # ends flush with the via pad, so that a tab stays clear of the facing row
+            if row == upper:
+                box("m5", tab_x - 0.5, track_y[bottom_net] - 0.35, tab_x + 0.5, y)
+            else:
+                box("m5", tab_x - 0.5, y + UNIT_UM, tab_x + 0.5, track_y[bottom_net] + 0.35)
+            via(tab_x, track_y[bottom_net], "m4", "m5")
+            track_x[bottom_net].append(tab_x)
+        shorted_dummy(unit_x[0] - CAP_GAP_X - DUMMY_UM, y, DUMMY_UM, UNIT_UM, "left")
+        shorted_dummy(unit_x[9] + UNIT_UM + CAP_GAP_X, y, DUMMY_UM, UNIT_UM, "right")
     for net, y_track in track_y.items():
-        hwire("m4", track_start[net], bottom_strap[net], y_track)
+        hwire("m4", min(track_x[net]), max(track_x[net]), y_track)
         via(bottom_strap[net], y_track, "m3", "m4")
+        track_top[net] = y_track
+
+for row in range(8):
     hwire("tm2", xp_strap_x, unit_x[9] + UNIT_UM, tm2_y[row]["xp"])
     cut("tv2", xp_strap_x, tm2_y[row]["xp"], 0.9)
     hwire("tm2", unit_x[0], xn_strap_x, tm2_y[row]["xn"])
     cut("tv2", xn_strap_x, tm2_y[row]["xn"], 0.9)
-    shorted_dummy(unit_x[0] - CAP_GAP_X - DUMMY_UM, y, DUMMY_UM, UNIT_UM, "left")
-    shorted_dummy(unit_x[9] + UNIT_UM + CAP_GAP_X, y, DUMMY_UM, UNIT_UM, "right")
 
 for col in range(-1, 11):
     if col in (-1, 10):
@@ -575,9 +591,9 @@ for bit, points in gate_points.items():
 ptap(switch_x - 2.0, SWITCH_Y + 2.0)
 
 # x1 SPINES
-for net in ("xp", "xn"):
-    vwire("m3", bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, unit_y[7])
-    x_nodes[net].append((bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, "m3"))
+for net, x in x1_strap.items():
+    vwire("m3", x, SPINE_XP if net == "xp" else SPINE_XN, track_top[net])
+    x_nodes[net].append((x, SPINE_XP if net == "xp" else SPINE_XN, "m3"))
 for net, x in strap_left.items():
     spine = SPINE_XP if net == "xp" else SPINE_XN
     vwire("m3", x, row_y[7] + BAND[net], spine)
@@ -588,7 +604,7 @@ for net, points in x_nodes.items():
         if metal == "m4" and y != spine:
             vwire("m4", x, y, spine)
         via(x, spine, metal, "tm1")
-hwire("tm1", xp_strap_x, bottom_strap["xp"] + 1.0, SPINE_XP)
+hwire("tm1", xp_strap_x, max(x for x, _, _ in x_nodes["xp"]) + 1.0, SPINE_XP)
 hwire("tm1", min(x for x, _, _ in x_nodes["xn"]) - 1.0, xn_strap_x, SPINE_XN)
 pin("tm1", "xp", xp_strap_x, SPINE_XP)
 pin("tm1", "xn", xn_strap_x, SPINE_XN)
