@@ -19,7 +19,7 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19), "m4": ("v4", 0.19),
         "m5": ("tv1", 0.42), "tm1": ("tv2", 0.9)}
 PAD = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.7, "tm1": 2.0, "tm2": 2.0}
-WIDE = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.4, "tm1": 2.0, "tm2": 3.0}
+WIDE = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.4, "tm1": 2.0, "tm2": 2.0}
 
 # SIZES
 # Segment lengths are shortened by 0.269 um per extra segment, because each
@@ -177,7 +177,7 @@ def chain_ends(chain, y0):
 
 # FLOORPLAN
 R_Y0 = 6.0                                     # bottom of the resistor segments
-SPINE_XN = 137.0                               # x1 spines on TopMetal1
+SPINE_XN = 137.0                               # x1 spines on TopMetal2
 SPINE_XP = 142.0
 SWITCH_Y = 150.0                               # bottom of the switch row
 CAP_Y0 = 180.0                                 # bottom of the first unit row
@@ -220,7 +220,7 @@ tail_y1 = tail_y0 + PITCH_Y
 re_y0 = tail_y1 + 6.0
 pair_y0 = re_y0 + 6.0 + 11.0                   # dummy row centre
 
-BAND = {"cp": 1.65, "cn": 2.45, "ep": 3.2, "en": 4.0, "xp": 4.75, "xn": 5.55}
+BAND = {"cp": 1.65, "cn": 2.45, "ep": 3.2, "en": 4.0, "xp": 3.95, "xn": 5.55, "vtail": 4.75}
 row_y = [pair_y0 + row * PITCH_Y for row in range(10)]
 col_x = [pair_x0 + col * PITCH_X for col in range(12)]
 strap_left = {"xp": col_x[0] - 4.5, "xn": col_x[0] - 5.5}
@@ -309,7 +309,7 @@ for row, cy in enumerate((tail_y0, tail_y1)):
         x_c = ox + 6.0
         vwire("m1", x_c, cy + 1.2, cy + BAND["cp"])
         via(x_c, cy + BAND["cp"], "m1", "m2")
-        y_b = cy - PITCH_Y + BAND["xp"]
+        y_b = cy - PITCH_Y + BAND["vtail"]
         vwire("m1", x_c, cy - 1.2, y_b)
         via(x_c, y_b, "m1", "m2")
         x_e = ox + (9.5 if row == 0 else 2.5)
@@ -318,11 +318,11 @@ for row, cy in enumerate((tail_y0, tail_y1)):
         rt_xs.append(x_e)
     hwire("m2", tail_strap_x, tail_origin[3] + 13.0, cy + BAND["cp"])
     via(tail_strap_x, cy + BAND["cp"], "m2", "m3")
-    hwire("m2", tail_origin[0], vtail_strap_x, cy - PITCH_Y + BAND["xp"])
-    via(vtail_strap_x, cy - PITCH_Y + BAND["xp"], "m2", "m3")
+    hwire("m2", tail_origin[0], vtail_strap_x, cy - PITCH_Y + BAND["vtail"])
+    via(vtail_strap_x, cy - PITCH_Y + BAND["vtail"], "m2", "m3")
 vwire("m3", tail_strap_x, tail_y0 + BAND["cp"], tail_y1 + BAND["cp"])
-vwire("m3", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"], tail_y1 - PITCH_Y + BAND["xp"])
-pin("m3", "vtail", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"])
+vwire("m3", vtail_strap_x, tail_y0 - PITCH_Y + BAND["vtail"], tail_y1 - PITCH_Y + BAND["vtail"])
+pin("m3", "vtail", vtail_strap_x, tail_y0 - PITCH_Y + BAND["vtail"])
 
 
 # Tail emitters carry the schematic's names, which the benches probe
@@ -528,10 +528,13 @@ for pair in range(4):
         via(bottom_strap[net], y_track, "m3", "m4")
         track_top[net] = y_track
 
+# Each top-plate strap ends at the last top plate of its net in the row
 for row in range(8):
-    hwire("tm2", xp_strap_x, unit_x[9] + UNIT_UM, tm2_y[row]["xp"])
+    tops = {net: [unit_x[col] + UNIT_UM / 2 for col in range(10)
+                  if grid[row][col] != "D" and plates(grid[row][col])[0] == net] for net in ("xp", "xn")}
+    hwire("tm2", xp_strap_x, max(tops["xp"]) + 2.0, tm2_y[row]["xp"])
     cut("tv2", xp_strap_x, tm2_y[row]["xp"], 0.9)
-    hwire("tm2", unit_x[0], xn_strap_x, tm2_y[row]["xn"])
+    hwire("tm2", min(tops["xn"]) - 2.0, xn_strap_x, tm2_y[row]["xn"])
     cut("tv2", xn_strap_x, tm2_y[row]["xn"], 0.9)
 
 for col in range(-1, 11):
@@ -603,9 +606,11 @@ for net, points in x_nodes.items():
     for x, y, metal in points:
         if metal == "m4" and y != spine:
             vwire("m4", x, y, spine)
-        via(x, spine, metal, "tm1")
-hwire("tm1", xp_strap_x, max(x for x, _, _ in x_nodes["xp"]) + 1.0, SPINE_XP)
-hwire("tm1", min(x for x, _, _ in x_nodes["xn"]) - 1.0, xn_strap_x, SPINE_XN)
+        via(x, spine, metal, "tm2")
+hwire("tm2", xp_strap_x, max(x for x, _, _ in x_nodes["xp"]) + 1.0, SPINE_XP)
+hwire("tm2", min(x for x, _, _ in x_nodes["xn"]) - 1.0, xn_strap_x, SPINE_XN)
+cut("tv2", xp_strap_x, SPINE_XP, 0.9)
+cut("tv2", xn_strap_x, SPINE_XN, 0.9)
 pin("tm1", "xp", xp_strap_x, SPINE_XP)
 pin("tm1", "xn", xn_strap_x, SPINE_XN)
 
