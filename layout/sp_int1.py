@@ -449,11 +449,11 @@ cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X
 unit_x = [cap_x0 + col * CAP_PITCH_X for col in range(10)]
 unit_y = [CAP_Y0 + row * CAP_PITCH_Y for row in range(8)]
 cap_right = unit_x[9] + UNIT_UM + CAP_GAP_X + DUMMY_UM
-# x1p first and x1n last, so that the bank tracks keep the two x1 tracks apart
+# x1p first and x1n last, so that the bank tracks keep the two x1 tracks apart.
+# The x1 straps each run between two bank straps.
 BOTTOM_NETS = ["xp", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n", "xn"]
-bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(BOTTOM_NETS[1:-1])}
-x1_strap = {"xp": unit_x[4] - CAP_GAP_X / 2, "xn": unit_x[6] - CAP_GAP_X / 2}
-bottom_strap.update(x1_strap)
+STRAP_ORDER = ["b0p", "xp", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "xn", "b3n"]
+bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(STRAP_ORDER)}
 xn_strap_x = bottom_strap["b3n"] + 3.5
 xp_strap_x = cap_x0 - CAP_GAP_X - DUMMY_UM - 6.5
 unit = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
@@ -594,9 +594,9 @@ for bit, points in gate_points.items():
 ptap(switch_x - 2.0, SWITCH_Y + 2.0)
 
 # x1 SPINES
-for net, x in x1_strap.items():
-    vwire("m3", x, SPINE_XP if net == "xp" else SPINE_XN, track_top[net])
-    x_nodes[net].append((x, SPINE_XP if net == "xp" else SPINE_XN, "m3"))
+for net in ("xp", "xn"):
+    vwire("m3", bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, track_top[net])
+    x_nodes[net].append((bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, "m3"))
 for net, x in strap_left.items():
     spine = SPINE_XP if net == "xp" else SPINE_XN
     vwire("m3", x, row_y[7] + BAND[net], spine)
