@@ -495,6 +495,9 @@ for pair in range(4):
     y_gap = unit_y[upper]
     nets = [net for net in BOTTOM_NETS
             if any(plates(site)[1] == net for row in (lower, upper) for site in grid[row] if site != "D")]
+    banks = [net for net in nets if net.endswith("n") and net != "xn"] + [net for net in nets if net.endswith("p") and net != "xp"]
+    nets = banks[:1] + ["xp"] + banks[1:]
+    nets.insert(len(nets) - 1 if len(banks) > 2 else len(nets), "xn")
     track_pitch = 4.2 / (len(nets) - 1)
     track_y = {net: y_gap - 1.2 - k * track_pitch for k, net in enumerate(nets)}
     track_x = {net: [bottom_strap[net]] for net in nets}
