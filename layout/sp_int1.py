@@ -209,11 +209,12 @@ for chain, node in ((rres_p, "xp"), (rres_n, "xn"), (rpos_p, "xp"), (rpos_n, "xn
     x_nodes[node].append((xe, ye, "m4"))
 
 # PAIR ARRAY
-# 8 x 10 devices in a ring of shorted dummies, side P where row + column is even.
+# 8 x 14 devices in a ring of shorted dummies, side P where row + column is even.
 PITCH_X, PITCH_Y = 6.7, 7.11
+PAIR_COLUMNS = 14
 TAIL_PITCH = 19.65
 pair_x0 = RES_RIGHT + 18.0
-axis = pair_x0 + 5.5 * PITCH_X
+axis = pair_x0 + (PAIR_COLUMNS + 1) / 2 * PITCH_X
 RT_Y0 = R_Y0 + 1.0
 tail_y0 = RT_Y0 + 20.4 + 7.0                   # lower tail row centre
 tail_y1 = tail_y0 + PITCH_Y
@@ -222,14 +223,14 @@ pair_y0 = re_y0 + 6.0 + 11.0                   # dummy row centre
 
 BAND = {"cp": 1.65, "cn": 2.45, "ep": 3.2, "en": 4.0, "xp": 3.95, "xn": 5.55, "vtail": 4.75}
 row_y = [pair_y0 + row * PITCH_Y for row in range(10)]
-col_x = [pair_x0 + col * PITCH_X for col in range(12)]
+col_x = [pair_x0 + col * PITCH_X for col in range(PAIR_COLUMNS + 2)]
 strap_left = {"xp": col_x[0] - 4.5, "xn": col_x[0] - 5.5}
-strap_right = {"cp": col_x[11] + 7.0, "cn": col_x[11] + 8.0, "ep": col_x[11] + 9.0, "en": col_x[11] + 10.0}
+strap_right = {"cp": col_x[-1] + 7.0, "cn": col_x[-1] + 8.0, "ep": col_x[-1] + 9.0, "en": col_x[-1] + 10.0}
 
 for row in range(10):
-    for col in range(12):
+    for col in range(len(col_x)):
         cx, cy = col_x[col], row_y[row]
-        if row in (0, 9) or col in (0, 11):
+        if row in (0, 9) or col in (0, len(col_x) - 1):
             place(NPN_DUMMY, cx, cy)
             box("m1", cx - 0.975, cy - 1.26, cx + 0.975, cy + 1.25)
             continue
@@ -247,10 +248,10 @@ for row in range(10):
         via(cx, y_b, "m1", "m2")
 
 # Dummy ring on Metal1 through the shorted dummies, tied to the substrate
-hwire("m1", col_x[0], col_x[11], row_y[0])
-hwire("m1", col_x[0], col_x[11], row_y[9])
+hwire("m1", col_x[0], col_x[-1], row_y[0])
+hwire("m1", col_x[0], col_x[-1], row_y[9])
 vwire("m1", col_x[0], row_y[0], row_y[9])
-vwire("m1", col_x[11], row_y[0], row_y[9])
+vwire("m1", col_x[-1], row_y[0], row_y[9])
 hwire("m1", col_x[0] - 4.5, col_x[0], row_y[0])
 ptap(col_x[0] - 4.5, row_y[0])
 
@@ -263,7 +264,7 @@ for row in range(1, 9):
         via(strap_right[net], row_y[row] + BAND[net], "m3", "m4")
     for net in ("xp", "xn"):
         y = row_y[row - 1] + BAND[net]
-        hwire("m2", strap_left[net], col_x[10], y)
+        hwire("m2", strap_left[net], col_x[-2], y)
         via(strap_left[net], y, "m2", "m3")
 
 for net, x in strap_right.items():
@@ -366,7 +367,7 @@ def gate_contact(x, y_top, x1, x2):
 # CASCODES AND LOADS
 cascode = pcell("nmosHV", w="20u", l="1u", ng=2)
 casc_y = 20.0
-casc_x = {"p": col_x[11] + 13.0, "n": col_x[11] + 20.0}
+casc_x = {"p": col_x[-1] + 13.0, "n": col_x[-1] + 20.0}
 source_bar = {"p": casc_y - 0.8, "n": casc_y - 1.8}
 drain_y = {"p": casc_y + 4.0, "n": casc_y + 6.0}
 gates = []

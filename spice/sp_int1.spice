@@ -102,8 +102,8 @@ XCB3N8 xn b3n cap_cmim w=27.235u l=27.235u
 XMB3N b3n t3 xp vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u ps=35.84u
 
 * PAIR
-* 40 separate instances a side, because the kit draws area mismatch per instance
-* and m= or a large Nx would not average it. 1 uA each.
+* 56 separate instances a side, because the kit draws area mismatch per instance
+* and m= or a large Nx would not average it. 0.71 uA each.
 XQP1 cp xp ep vssa npn13G2 Nx=1 selft=0
 XQP2 cp xp ep vssa npn13G2 Nx=1 selft=0
 XQP3 cp xp ep vssa npn13G2 Nx=1 selft=0
@@ -144,6 +144,22 @@ XQP37 cp xp ep vssa npn13G2 Nx=1 selft=0
 XQP38 cp xp ep vssa npn13G2 Nx=1 selft=0
 XQP39 cp xp ep vssa npn13G2 Nx=1 selft=0
 XQP40 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP41 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP42 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP43 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP44 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP45 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP46 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP47 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP48 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP49 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP50 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP51 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP52 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP53 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP54 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP55 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP56 cp xp ep vssa npn13G2 Nx=1 selft=0
 
 XQN1 cn xn en vssa npn13G2 Nx=1 selft=0
 XQN2 cn xn en vssa npn13G2 Nx=1 selft=0
@@ -185,6 +201,22 @@ XQN37 cn xn en vssa npn13G2 Nx=1 selft=0
 XQN38 cn xn en vssa npn13G2 Nx=1 selft=0
 XQN39 cn xn en vssa npn13G2 Nx=1 selft=0
 XQN40 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN41 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN42 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN43 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN44 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN45 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN46 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN47 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN48 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN49 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN50 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN51 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN52 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN53 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN54 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN55 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN56 cn xn en vssa npn13G2 Nx=1 selft=0
 XREP ep tail vssa rppd w=4u l=12u b=0           ; Re/2 0.8 kohm, gain with re = 2 R_E / ln 8 is a resistor ratio
 XREN en tail vssa rppd w=4u l=12u b=0
 
