@@ -72,15 +72,15 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - The kit draws area mismatch per npn13G2 instance, so one device a side gives
        8.4 mV at the input.
      - blocks offset
-     - At least 40 separate instances a side in int1's pair. Pair-referred budget
-       0.85 mV.
+     - 56 separate instances a side in int1's pair (at least 40 for the 2 mV
+       limit). Pair-referred budget 0.85 mV.
      - ``offset``, 30 fixed-seed samples, prints each sample's pair offset beside
        the input offset.
    * - R7
      - Base-current flicker of a single-instance pair alone gives 20.6 uV through
        Rin1.
      - costs noise margin
-     - The 40-instance arrays of R6, and a budget that counts every term.
+     - The arrays of R6, and a budget that counts every term.
      - ``noise`` at every corner, with ngspice's per-device table in the run log.
    * - R8
      - A grounded 100 pF for C1 gives 95 kHz instead of 60 kHz.
@@ -191,16 +191,19 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - margin
      - The pair array is drawn common-centroid with dummies
        (``layout/sp_int1.py``), and ``offset`` runs on the extracted integrator.
-     - ``offset`` in CI on the extracted integrator. A ``signoff sim`` run
-       gave 1.5003 mV, so the 1.5 mV aim is missed by a hair.
+     - ``offset`` in CI on the extracted integrator. With 40 instances a side a
+       ``signoff sim`` run gave 1.5003 mV, over the 1.5 mV aim. With 56 a side
+       it gives 1.314 mV, plus or minus about 13 % for 30 samples
+       (``doc/layout_int1.md``).
    * - S4
      - Untrimmed f_u spans -17.7 % to +23.2 %, so the trim picks codes 2 and 14
        of 0 to 15, before extraction moves every code.
      - margin
      - The procedure reads the x1 wiring from the netlist it simulates and
        counts it in C(code) (``measure/trim.py``).
-     - ``trim`` at every corner. On the extracted integrator the codes were
-       6, 1 and 13, so one spare code is left at slow_cold.
+     - ``trim`` at every corner. On the extracted integrator of the present
+       layout the codes are 7, 2 and 13, so two spare codes are left on each
+       side.
    * - S5
      - The README's untrimmed spread disagreed with the ``trim`` bench.
      - docs
@@ -251,8 +254,9 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        which moves every residual.
      - costs trim margin
      - The procedure's C(code) table counts the wiring that it reads from the
-       simulated netlist. The layout leaves 0.42 to 0.51 pF to VSSA and
-       0.79 pF across x1, over the 100 fF aim.
+       simulated netlist. The layout leaves 0.43 and 0.44 pF to VSSA and
+       0.42 pF across x1, over the 100 fF aim, of which about 0.21 pF a node
+       to VSSA is the cap_cmim plates themselves (``doc/layout_int1.md``).
      - ``trim``, and its tests of an extracted netlist in
        ``tests/test_trim.py``.
    * - P5
