@@ -450,10 +450,9 @@ cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X
 unit_x = [cap_x0 + col * CAP_PITCH_X for col in range(10)]
 unit_y = [CAP_Y0 + row * CAP_PITCH_Y for row in range(8)]
 cap_right = unit_x[9] + UNIT_UM + CAP_GAP_X + DUMMY_UM
-# x1p first and x1n last, so that the bank tracks keep the two x1 tracks apart.
-# The x1 straps each run between two bank straps.
 BOTTOM_NETS = ["xp", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n", "xn"]
-STRAP_ORDER = ["b0p", "xp", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "xn", "b3n"]
+X1_NETS = ("xp", "xn")
+STRAP_ORDER = ["b0p", "xp", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "xn", "b3n"]   # x1 straps between bank straps
 bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(STRAP_ORDER)}
 xn_strap_x = bottom_strap["b3n"] + 3.5
 xp_strap_x = cap_x0 - CAP_GAP_X - DUMMY_UM - 6.5
@@ -496,7 +495,10 @@ for pair in range(4):
     y_gap = unit_y[upper]
     nets = [net for net in BOTTOM_NETS
             if any(plates(site)[1] == net for row in (lower, upper) for site in grid[row] if site != "D")]
-    banks = [net for net in nets if net.endswith("n") and net != "xn"] + [net for net in nets if net.endswith("p") and net != "xp"]
+
+    # Bank tracks flank the x1 tracks, which never lie side by side. Fringe to a
+    # bank node stays inside C1, where fringe to the substrate would load x1.
+    banks = sorted((net for net in nets if net not in X1_NETS), key=lambda net: net.endswith("p"))
     nets = banks[:1] + ["xp"] + banks[1:]
     nets.insert(len(nets) - 1 if len(banks) > 2 else len(nets), "xn")
     track_pitch = 4.2 / (len(nets) - 1)
