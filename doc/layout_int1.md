@@ -59,7 +59,7 @@ Every figure comes from `signoff extract signoff/sinter_pair.toml sp_int1` of th
 | 3c | bank tracks on both sides of each x1 track | 429 | 423 | 414 |
 | final | pair array of 56 a side (next section), so base straps 27 um longer | 440 | 431 | 423 |
 
-Attempt 1 moved the x1p to x1n coupling away, but the x1n track lost the bank tracks that had shielded it and its capacitance to VSSA rose. Attempt 2 halved the number of tracks. Its middle straps ran unshielded through the array, which attempt 3b undid. Attempt 3c moves fringe from the tracks to the bank tracks, and a bank node is a node of C1 itself, so it loads the common mode less than VSSA does. It raises the capacitance from x1 to other nets, mostly bank nodes, from about 0.49 to 0.59 pF in all. x1n ends 12 fF above its start, because its tracks no longer lie between those of x1p and a bank, while the sum over both nodes falls from 933 to 871 fF.
+Attempt 1 moved the x1p to x1n coupling away, but the x1n track lost the bank tracks that had shielded it and its capacitance to VSSA rose. Attempt 2 halved the number of tracks. Its middle straps ran unshielded through the array, which attempt 3b undid. Attempt 3c moves fringe from the tracks to the bank tracks, and a bank node is a node of C1 itself, so it loads the common mode less than VSSA does. It raises the capacitance from x1 to other nets, mostly bank nodes, from about 0.49 to 0.59 pF in all. The x1n node ends 12 fF above its start, because its tracks no longer lie between those of x1p and a bank, while the sum over both nodes falls from 933 to 871 fF.
 
 ## Offset
 
