@@ -19,7 +19,7 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 CUTS = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19), "m4": ("v4", 0.19),
         "m5": ("tv1", 0.42), "tm1": ("tv2", 0.9)}
 PAD = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.7, "tm1": 2.0, "tm2": 2.0}
-WIDE = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.4, "tm1": 2.0, "tm2": 3.0}
+WIDE = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.4, "tm1": 2.0, "tm2": 2.0}
 
 # SIZES
 # Segment lengths are shortened by 0.269 um per extra segment, because each
@@ -177,7 +177,7 @@ def chain_ends(chain, y0):
 
 # FLOORPLAN
 R_Y0 = 6.0                                     # bottom of the resistor segments
-SPINE_XN = 137.0                               # x1 spines on TopMetal1
+SPINE_XN = 137.0                               # x1 spines on TopMetal2
 SPINE_XP = 142.0
 SWITCH_Y = 150.0                               # bottom of the switch row
 CAP_Y0 = 180.0                                 # bottom of the first unit row
@@ -209,27 +209,28 @@ for chain, node in ((rres_p, "xp"), (rres_n, "xn"), (rpos_p, "xp"), (rpos_n, "xn
     x_nodes[node].append((xe, ye, "m4"))
 
 # PAIR ARRAY
-# 8 x 10 devices in a ring of shorted dummies, side P where row + column is even.
+# 8 x 14 devices in a ring of shorted dummies, side P where row + column is even.
 PITCH_X, PITCH_Y = 6.7, 7.11
+PAIR_COLUMNS = 14
 TAIL_PITCH = 19.65
 pair_x0 = RES_RIGHT + 18.0
-axis = pair_x0 + 5.5 * PITCH_X
+axis = pair_x0 + (PAIR_COLUMNS + 1) / 2 * PITCH_X
 RT_Y0 = R_Y0 + 1.0
 tail_y0 = RT_Y0 + 20.4 + 7.0                   # lower tail row centre
 tail_y1 = tail_y0 + PITCH_Y
 re_y0 = tail_y1 + 6.0
 pair_y0 = re_y0 + 6.0 + 11.0                   # dummy row centre
 
-BAND = {"cp": 1.65, "cn": 2.45, "ep": 3.2, "en": 4.0, "xp": 4.75, "xn": 5.55}
+BAND = {"cp": 1.65, "cn": 2.45, "ep": 3.2, "en": 4.0, "xp": 3.95, "xn": 5.55, "vtail": 4.75}
 row_y = [pair_y0 + row * PITCH_Y for row in range(10)]
-col_x = [pair_x0 + col * PITCH_X for col in range(12)]
+col_x = [pair_x0 + col * PITCH_X for col in range(PAIR_COLUMNS + 2)]
 strap_left = {"xp": col_x[0] - 4.5, "xn": col_x[0] - 5.5}
-strap_right = {"cp": col_x[11] + 7.0, "cn": col_x[11] + 8.0, "ep": col_x[11] + 9.0, "en": col_x[11] + 10.0}
+strap_right = {"cp": col_x[-1] + 7.0, "cn": col_x[-1] + 8.0, "ep": col_x[-1] + 9.0, "en": col_x[-1] + 10.0}
 
 for row in range(10):
-    for col in range(12):
+    for col in range(len(col_x)):
         cx, cy = col_x[col], row_y[row]
-        if row in (0, 9) or col in (0, 11):
+        if row in (0, 9) or col in (0, len(col_x) - 1):
             place(NPN_DUMMY, cx, cy)
             box("m1", cx - 0.975, cy - 1.26, cx + 0.975, cy + 1.25)
             continue
@@ -247,10 +248,10 @@ for row in range(10):
         via(cx, y_b, "m1", "m2")
 
 # Dummy ring on Metal1 through the shorted dummies, tied to the substrate
-hwire("m1", col_x[0], col_x[11], row_y[0])
-hwire("m1", col_x[0], col_x[11], row_y[9])
+hwire("m1", col_x[0], col_x[-1], row_y[0])
+hwire("m1", col_x[0], col_x[-1], row_y[9])
 vwire("m1", col_x[0], row_y[0], row_y[9])
-vwire("m1", col_x[11], row_y[0], row_y[9])
+vwire("m1", col_x[-1], row_y[0], row_y[9])
 hwire("m1", col_x[0] - 4.5, col_x[0], row_y[0])
 ptap(col_x[0] - 4.5, row_y[0])
 
@@ -263,7 +264,7 @@ for row in range(1, 9):
         via(strap_right[net], row_y[row] + BAND[net], "m3", "m4")
     for net in ("xp", "xn"):
         y = row_y[row - 1] + BAND[net]
-        hwire("m2", strap_left[net], col_x[10], y)
+        hwire("m2", strap_left[net], col_x[-2], y)
         via(strap_left[net], y, "m2", "m3")
 
 for net, x in strap_right.items():
@@ -309,7 +310,7 @@ for row, cy in enumerate((tail_y0, tail_y1)):
         x_c = ox + 6.0
         vwire("m1", x_c, cy + 1.2, cy + BAND["cp"])
         via(x_c, cy + BAND["cp"], "m1", "m2")
-        y_b = cy - PITCH_Y + BAND["xp"]
+        y_b = cy - PITCH_Y + BAND["vtail"]
         vwire("m1", x_c, cy - 1.2, y_b)
         via(x_c, y_b, "m1", "m2")
         x_e = ox + (9.5 if row == 0 else 2.5)
@@ -318,11 +319,11 @@ for row, cy in enumerate((tail_y0, tail_y1)):
         rt_xs.append(x_e)
     hwire("m2", tail_strap_x, tail_origin[3] + 13.0, cy + BAND["cp"])
     via(tail_strap_x, cy + BAND["cp"], "m2", "m3")
-    hwire("m2", tail_origin[0], vtail_strap_x, cy - PITCH_Y + BAND["xp"])
-    via(vtail_strap_x, cy - PITCH_Y + BAND["xp"], "m2", "m3")
+    hwire("m2", tail_origin[0], vtail_strap_x, cy - PITCH_Y + BAND["vtail"])
+    via(vtail_strap_x, cy - PITCH_Y + BAND["vtail"], "m2", "m3")
 vwire("m3", tail_strap_x, tail_y0 + BAND["cp"], tail_y1 + BAND["cp"])
-vwire("m3", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"], tail_y1 - PITCH_Y + BAND["xp"])
-pin("m3", "vtail", vtail_strap_x, tail_y0 - PITCH_Y + BAND["xp"])
+vwire("m3", vtail_strap_x, tail_y0 - PITCH_Y + BAND["vtail"], tail_y1 - PITCH_Y + BAND["vtail"])
+pin("m3", "vtail", vtail_strap_x, tail_y0 - PITCH_Y + BAND["vtail"])
 
 
 # Tail emitters carry the schematic's names, which the benches probe
@@ -366,7 +367,7 @@ def gate_contact(x, y_top, x1, x2):
 # CASCODES AND LOADS
 cascode = pcell("nmosHV", w="20u", l="1u", ng=2)
 casc_y = 20.0
-casc_x = {"p": col_x[11] + 13.0, "n": col_x[11] + 20.0}
+casc_x = {"p": col_x[-1] + 13.0, "n": col_x[-1] + 20.0}
 source_bar = {"p": casc_y - 0.8, "n": casc_y - 1.8}
 drain_y = {"p": casc_y + 4.0, "n": casc_y + 6.0}
 gates = []
@@ -449,8 +450,10 @@ cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X
 unit_x = [cap_x0 + col * CAP_PITCH_X for col in range(10)]
 unit_y = [CAP_Y0 + row * CAP_PITCH_Y for row in range(8)]
 cap_right = unit_x[9] + UNIT_UM + CAP_GAP_X + DUMMY_UM
-BOTTOM_NETS = ["xp", "xn", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n"]
-bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(BOTTOM_NETS)}
+BOTTOM_NETS = ["xp", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "b3n", "xn"]
+X1_NETS = ("xp", "xn")
+STRAP_ORDER = ["b0p", "xp", "b0n", "b1p", "b1n", "b2p", "b2n", "b3p", "xn", "b3n"]   # x1 straps between bank straps
+bottom_strap = {net: cap_right + 4.0 + k * 1.0 for k, net in enumerate(STRAP_ORDER)}
 xn_strap_x = bottom_strap["b3n"] + 3.5
 xp_strap_x = cap_x0 - CAP_GAP_X - DUMMY_UM - 6.5
 unit = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
@@ -483,36 +486,62 @@ def tie_down(x, y):
     ptap(x, y)
 
 
+# Rows 2k and 2k + 1 share the bottom-plate tracks in the gap between them, the
+# lower row reaching up to them and the upper row down.
 tm2_y = {}
-for row in range(8):
-    y = unit_y[row]
-    tm2_y[row] = {"xp": y + UNIT_UM / 2 + 6.0, "xn": y + UNIT_UM / 2 - 6.0}
-    nets = [net for net in BOTTOM_NETS if any(plates(site)[1] == net for site in grid[row] if site != "D")]
-    track_y = {net: y - 1.2 - k * 0.9 for k, net in enumerate(nets)}
-    for col in range(10):
-        site = grid[row][col]
-        x = unit_x[col]
-        if site == "D":
-            # joined to the neighbouring edge dummy across the gap
-            shorted_dummy(x, y, UNIT_UM, UNIT_UM, "left" if col == 0 else "right", CAP_GAP_X)
-            continue
-        place(unit, x, y)
-        top_net, bottom_net = plates(site)
-        xc = x + UNIT_UM / 2
-        for dx in (-2.0, 2.0):
-            cut("tv2", xc + dx, tm2_y[row][top_net], 0.9)
-        tab_x = x + 4.0 + 2.0 * BOTTOM_NETS.index(bottom_net)
-        vwire("m5", tab_x, y - 0.6, track_y[bottom_net], 1.0)
-        via(tab_x, track_y[bottom_net], "m4", "m5")
+track_top = {}
+for pair in range(4):
+    lower, upper = 2 * pair, 2 * pair + 1
+    y_gap = unit_y[upper]
+    nets = [net for net in BOTTOM_NETS
+            if any(plates(site)[1] == net for row in (lower, upper) for site in grid[row] if site != "D")]
+
+    # Bank tracks flank the x1 tracks, which never lie side by side. Fringe to a
+    # bank node stays inside C1, where fringe to the substrate would load x1.
+    banks = sorted((net for net in nets if net not in X1_NETS), key=lambda net: net.endswith("p"))
+    nets = banks[:1] + ["xp"] + banks[1:]
+    nets.insert(len(nets) - 1 if len(banks) > 2 else len(nets), "xn")
+    track_pitch = 4.2 / (len(nets) - 1)
+    track_y = {net: y_gap - 1.2 - k * track_pitch for k, net in enumerate(nets)}
+    track_x = {net: [bottom_strap[net]] for net in nets}
+    for row in (lower, upper):
+        y = unit_y[row]
+        tm2_y[row] = {"xp": y + UNIT_UM / 2 + 6.0, "xn": y + UNIT_UM / 2 - 6.0}
+        for col in range(10):
+            site = grid[row][col]
+            x = unit_x[col]
+            if site == "D":
+                # joined to the neighbouring edge dummy across the gap
+                shorted_dummy(x, y, UNIT_UM, UNIT_UM, "left" if col == 0 else "right", CAP_GAP_X)
+                continue
+            place(unit, x, y)
+            top_net, bottom_net = plates(site)
+            xc = x + UNIT_UM / 2
+            for dx in (-2.0, 2.0):
+                cut("tv2", xc + dx, tm2_y[row][top_net], 0.9)
+            tab_x = x + 4.0 + 2.0 * BOTTOM_NETS.index(bottom_net)
+            # ends flush with the via pad, so that a tab stays clear of the facing row
+            if row == upper:
+                box("m5", tab_x - 0.5, track_y[bottom_net] - 0.35, tab_x + 0.5, y)
+            else:
+                box("m5", tab_x - 0.5, y + UNIT_UM, tab_x + 0.5, track_y[bottom_net] + 0.35)
+            via(tab_x, track_y[bottom_net], "m4", "m5")
+            track_x[bottom_net].append(tab_x)
+        shorted_dummy(unit_x[0] - CAP_GAP_X - DUMMY_UM, y, DUMMY_UM, UNIT_UM, "left")
+        shorted_dummy(unit_x[9] + UNIT_UM + CAP_GAP_X, y, DUMMY_UM, UNIT_UM, "right")
     for net, y_track in track_y.items():
-        hwire("m4", unit_x[0], bottom_strap[net], y_track)
+        hwire("m4", min(track_x[net]), max(track_x[net]), y_track)
         via(bottom_strap[net], y_track, "m3", "m4")
-    hwire("tm2", xp_strap_x, unit_x[9] + UNIT_UM, tm2_y[row]["xp"])
+        track_top[net] = y_track
+
+# Each top-plate strap ends at the last top plate of its net in the row
+for row in range(8):
+    tops = {net: [unit_x[col] + UNIT_UM / 2 for col in range(10)
+                  if grid[row][col] != "D" and plates(grid[row][col])[0] == net] for net in ("xp", "xn")}
+    hwire("tm2", xp_strap_x, max(tops["xp"]) + 2.0, tm2_y[row]["xp"])
     cut("tv2", xp_strap_x, tm2_y[row]["xp"], 0.9)
-    hwire("tm2", unit_x[0], xn_strap_x, tm2_y[row]["xn"])
+    hwire("tm2", min(tops["xn"]) - 2.0, xn_strap_x, tm2_y[row]["xn"])
     cut("tv2", xn_strap_x, tm2_y[row]["xn"], 0.9)
-    shorted_dummy(unit_x[0] - CAP_GAP_X - DUMMY_UM, y, DUMMY_UM, UNIT_UM, "left")
-    shorted_dummy(unit_x[9] + UNIT_UM + CAP_GAP_X, y, DUMMY_UM, UNIT_UM, "right")
 
 for col in range(-1, 11):
     if col in (-1, 10):
@@ -572,7 +601,7 @@ ptap(switch_x - 2.0, SWITCH_Y + 2.0)
 
 # x1 SPINES
 for net in ("xp", "xn"):
-    vwire("m3", bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, unit_y[7])
+    vwire("m3", bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, track_top[net])
     x_nodes[net].append((bottom_strap[net], SPINE_XP if net == "xp" else SPINE_XN, "m3"))
 for net, x in strap_left.items():
     spine = SPINE_XP if net == "xp" else SPINE_XN
@@ -583,9 +612,11 @@ for net, points in x_nodes.items():
     for x, y, metal in points:
         if metal == "m4" and y != spine:
             vwire("m4", x, y, spine)
-        via(x, spine, metal, "tm1")
-hwire("tm1", xp_strap_x, bottom_strap["xp"] + 1.0, SPINE_XP)
-hwire("tm1", min(x for x, _, _ in x_nodes["xn"]) - 1.0, xn_strap_x, SPINE_XN)
+        via(x, spine, metal, "tm2")
+hwire("tm2", xp_strap_x, max(x for x, _, _ in x_nodes["xp"]) + 1.0, SPINE_XP)
+hwire("tm2", min(x for x, _, _ in x_nodes["xn"]) - 1.0, xn_strap_x, SPINE_XN)
+cut("tv2", xp_strap_x, SPINE_XP, 0.9)
+cut("tv2", xn_strap_x, SPINE_XN, 0.9)
 pin("tm1", "xp", xp_strap_x, SPINE_XP)
 pin("tm1", "xn", xn_strap_x, SPINE_XN)
 
