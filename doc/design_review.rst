@@ -163,13 +163,15 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        230 time points a clock. The default tolerance stops with "timestep too
        small" during the start-up overload.
      - blocks landing
-     - Breakpoints every 0.5 ns for 10 ns after each rising clock edge and after
-       the falling edge, so the step restarts small at each decision. KLU, and
+     - Breakpoints every 1 ns for 10 ns after each rising clock edge and after
+       the falling edge, so the step restarts small at each decision (every
+       0.5 ns at first, which cost 14 % more Newton iterations). KLU, and
        1 Tohm node shunts for the operating point. Default reltol, no step
-       limit (``doc/failures/transient_default_tolerance.md``). A sharper
-       ``clk_late`` was tried and not kept.
+       limit (``doc/failures/transient_default_tolerance.md``). ``startup``
+       has the same settings. A sharper ``clk_late``, a 100 ns step limit and
+       trapezoidal integration were tried and not kept.
      - ``make cpu`` and ``doc/cpu_time.md``. The 1.0 CPU s/us aim is not met
-       (2.1 to 2.6 CPU s/us on a loaded machine, schematic and extracted).
+       (1.8 to 2.4 CPU s/us on a loaded machine, schematic and extracted).
        The extracted integrator's stops came from its shorted pair dummies
        (``doc/failures/extracted_dummy_self_heating.md``). The models
        configuration simulates the extracted integrator, and gmin of 10 pS

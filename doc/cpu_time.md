@@ -47,11 +47,39 @@ The attempts behind the present settings, with the first 40 us of the `dc` deck 
 | trtol of 14 to 70 | stopped within the first 16 us |
 | A squared `clk_late` in `sp_comp` (circuit change) | stopped within two clocks; comparator delay at slow_cold 10.3 ns against 6.0 ns |
 | Breakpoints 2, 4, 6 and 9 ns after each rising edge, KLU, shunts | 2.5 CPU s/us at all three corners; the full decks stopped at 241.4 us (`dc`, tt) and 181.3 us (`overload`, fast_hot) |
-| Breakpoints every 0.5 ns for 10 ns after each rising edge (kept) | 2.9 to 3.1 CPU s/us; the full `dc` at tt and `overload` at fast_hot ran through |
+| Breakpoints every 0.5 ns for 10 ns after each rising edge | 2.9 to 3.1 CPU s/us; the full `dc` at tt and `overload` at fast_hot ran through |
+| Breakpoints every 1 ns for 10 ns after each rising edge, with a 100 ns step limit | 18 % fewer Newton iterations at tt; the full `dc` at tt stopped at 71.9 us, just before a rising edge, after 2,682 rejected points |
+| Trapezoidal integration with the 1 ns grid | 21 % fewer Newton iterations and 14 % less CPU at tt in 40 us; the full `dc` at fast_hot stopped at 69.2 us and `overload` at fast_hot at 146.5 us (extracted integrator, 56 pair devices a side) |
+| Breakpoints every 1 ns, default step limit (kept) | 14 % fewer Newton iterations than the 0.5 ns grid; the full `dc` at all three corners and `overload` at fast_hot ran through on the extracted first integrator |
+
+## Breakpoint grid, bias detector and pair array
+
+Three changes followed the figures above: the clock breakpoints every 1 ns instead of every 0.5 ns (`doc/failures/transient_default_tolerance.md`), the bias detector's XMKD (one more nmos, `doc/design_review.rst` S10), and the first integrator's pair at 56 instances a side instead of 40 (32 more npn13G2, `doc/layout_int1.md`). Each pair of rows below was run at the same time by `make cpu` (or `benches/cpu/cpu.py` with `--netlist`), "before" from a worktree of commit bd8c602 with its own extracted integrator. The first batch had nine simulations running and the second ten, on 8 cores. Every "after" run also holds int2's tail-collector resistor, one rppd.
+
+| Batch | Netlist | Corner | Before (CPU s/us) | After (CPU s/us) | Iterations per clock, before and after |
+| --- | --- | --- | --- | --- | --- |
+| 1: grid and XMKD | schematic | tt | 2.24 | 1.72 | 816, 705 |
+| 1: grid and XMKD | schematic | slow_cold | 1.97 | 1.67 | 833, 717 |
+| 2: grid, XMKD and 56-device pair | schematic | tt | 1.90 | 1.81 | 816, 709 |
+| 2: grid, XMKD and 56-device pair | schematic | slow_cold | 2.01 | 1.85 | 833, 717 |
+| 2: grid, XMKD and 56-device pair | extracted | tt | 2.58 | 2.29 | 835, 728 |
+| 2: grid, XMKD and 56-device pair | extracted | slow_cold | 2.60 | 2.39 | 843, 733 |
+
+The extracted integrator at fast_hot, run after the second batch with three other simulations running, gave 1.94 CPU s/us and 740 iterations a clock. Time points fell from 212 to 171 a clock, while the iterations per point rose from 3.9 to 4.2. The 32 extra npn13G2 take back part of the saving, so the second batch shows 4 to 11 %. The aim of 1.0 CPU s/us is still missed by about a factor of two.
+
+Full runs on the extracted first integrator with 40 pair devices a side, the tail-collector resistor of int2 and XMKD, nine simulations running: `dc` took 1065, 1048 and 1073 CPU s (450 us at tt, slow_cold and fast_hot) with the 1 ns grid, and 1125 CPU s at fast_hot with the 0.5 ns grid. `overload` at fast_hot (600 us) took 1378 CPU s.
+
+A `perf` profile of 15 us of the `dc` deck at tt on the extracted integrator (56 pair devices a side, 4,501 equations) put 33 % of the CPU in the PSP module (`psp103.osdi`), 16 % in the maths library, whose callers were not resolved, 40 % in ngspice itself (the VBIC model, the matrix and the rest) and 5 % in `r3_cmc.osdi`. Each Newton iteration evaluates every one of the 182 MOS and 152 npn13G2 whatever its state, including the disabled replica's 47 MOS. The grid and solver settings now move only the number of iterations, so halving the cost would take about half as many devices or iterations a clock.
+
+## Start-up deck
+
+`startup` ran with reltol=1e-4, a 3 ns step limit and the default solver. It now has the `dc` deck's solver settings and the 1 ns breakpoint clock, started after the supply ramp by the source's delay. On the extracted first integrator the 60 us deck took 117, 123 and 114 CPU s at tt, slow_cold and fast_hot (nine simulations running), with the same figures as the CI run of commit ed43042 (settle_us 0.000, int2 tail 40.4, 31.1 and 48.6 uA). The old deck at tt on the same netlist, started with them, had reached 31 us after 24 CPU minutes, about 46 CPU s/us over those 31 us. The planted fault that leaves the tail reference's emitter open still gives settle_us = 1000 at all three corners with the new deck (hand runs of a patched copy).
 
 ## Accuracy
 
-The kept settings give a `dc` mean error of -0.1953 % FS at tt (mean code 127/512) in the full hand run above. The same deck and netlist with reltol=1e-4 gave the same mean code, so the 512-clock mean lies within 1/512 of the tighter run. That comparison was run at tt only.
+The 0.5 ns grid gave a `dc` mean error of -0.1953 % FS at tt (mean code 127/512) in the full hand run above. The same deck and netlist with reltol=1e-4 gave the same mean code, so the 512-clock mean lies within 1/512 of the tighter run. That comparison was run at tt only.
+
+The 1 ns grid gave mean codes of 128, 128 and 127 in 512 at tt, slow_cold and fast_hot (hand runs on the extracted integrator with 40 pair devices a side). The 0.5 ns grid on the same netlist at fast_hot gave 127 as well, the same code. The other two corners were not rerun with the 0.5 ns grid.
 
 ## Whole CI
 

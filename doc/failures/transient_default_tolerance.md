@@ -14,12 +14,13 @@ The failed operating point came from nodes that have no DC conductance at the fi
 
 - Raising itl4 to 50 left the first failure unchanged to the iteration.
 - A larger trtol (14, 20, 70) or looser vntol and abstol moved the failure earlier.
+- The 1 ns grid with a 100 ns step limit (against the default of TSTEP, 20 ns) stopped in the full `dc` deck at tt at 71.9 us, 9.5 ns into a clock and just before its rising edge, naming the tail reference XQRT, after 2,682 rejected time points.
+- Trapezoidal integration with the 1 ns grid passed 40 us at all three corners with 21 % fewer Newton iterations, but the full `dc` and `overload` decks at fast_hot stopped at 69.2 us and 146.5 us, with the step cut to 2.5e-20 s.
 - A sharper `clk_late` (two inverters after the weak pull-up) made the tail switch an abrupt event. The decks then failed within the first two clocks, and the comparator delay at slow_cold rose from 6.0 to 10.3 ns, so it was not kept.
 
 ## Fix
 
 - The clock source is a PWL with the same edges and extra vertices on its flat parts, every 1 ns for 10 ns after the rising edge, and 1 and 2 ns after the falling edge. Each vertex is a breakpoint, where ngspice restarts the step small at first order, so the solver no longer strides into a decision or a reset. A sparser set (2, 4, 6 and 9 ns after the edge) passed 40 us at all three corners but still stopped in the full decks, at 241.4 us of `dc` at tt and 181.3 us of `overload` at fast_hot, both 6 to 7 ns after a rising edge. The first landing of this fix placed the vertices every 0.5 ns. After each breakpoint ngspice starts the step at a tenth of the gap to the next one, so the grid sets many of the points. In the first 40 us of `dc` at tt the 1 ns grid takes 170 time points a clock against 212, and 14 % fewer Newton iterations. The 1 ns grid ran the full `dc` deck at all three corners and `overload` at fast_hot on the extracted first integrator.
-- The same 1 ns grid with a 100 ns step limit (against the default of TSTEP, 20 ns) stopped in the full `dc` deck at tt at 71.9 us, 9.5 ns into a clock and just before its rising edge, naming the tail reference XQRT, after 2,682 rejected time points. The step limit stays at its default.
 - The decks use KLU, which factors this matrix about five times faster than the default solver at slow_cold, and `rshunt=1e12`, which gives every node 1 pS to ground. That settles the operating point at fast_hot and adds under 0.01 % to the conductance of any loop node.
 - The 3 ns step limit and reltol=1e-4 are gone. Gear integration stays. `startup` now has the same settings and clock, started after the supply ramp.
 
