@@ -248,7 +248,7 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        fallen, so the trip current moves by 0.03 uA at most (1.04, 0.89 and 1.25 uA at tt,
        slow_cold and fast_hot, against 1.04, 0.86 and 1.26 uA before). XQD's
        Ic/Ib went from 52, 65 and 55 to 751, 774 and 1009, with Vce 0.32,
-       0.17 and 0.47 V. The cost is 10 uA from VDDA.
+       0.17 and 0.47 V. The cost is about 8 uA from VDDA.
      - ``benches/bias/detector.sp`` (operating point and IBIAS sweep of
        ``sp_bias`` alone) by ``benches/hand_run`` at the three corners.
    * - P1

@@ -15,26 +15,26 @@ Rpos feeds each stage's level-shifted output back to its own node with positive 
 
 ## Results
 
-The limit column is the specification's. The models configuration simulates the extracted first integrator from `layout/sp_int1.py`, with every other block as its schematic, and the extracted columns below come from the `.ci/run` on a clean clone of commit ed43042. The schematic columns come from the `.ci/run` of commit d83d424, in which the models configuration simulated `sp_int1` as its schematic. The behavioural model is not built yet.
+The limit column is the specification's. The models configuration simulates the extracted first integrator from `layout/sp_int1.py`, with every other block as its schematic, and the extracted columns below come from the `.ci/run` on a clean clone of commit 45b6fc9. The schematic columns come from the `.ci/run` of commit d83d424, in which the models configuration simulated `sp_int1` as its schematic. That was before int2's tail-collector resistor, the bias detector's XMKD and the 56-device pair of int1, so the two sets of columns describe different circuits. The behavioural model is not built yet.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | `dc` |
+| 512-clock mean error at +0.25 FS (% FS) | 1.5 | 0.000 | 0.000 | 0.000 | 0.195 | 0.000 | 0.000 | `dc` |
 | Mean error after full-scale overload (% FS) | 1.5 | 0.000 | 0.000 | 0.195 | 0.000 | 0.000 | 0.000 | `overload` |
-| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 0.81 | 1.47 | 1.30 | 0.81 | 1.47 | `overload` |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 0.99 | 0.86 | 1.11 | 0.98 | 1.05 | 1.11 | `bias_absent` |
+| Largest npn13G2 Vce in overload (V) | 1.5 | 1.30 | 0.81 | 1.47 | 1.21 | 0.81 | 1.03 | `overload` |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) | 1.5 | 0.99 | 0.86 | 1.11 | 0.99 | 1.10 | 1.11 | `bias_absent` |
 | Bias start-up after the ramp (us) | 20 | 0 | 0 | 0 | 0 | 0 | 0 | `startup` |
-| Supply power including IBIAS and VREF (mW) | 2.5 | 0.793 | | | 0.789 | | | `power` |
-| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | 16.8 | 15.3 | 17.1 | `noise` |
-| First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.50 | | | `offset` |
-| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | +0.78 | +0.67 | +0.02 | `trim` |
-| Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | 0.870 | 0.872 | 0.894 | `stability` |
-| Largest beta over 30 mismatch samples at tt (project's row) | 0.92 | 0.891 | | | 0.898 | | | `stability` |
+| Supply power including IBIAS and VREF (mW) | 2.5 | 0.793 | | | 0.818 | | | `power` |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 20 | 16.8 | 15.3 | 17.1 | 16.6 | 15.2 | 17.0 | `noise` |
+| First integrator offset, sigma of 30 samples (mV) | 2 | 1.28 | | | 1.21 | | | `offset` |
+| f_u after trim at 27 C, against 60.0 kHz (%) | 3 | -0.10 | -0.59 | -0.61 | -1.61 | -2.42 | +0.68 | `trim` |
+| Largest leak-compensation loop gain beta (project's row) | 0.92 | 0.869 | 0.871 | 0.894 | 0.870 | 0.871 | 0.894 | `stability` |
+| Largest beta over 30 mismatch samples at tt (project's row) | 0.92 | 0.891 | | | 0.894 | | | `stability` |
 | Smallest leak-compensation loop gain beta (project's row, minimum) | 0.80 | 0.863 (c) | 0.867 (c) | 0.882 (c) | 0.863 | 0.867 | 0.883 | `stability` |
 
-Figures marked (c) come from `signoff sim signoff/sinter_pair.toml stability` after that CI run, because the row was added later. A blank cell was not run. The schematic bias_absent column used the first landing's solver settings, and the extracted one the present settings (`doc/cpu_time.md`). The 1.47 V in overload at fast_hot is int2's tail at the operating point, against the design aim of 1.40 V (`signoff/pending`).
+Figures marked (c) come from `signoff sim signoff/sinter_pair.toml stability` after that CI run, because the row was added later. A blank cell was not run. The schematic bias_absent column used the first landing's solver settings, and the extracted one the present settings (`doc/cpu_time.md`). The 1.47 V in the schematic column at fast_hot was int2's tail at the operating point. The 5 kohm tail-collector resistor of int2 brought it under the design aim of 1.40 V, and a hand run of `overload` at ss, -40 C and 3.6 V gave 1.20 V. The `dc` error of 0.195 % FS at tt is one code in 512. The 8 uA that XMKD takes from VDDA account for most of the rise in power.
 
-The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -2.6 % (tt), -19.5 % (slow_cold) and +19.8 % (fast_hot), and the codes picked are 6, 1 and 13. With the 27 C code, f_u moves by +1.2 to +2.2 % at -40 C and by -0.6 to -1.2 % at 85 C. On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
+The design value of the first integrator's unity-gain frequency is 60.0 kHz at tt and code 7 (`INT1_UGF_HZ` in `model/loop.py`). On the extracted integrator, untrimmed at 27 C it lies at -1.6 % (tt), -18.8 % (slow_cold) and +21.2 % (fast_hot), and the codes picked are 7, 2 and 13, which leaves two spare codes on each side. Against design, f_u with the 27 C code lies at -0.3, -0.9 and +1.8 % at -40 C and at -2.9, -4.0 and -0.5 % at 85 C. On the schematic the spread is -0.1 %, -17.6 % and +23.2 %, with codes 7, 2 and 14. The noise stretch row (10 uV) is missed. `signoff/pending` lists every row, cell, fault and design aim that is not met or not built yet, with its reason, and CI prints it.
 
 The drawn first integrator, its floorplan and its extracted figures are described in `doc/layout_int1.md`. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the transient's CPU cost in `doc/cpu_time.md`.
 

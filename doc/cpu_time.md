@@ -83,10 +83,12 @@ The 1 ns grid gave mean codes of 128, 128 and 127 in 512 at tt, slow_cold and fa
 
 ## Whole CI
 
-One `.ci/run` on a clean clone of commit ed43042 with an empty HOME, on this 8-core machine with nothing else running, took 44.4 minutes of wall time and 235 CPU minutes (14,072 s user and 47 s system, from `/usr/bin/time`), with the models configuration on the extracted first integrator. The spec group of `signoff/sinter_pair.toml` took 29 minutes, led by `overload` (600 us), and the two faults 15 minutes, most of it the faulty `dc` run at tt. The 45-minute aim is met, narrowly. The 200 CPU-minute aim is missed, so a 2-core machine would need about 118 minutes, at the edge of CI's 120.
+One `.ci/run` on a clean clone of commit 45b6fc9 with an empty HOME took 35.6 minutes of wall time and 158 CPU minutes (9,435 s user and 30 s system, from `/usr/bin/time`), with the models configuration on the extracted first integrator (56 pair devices a side), the 1 ns breakpoint grid and `startup` on the `dc` deck's settings. One hand run of `overload` ran beside it for its first 26 minutes. The spec group of `signoff/sinter_pair.toml` took 23 minutes and the two faults 12 minutes. Both aims are met: 45 minutes on 8 cores, and under 200 CPU minutes, so a 2-core machine would need about 80 minutes. The per-bench times of neither run were kept. From the hand runs above, most of the saving against the run below should come from `startup` and its fault, each of which ran the old deck at three corners.
 
-The run before it (commit d83d424, schematic integrator, the pair dummies still in the layout) took 54.4 minutes and 288 CPU minutes. Its per-bench times were not kept, so the share of each change since (`bias_absent` on KLU, the dummies that no longer extract, gmin) is not known.
+The run before it, on a clean clone of commit ed43042 with an empty HOME, on this 8-core machine with nothing else running, took 44.4 minutes of wall time and 235 CPU minutes (14,072 s user and 47 s system, from `/usr/bin/time`), with the models configuration on the extracted first integrator (40 pair devices a side). The spec group of `signoff/sinter_pair.toml` took 29 minutes, led by `overload` (600 us), and the two faults 15 minutes, most of it the faulty `dc` run at tt. The 45-minute aim is met, narrowly. The 200 CPU-minute aim is missed, so a 2-core machine would need about 118 minutes, at the edge of CI's 120.
+
+The run before that (commit d83d424, schematic integrator, the pair dummies still in the layout) took 54.4 minutes and 288 CPU minutes. Its per-bench times were not kept, so the share of each change since (`bias_absent` on KLU, the dummies that no longer extract, gmin) is not known.
 
 ## Stage 3
 
-Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 7,000 CPU s (115 CPU minutes) at 2.6 CPU s/us, on top of the 235 CPU minutes above. That cannot fit in 200 CPU minutes without a cheaper transient.
+Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 6,200 CPU s (104 CPU minutes) at 2.3 CPU s/us, on top of the 158 CPU minutes above. That is about 262 CPU minutes, over the 200 aim, so stage 3 needs a cheaper transient or fewer transistor runs.
