@@ -186,7 +186,10 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        which takes 0.2 V off their Vce. A hand run of ``overload`` at fast_hot
        on the extracted first integrator gave 1.28 V, with int1's tail then
        the largest, and a recovery error of 0.000 % FS. In ``dc`` int2's tail
-       Vce is 0.60 V at slow_cold.
+       Vce is 0.60 V at slow_cold. The CI run of commit 45b6fc9 gave 1.21,
+       0.81 and 1.03 V in overload, and a hand run of ``overload`` at the
+       crossing slow_cold_3v6 gave 1.20 V (the crossing fast_hot_3v0 was not
+       run).
      - ``overload`` at every corner against the ``vce`` row.
    * - S3
      - Offset sigma 1.66 mV against 2 mV, inside the spread of a 30-sample

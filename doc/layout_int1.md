@@ -98,14 +98,14 @@ The models configuration simulates this extracted integrator with the other bloc
 | Figure | tt | slow_cold | fast_hot | Run |
 | --- | --- | --- | --- | --- |
 | Noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 16.6 | 15.2 | 17.0 | `signoff run signoff/sinter_pair_int1.toml` |
-| Offset, sigma of 30 samples (mV) | 1.31 | | | `signoff sim ... offset --corner tt` |
+| Offset, sigma of 30 samples (mV) | 1.21 | | | `.ci/run` of commit 45b6fc9 |
 | Trim code | 7 | 2 | 13 | `signoff sim ... trim` |
 | f_u after trim at 27 C (%) | -1.62 | -2.42 | +0.68 | `signoff sim ... trim` |
 | f_u untrimmed at 27 C (%) | -1.6 | -18.8 | +21.2 | `signoff sim ... trim` |
 | f_u at -40 C with the 27 C code (%) | -0.34 | -0.89 | +1.82 | `signoff sim ... trim` |
 | f_u at 85 C with the 27 C code (%) | -2.95 | -3.98 | -0.55 | `signoff sim ... trim` |
 
-Codes 2 and 13 leave two spare codes on each side. With less wiring counted, the picked codes moved from 6, 1 and 13, and the residuals after trim moved with the quantization from +0.78, +0.67 and +0.02 %, still inside the 3 % row. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout. The whole models configuration and CI were not run on it.
+Codes 2 and 13 leave two spare codes on each side. With less wiring counted, the picked codes moved from 6, 1 and 13, and the residuals after trim moved with the quantization from +0.78, +0.67 and +0.02 %, still inside the 3 % row. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout. The `.ci/run` of commit 45b6fc9 gave the same trim codes and residuals and an offset sigma of 1.21 mV, where the `signoff sim` run before it gave 1.31 mV. In between, XMKD was added to `sp_bias`, which the offset deck includes, and the fixed seeds then draw a different sequence for the devices after it.
 
 ## Planted layout fault
 
