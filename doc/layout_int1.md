@@ -105,7 +105,7 @@ The models configuration simulates this extracted integrator with the other bloc
 | f_u at -40 C with the 27 C code (%) | -0.34 | -0.89 | +1.82 | `signoff sim ... trim` |
 | f_u at 85 C with the 27 C code (%) | -2.95 | -3.98 | -0.55 | `signoff sim ... trim` |
 
-Codes 2 and 13 leave two spare codes on each side. With less wiring counted, the picked codes moved from 6, 1 and 13, and the residuals after trim moved with the quantization from +0.78, +0.67 and +0.02 %, still inside the 3 % row. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout. The `.ci/run` of commit 45b6fc9 gave the same trim codes and residuals and an offset sigma of 1.21 mV, where the `signoff sim` run before it gave 1.31 mV. In between, XMKD was added to `sp_bias`, which the offset deck includes, and the fixed seeds then draw a different sequence for the devices after it.
+Codes 2 and 13 leave two spare codes on each side. With less wiring counted, the picked codes moved from 6, 1 and 13, and the residuals after trim moved with the quantization from +0.78, +0.67 and +0.02 %, still inside the 3 % row. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout. The `.ci/run` of commit 45b6fc9 gave the same trim codes and residuals and an offset sigma of 1.21 mV, where the `signoff sim` run before it gave 1.31 mV. The two runs differ in the netlist that the offset deck reads, because XMKD was added to `sp_bias` in between, and a sigma of 30 samples carries about 13 % standard error.
 
 ## Planted layout fault
 
