@@ -16,7 +16,7 @@ main: setup
 	sed 's/^tran 20n [^ ]*/tran 20n 125.011u/' benches/dc/dc.sp > build/main/main.sp
 	benches/hand_run build/main/main.sp tt build/main/run
 	$(PYTHON) benches/dc/mean.py --settle 32 --count 128 --input 0.25 --dir build/main/run
-	$(PYTHON) benches/dc/plot.py build/main/run build/main/dc_tt.png $(MAIN_CLOCKS)
+	$(PYTHON) benches/dc/plot.py build/main/run build/main/dc_tt.png --clocks $(MAIN_CLOCKS) --settle 32
 
 # COMMITTED PLOT, FROM THE FULL dc DECK AT TT
 plots: setup

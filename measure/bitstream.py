@@ -29,10 +29,41 @@ def mean_error(codes, input_fs):
     return 100.0 * (codes.mean() - input_fs)
 
 
-def mean_error_from_run(path, first_edge_s, period_s, settle, count, input_fs, vdd):
-    """Bitstream mean error from a wrdata file of v(up) and v(dn)."""
+def codes_from_run(path, first_edge_s, period_s, count, vdd):
+    """Codes of the first `count` clocks of a wrdata file of v(up) and v(dn)."""
     (time, up), (time_dn, dn) = read_wrdata(path, pairs=2)
     if not np.array_equal(time, time_dn):
         raise ValueError(f"{path}: up and dn on different time points")
-    codes = sample_codes(time, up, dn, first_edge_s + settle * period_s, period_s, count, vdd / 2)
+    return sample_codes(time, up, dn, first_edge_s, period_s, count, vdd / 2)
+
+
+def mean_error_from_run(path, first_edge_s, period_s, settle, count, input_fs, vdd):
+    """Bitstream mean error from a wrdata file of v(up) and v(dn)."""
+    codes = codes_from_run(path, first_edge_s + settle * period_s, period_s, count, vdd)
     return codes, mean_error(codes, input_fs)
+
+
+# START-UP
+# The loop follows its input once every later moving mean of WINDOW codes lies within
+# TOLERANCE_FS of it. Held overload codes (+1 or -1 for tens of clocks) fail that by
+# 0.75 FS or more at 0.25 FS input, while a converting second-order loop stays within
+# about 0.1 FS over 32 clocks.
+FOLLOW_WINDOW = 32
+FOLLOW_TOLERANCE_FS = 0.2
+
+
+def first_valid_clock(codes, input_fs, window=FOLLOW_WINDOW, tolerance_fs=FOLLOW_TOLERANCE_FS):
+    """Index of the first clock after which the code follows the input, or None if it never does."""
+    codes = np.asarray(codes)
+    if not np.all(np.isin(codes, (-1, 0, 1))):
+        raise ValueError("codes outside -1, 0, 1")
+    if window < 1 or codes.size < 2 * window:
+        raise ValueError(f"{codes.size} codes are too few for a {window}-clock window")
+    means = np.convolve(codes, np.ones(window) / window, mode="valid")
+    off = np.nonzero(np.abs(means - input_fs) > tolerance_fs)[0]
+    if off.size == 0:
+        return 0
+    first = int(off[-1]) + 1
+    if first > means.size - window:
+        return None
+    return first

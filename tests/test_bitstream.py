@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.bitstream import mean_error, mean_error_from_run, sample_codes
+from measure.bitstream import first_valid_clock, mean_error, mean_error_from_run, sample_codes
 
 PERIOD = 781.25e-9
 FIRST_EDGE = 11e-9
@@ -78,3 +78,29 @@ def test_mean_from_a_wrdata_file(tmp_path):
     codes, error = mean_error_from_run(tmp_path / "codes.txt", FIRST_EDGE, PERIOD, 6, 16, 0.25, VDD)
     assert len(codes) == 16
     assert error == pytest.approx(0.0, abs=1e-12)
+
+
+def test_first_valid_clock_after_a_held_overload():
+    # Windows from clock 32 on hold at most eight overload codes, 0.4375 at most
+    codes = [1] * 40 + [1, 0, 0, 0] * 30
+    assert first_valid_clock(codes, 0.25) == 32
+    assert first_valid_clock([-code for code in codes], -0.25) == 32
+
+
+def test_first_valid_clock_sees_the_sign_of_the_held_code():
+    # Codes held at -1 pull the window mean away from +0.25 twice as fast as zeros
+    codes = [-1] * 10 + [1, 0, 0, 0] * 30
+    assert first_valid_clock(codes, 0.25) == 5
+    assert first_valid_clock([0] * 10 + [1, 0, 0, 0] * 30, 0.25) == 0
+
+
+def test_first_valid_clock_none_when_the_loop_stops_following():
+    assert first_valid_clock([1, 0, 0, 0] * 30 + [1] * 40, 0.25) is None
+    assert first_valid_clock([1] * 160, 0.25) is None
+
+
+def test_first_valid_clock_refuses_garbled_codes():
+    with pytest.raises(ValueError):
+        first_valid_clock([1, 0, 2, 0] * 20, 0.25)
+    with pytest.raises(ValueError):
+        first_valid_clock([1, 0, 0, 0] * 10, 0.25)          # fewer than two windows

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,10 +14,16 @@ from measure.spice_io import read_figures, read_wrdata
 
 FIRST_EDGE_S = 11e-9
 PERIOD_S = 781.25e-9
-SETTLE = 64
 
-run, image = Path(sys.argv[1]), Path(sys.argv[2])
-clocks = int(sys.argv[3]) if len(sys.argv) > 3 else 576
+parser = argparse.ArgumentParser()
+parser.add_argument("run", type=Path)
+parser.add_argument("image", type=Path)
+parser.add_argument("--clocks", type=int, default=576)
+parser.add_argument("--settle", type=int, default=64, help="first clock of the mean in the title")
+args = parser.parse_args()
+run, image, clocks, settle = args.run, args.image, args.clocks, args.settle
+if not 0 <= settle < clocks:
+    sys.exit(f"settle {settle} outside the {clocks} clocks plotted")
 vdd = read_figures((run / "run.log").read_text(), ["vdd_v"])["vdd_v"]
 (time, up), (_, dn) = read_wrdata(run / "codes.txt", pairs=2)
 codes = sample_codes(time, up, dn, FIRST_EDGE_S, PERIOD_S, clocks, vdd / 2)
@@ -35,9 +42,9 @@ axes[2].axhline(-40, color="gray", lw=0.5, ls="--")
 axes[2].set_ylabel("y2' (mV)")
 axes[2].set_xlabel("time (us)")
 for axis in axes:
-    axis.axvline(clock_us[SETTLE], color="gray", lw=0.5)
+    axis.axvline(clock_us[settle], color="gray", lw=0.5)
 axes[0].set_title("Transistor modulator at tt, +0.25 FS, mean of clocks %d to %d = %.4f"
-                  % (SETTLE, clocks - 1, codes[SETTLE:].mean()),
+                  % (settle, clocks - 1, codes[settle:].mean()),
                   fontsize=9)
 figure.tight_layout()
 image.parent.mkdir(parents=True, exist_ok=True)
