@@ -100,7 +100,7 @@ def test_report_lists_misses_and_failures():
         crossings.Result("stability", cross[0].name, {"beta_max": 0.95, "leak_mean_hz": 2500.0}),
         crossings.Result("stability", cross[1].name, {}, ["ngspice failed (exit 1)"]),
     ]
-    text = crossings.report(results, [bench], cross, "build/hand/crossings", "startup not run")
+    text = crossings.report(results, [bench], cross, "startup not run")
     assert "0.95 **missed**" in text
     assert f"stability: beta_max at {cross[0].name} is 0.95" in text
     assert f"stability: beta_max at {cross[1].name} was not measured" in text
