@@ -104,140 +104,140 @@ XMB3N b3n t3 xp vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u
 * PAIR
 * 56 separate instances a side, because the kit draws area mismatch per instance
 * and m= or a large Nx would not average it. 0.71 uA each.
-XQP1 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP2 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP3 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP4 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP5 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP6 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP7 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP8 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP9 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP10 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP11 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP12 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP13 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP14 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP15 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP16 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP17 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP18 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP19 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP20 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP21 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP22 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP23 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP24 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP25 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP26 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP27 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP28 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP29 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP30 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP31 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP32 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP33 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP34 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP35 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP36 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP37 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP38 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP39 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP40 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP41 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP42 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP43 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP44 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP45 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP46 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP47 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP48 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP49 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP50 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP51 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP52 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP53 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP54 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP55 cp xp ep vssa npn13G2 Nx=1 selft=0
-XQP56 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP1 cp xp ep vssa npn13G2 Nx=1
+XQP2 cp xp ep vssa npn13G2 Nx=1
+XQP3 cp xp ep vssa npn13G2 Nx=1
+XQP4 cp xp ep vssa npn13G2 Nx=1
+XQP5 cp xp ep vssa npn13G2 Nx=1
+XQP6 cp xp ep vssa npn13G2 Nx=1
+XQP7 cp xp ep vssa npn13G2 Nx=1
+XQP8 cp xp ep vssa npn13G2 Nx=1
+XQP9 cp xp ep vssa npn13G2 Nx=1
+XQP10 cp xp ep vssa npn13G2 Nx=1
+XQP11 cp xp ep vssa npn13G2 Nx=1
+XQP12 cp xp ep vssa npn13G2 Nx=1
+XQP13 cp xp ep vssa npn13G2 Nx=1
+XQP14 cp xp ep vssa npn13G2 Nx=1
+XQP15 cp xp ep vssa npn13G2 Nx=1
+XQP16 cp xp ep vssa npn13G2 Nx=1
+XQP17 cp xp ep vssa npn13G2 Nx=1
+XQP18 cp xp ep vssa npn13G2 Nx=1
+XQP19 cp xp ep vssa npn13G2 Nx=1
+XQP20 cp xp ep vssa npn13G2 Nx=1
+XQP21 cp xp ep vssa npn13G2 Nx=1
+XQP22 cp xp ep vssa npn13G2 Nx=1
+XQP23 cp xp ep vssa npn13G2 Nx=1
+XQP24 cp xp ep vssa npn13G2 Nx=1
+XQP25 cp xp ep vssa npn13G2 Nx=1
+XQP26 cp xp ep vssa npn13G2 Nx=1
+XQP27 cp xp ep vssa npn13G2 Nx=1
+XQP28 cp xp ep vssa npn13G2 Nx=1
+XQP29 cp xp ep vssa npn13G2 Nx=1
+XQP30 cp xp ep vssa npn13G2 Nx=1
+XQP31 cp xp ep vssa npn13G2 Nx=1
+XQP32 cp xp ep vssa npn13G2 Nx=1
+XQP33 cp xp ep vssa npn13G2 Nx=1
+XQP34 cp xp ep vssa npn13G2 Nx=1
+XQP35 cp xp ep vssa npn13G2 Nx=1
+XQP36 cp xp ep vssa npn13G2 Nx=1
+XQP37 cp xp ep vssa npn13G2 Nx=1
+XQP38 cp xp ep vssa npn13G2 Nx=1
+XQP39 cp xp ep vssa npn13G2 Nx=1
+XQP40 cp xp ep vssa npn13G2 Nx=1
+XQP41 cp xp ep vssa npn13G2 Nx=1
+XQP42 cp xp ep vssa npn13G2 Nx=1
+XQP43 cp xp ep vssa npn13G2 Nx=1
+XQP44 cp xp ep vssa npn13G2 Nx=1
+XQP45 cp xp ep vssa npn13G2 Nx=1
+XQP46 cp xp ep vssa npn13G2 Nx=1
+XQP47 cp xp ep vssa npn13G2 Nx=1
+XQP48 cp xp ep vssa npn13G2 Nx=1
+XQP49 cp xp ep vssa npn13G2 Nx=1
+XQP50 cp xp ep vssa npn13G2 Nx=1
+XQP51 cp xp ep vssa npn13G2 Nx=1
+XQP52 cp xp ep vssa npn13G2 Nx=1
+XQP53 cp xp ep vssa npn13G2 Nx=1
+XQP54 cp xp ep vssa npn13G2 Nx=1
+XQP55 cp xp ep vssa npn13G2 Nx=1
+XQP56 cp xp ep vssa npn13G2 Nx=1
 
-XQN1 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN2 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN3 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN4 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN5 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN6 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN7 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN8 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN9 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN10 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN11 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN12 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN13 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN14 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN15 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN16 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN17 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN18 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN19 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN20 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN21 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN22 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN23 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN24 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN25 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN26 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN27 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN28 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN29 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN30 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN31 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN32 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN33 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN34 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN35 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN36 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN37 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN38 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN39 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN40 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN41 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN42 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN43 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN44 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN45 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN46 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN47 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN48 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN49 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN50 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN51 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN52 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN53 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN54 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN55 cn xn en vssa npn13G2 Nx=1 selft=0
-XQN56 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN1 cn xn en vssa npn13G2 Nx=1
+XQN2 cn xn en vssa npn13G2 Nx=1
+XQN3 cn xn en vssa npn13G2 Nx=1
+XQN4 cn xn en vssa npn13G2 Nx=1
+XQN5 cn xn en vssa npn13G2 Nx=1
+XQN6 cn xn en vssa npn13G2 Nx=1
+XQN7 cn xn en vssa npn13G2 Nx=1
+XQN8 cn xn en vssa npn13G2 Nx=1
+XQN9 cn xn en vssa npn13G2 Nx=1
+XQN10 cn xn en vssa npn13G2 Nx=1
+XQN11 cn xn en vssa npn13G2 Nx=1
+XQN12 cn xn en vssa npn13G2 Nx=1
+XQN13 cn xn en vssa npn13G2 Nx=1
+XQN14 cn xn en vssa npn13G2 Nx=1
+XQN15 cn xn en vssa npn13G2 Nx=1
+XQN16 cn xn en vssa npn13G2 Nx=1
+XQN17 cn xn en vssa npn13G2 Nx=1
+XQN18 cn xn en vssa npn13G2 Nx=1
+XQN19 cn xn en vssa npn13G2 Nx=1
+XQN20 cn xn en vssa npn13G2 Nx=1
+XQN21 cn xn en vssa npn13G2 Nx=1
+XQN22 cn xn en vssa npn13G2 Nx=1
+XQN23 cn xn en vssa npn13G2 Nx=1
+XQN24 cn xn en vssa npn13G2 Nx=1
+XQN25 cn xn en vssa npn13G2 Nx=1
+XQN26 cn xn en vssa npn13G2 Nx=1
+XQN27 cn xn en vssa npn13G2 Nx=1
+XQN28 cn xn en vssa npn13G2 Nx=1
+XQN29 cn xn en vssa npn13G2 Nx=1
+XQN30 cn xn en vssa npn13G2 Nx=1
+XQN31 cn xn en vssa npn13G2 Nx=1
+XQN32 cn xn en vssa npn13G2 Nx=1
+XQN33 cn xn en vssa npn13G2 Nx=1
+XQN34 cn xn en vssa npn13G2 Nx=1
+XQN35 cn xn en vssa npn13G2 Nx=1
+XQN36 cn xn en vssa npn13G2 Nx=1
+XQN37 cn xn en vssa npn13G2 Nx=1
+XQN38 cn xn en vssa npn13G2 Nx=1
+XQN39 cn xn en vssa npn13G2 Nx=1
+XQN40 cn xn en vssa npn13G2 Nx=1
+XQN41 cn xn en vssa npn13G2 Nx=1
+XQN42 cn xn en vssa npn13G2 Nx=1
+XQN43 cn xn en vssa npn13G2 Nx=1
+XQN44 cn xn en vssa npn13G2 Nx=1
+XQN45 cn xn en vssa npn13G2 Nx=1
+XQN46 cn xn en vssa npn13G2 Nx=1
+XQN47 cn xn en vssa npn13G2 Nx=1
+XQN48 cn xn en vssa npn13G2 Nx=1
+XQN49 cn xn en vssa npn13G2 Nx=1
+XQN50 cn xn en vssa npn13G2 Nx=1
+XQN51 cn xn en vssa npn13G2 Nx=1
+XQN52 cn xn en vssa npn13G2 Nx=1
+XQN53 cn xn en vssa npn13G2 Nx=1
+XQN54 cn xn en vssa npn13G2 Nx=1
+XQN55 cn xn en vssa npn13G2 Nx=1
+XQN56 cn xn en vssa npn13G2 Nx=1
 XREP ep tail vssa rppd w=4u l=12u b=0           ; Re/2 0.8 kohm, gain with re = 2 R_E / ln 8 is a resistor ratio
 XREN en tail vssa rppd w=4u l=12u b=0
 
 * TAIL
 * Eight units of npn13G2 Nx=8 with 5.38 kohm each against the Nx=1 reference,
 * 10 uA a unit and 80 uA in all, proportional to absolute temperature.
-XQT1 tail vtail et1 vssa npn13G2 Nx=8 selft=0
+XQT1 tail vtail et1 vssa npn13G2 Nx=8
 XRT1 et1 vssa vssa rppd w=1u l=20.4u b=0
-XQT2 tail vtail et2 vssa npn13G2 Nx=8 selft=0
+XQT2 tail vtail et2 vssa npn13G2 Nx=8
 XRT2 et2 vssa vssa rppd w=1u l=20.4u b=0
-XQT3 tail vtail et3 vssa npn13G2 Nx=8 selft=0
+XQT3 tail vtail et3 vssa npn13G2 Nx=8
 XRT3 et3 vssa vssa rppd w=1u l=20.4u b=0
-XQT4 tail vtail et4 vssa npn13G2 Nx=8 selft=0
+XQT4 tail vtail et4 vssa npn13G2 Nx=8
 XRT4 et4 vssa vssa rppd w=1u l=20.4u b=0
-XQT5 tail vtail et5 vssa npn13G2 Nx=8 selft=0
+XQT5 tail vtail et5 vssa npn13G2 Nx=8
 XRT5 et5 vssa vssa rppd w=1u l=20.4u b=0
-XQT6 tail vtail et6 vssa npn13G2 Nx=8 selft=0
+XQT6 tail vtail et6 vssa npn13G2 Nx=8
 XRT6 et6 vssa vssa rppd w=1u l=20.4u b=0
-XQT7 tail vtail et7 vssa npn13G2 Nx=8 selft=0
+XQT7 tail vtail et7 vssa npn13G2 Nx=8
 XRT7 et7 vssa vssa rppd w=1u l=20.4u b=0
-XQT8 tail vtail et8 vssa npn13G2 Nx=8 selft=0
+XQT8 tail vtail et8 vssa npn13G2 Nx=8
 XRT8 et8 vssa vssa rppd w=1u l=20.4u b=0
 
 * TAIL CLAMP
