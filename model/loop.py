@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.linalg import expm
 
 # SAMPLING AND BAND
 FS_HZ = 1.28e6
@@ -25,19 +26,9 @@ def bank_ratio(code):
     return 44.0 / 60.0 + np.asarray(code) / 30.0
 
 
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series."""
-    norm = np.linalg.norm(matrix, np.inf)
-    squarings = max(0, int(np.ceil(np.log2(norm))) + 1) if norm > 0 else 0
-    scaled = matrix / 2.0**squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for k in range(1, 20):
-        term = term @ scaled / k
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
+def ugf_at_code(ugf_hz, code, new_code):
+    """Unity-gain frequency after moving the bank from one code to another, f_u ~ 1/C(code)."""
+    return ugf_hz * bank_ratio(code) / bank_ratio(new_code)
 
 
 def zoh(a_matrix, b_matrix, period):
