@@ -294,7 +294,7 @@ class Modulator:
                 state = phi @ state + gamma @ drive
 
             if code != previous:
-                dac_on = state[on] if on is not None else 0.0
+                dac_on = state[on] if on is not None else self.dac.level(previous)
                 dac_off = state[off] if off is not None else 0.0
                 dac_on, dac_off = self.dac.switch(dac_on, dac_off, code)
                 if on is not None:
