@@ -157,7 +157,6 @@ def trim_code(runs):
     code = trim.pick_code(count, wiring_pf=wiring_pf)
     print(f"trim_count = {count:g}")
     print(f"trim_x1_wiring_pf = {wiring_pf:.4f}")
-    print(f"trim_code = {code}")
     return code
 
 
