@@ -5,8 +5,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.loop import (INT1_UGF_HZ, NTF_OUT_OF_BAND_GAIN, NTF_ZERO_HZ, TRIM_DESIGN_CODE, VTH_V,
-                        Loop, bank_ratio, coherent_tone, design_loop, ntf, sndr_db)
+from model.figures import tone_figure
+from model.loop import (INT1_UGF_HZ, NTF_OUT_OF_BAND_GAIN, NTF_ZERO_HZ, TRIM_DESIGN_CODE, VTH_V, bank_ratio,
+                        design_loop, ntf)
+from model.modulator import Modulator
+from model.parameters import ideal_parameters
 
 # BLOCK FIGURES AT TT (benches/int1 and benches/int2 AC fixtures)
 GAIN_A1 = 7.32              # x1 to y1', level shift and loads included
@@ -74,11 +77,12 @@ def main():
 
     # SQNR OF THE LOOP WITH BOTH LEAKS
     points = 16384
-    tone = coherent_tone(2e3, points)
-    leaky = Loop(loop.wu1, loop.wu2, loop.a_r, loop.k2, w_u1 / g1, w_u2 / g2)
-    for name, model in (("ideal", loop), ("with leak", leaky)):
-        codes, _ = model.simulate(lambda t: 0.707 * np.sin(2 * np.pi * tone * t), points + 256)
-        print("SQNR %-10s %.1f dB at -3 dBFS, 2 kHz, %d points" % (name, sndr_db(codes[256:], tone), points))
+    leaky = ideal_parameters("design, with leak")
+    for block, gain, ratio in (("int1", GAIN_A1, r_p1 / R_IN1), ("int2", GAIN_A2, r_p2 / r_in2)):
+        leaky[block].update(gain_a=gain, node_ratio=ratio, beta=BETA_TARGET)
+    for name, params in (("ideal", ideal_parameters()), ("with leak", leaky)):
+        record = tone_figure(Modulator(params), points)
+        print("SQNR %-10s %.1f dB at -3 dBFS, 2 kHz, %d points (model)" % (name, record.sndr_db, points))
 
 
 if __name__ == "__main__":

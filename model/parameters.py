@@ -1,8 +1,9 @@
+import copy
 import json
 import math
 from pathlib import Path
 
-from model.loop import FULL_SCALE_V, INT1_UGF_HZ, TRIM_DESIGN_CODE, VTH_V, design_loop
+from model.loop import FULL_SCALE_V, INT1_UGF_HZ, TRIM_DESIGN_CODE, VTH_V, design_loop, ugf_at_code
 
 # SCHEMA OF THE PARAMETER FILE
 INTEGRATOR_KEYS = ("gain_a", "swing_v", "offset_v", "node_ratio", "beta", "ugf_hz", "pole_hz")
@@ -156,3 +157,14 @@ def ideal_parameters(corner="ideal"):
         "input": {"full_scale_v": FULL_SCALE_V, "source_ohm": 0.0},
     }
     return validate(data)
+
+
+def at_code(params, code):
+    """The same corner with the bank of both integrators moved to another code."""
+    if code != int(code) or not 0 <= code <= 15:
+        raise ValueError("not a trim code: %r" % (code,))
+    moved = copy.deepcopy(params)
+    for block in ("int1", "int2"):
+        moved[block]["ugf_hz"] = float(ugf_at_code(params[block]["ugf_hz"], params["trim"]["code"], int(code)))
+    moved["trim"]["code"] = int(code)
+    return moved

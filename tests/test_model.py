@@ -237,3 +237,14 @@ def test_trim_relation_to_the_bank():
     trimmed = Modulator(params, ideal={"trim"})
     assert trimmed.int1.tau == pytest.approx(7.32 / (2 * np.pi * INT1_UGF_HZ), rel=1e-6)
     assert fast.int1.tau / trimmed.int1.tau == pytest.approx(bank_ratio(2) / bank_ratio(7), rel=1e-6)
+
+
+def test_rpos_on_the_wrong_node_runs_and_costs_sndr():
+    # int2's Rpos2 on the opposite node: beta near -0.84 and a leak pole near 30 kHz
+    params = typical()
+    params["int2"]["beta"] = -0.84
+    modulator = Modulator(params, ideal={"noise"})
+    assert modulator.int2.leak_pole_hz == pytest.approx(30.8e3, rel=0.01)
+    wrong = tone_figure(modulator, 8192).sndr_db
+    right = tone_figure(Modulator(typical(), ideal={"noise"}), 8192).sndr_db
+    assert wrong < right - 3.0

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from model.loop import INT1_UGF_HZ, VTH_V, design_loop
-from model.parameters import ideal_parameters, load_parameters, validate
+from model.loop import INT1_UGF_HZ, VTH_V, bank_ratio, design_loop
+from model.parameters import at_code, ideal_parameters, load_parameters, validate
 
 CASES = Path(__file__).parent / "cases"
 
@@ -99,3 +99,16 @@ def test_ideal_parameters_realise_the_design_loop():
     assert params["int1"]["beta"] == params["int2"]["beta"] == 0.0
     assert max(params["noise"]["input_v_rthz"]) == 0.0
     assert validate(copy.deepcopy(params)) == params
+
+
+def test_moving_the_trim_code():
+    params = load_parameters(CASES / "model_tt.json")
+    larger = at_code(params, 12)
+    assert larger["trim"]["code"] == 12 and params["trim"]["code"] == 7
+    for block in ("int1", "int2"):
+        # more capacitance, lower f_u
+        assert larger[block]["ugf_hz"] == pytest.approx(params[block]["ugf_hz"] * bank_ratio(7) / bank_ratio(12))
+        assert larger[block]["ugf_hz"] < params[block]["ugf_hz"]
+    assert at_code(larger, 7)["int1"]["ugf_hz"] == pytest.approx(params["int1"]["ugf_hz"])
+    with pytest.raises(ValueError):
+        at_code(params, 16)
