@@ -50,9 +50,9 @@ def test_quantizer_stimulus_matches_the_script():
 
 # DECK EDITS
 def test_code_pins():
-    text = "* CODE 7\nVT0 t0 0 {vdd}\nVT1 t1 0 {vdd}\nVT2 t2 0 {vdd}\nVT3 t3 0 0\n"
+    text = "* TRIM CODE 7\nVT0 t0 0 {vdd}\nVT1 t1 0 {vdd}\nVT2 t2 0 {vdd}\nVT3 t3 0 0\n"
     out = bench.set_code(text, 10, "deck")
-    assert "* CODE 10" in out
+    assert "* TRIM CODE 10" in out
     assert re.search(r"(?m)^VT0 t0 0 0$", out)
     assert re.search(r"(?m)^VT1 t1 0 \{vdd\}$", out)
     assert re.search(r"(?m)^VT2 t2 0 0$", out)

@@ -57,7 +57,7 @@ SNDR_LIMIT_DB = 64.0
 # DECKS
 def set_code(text, code, where):
     """Point the four trim pins of a deck at a code."""
-    text = re.sub(r"(?m)^\* CODE \d+", f"* CODE {code}", text)
+    text = re.sub(r"(?m)^(\*.*\bCODE )\d+", rf"\g<1>{code}", text)
     for bit in range(4):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         text, found = re.subn(rf"(?im)^(VT{bit}\s+t{bit}\s+0)\s+.*$", rf"\g<1> {level}", text)
