@@ -50,7 +50,8 @@ class Modulator:
     k_s = Rin1 / (Rin1 + R_source) and e_n is the input-referred noise. The code of
     clock n is decided at its rising edge and reaches the DAC switches t_d later.
     Between edges the linear part is solved exactly (matrix exponential over each
-    substep) and the tanh compression is held over the substep.
+    substep) and the tanh compression enters as an input held over the substep at
+    the mean of its values at both ends.
     """
 
     def __init__(self, params, seed=1, ideal=(), substeps=16):
@@ -259,6 +260,7 @@ class Modulator:
         self.quantizer.reset(previous)
 
         x1, x2 = index["x1"], index["x2"]
+        linear = self.int1.linear and self.int2.linear
         on = index.get("dac_on")
         off = index.get("dac_off")
         y1_row, y1_column = self.expressions["y1"]
@@ -270,6 +272,18 @@ class Modulator:
         compress1, compress2 = self.int1.compression, self.int2.compression
         drive = np.zeros(len(INPUTS))
         drive[ONE] = 1.0
+
+        def step(phi, gamma, state, drive):
+            # The compression is taken as the mean of its values at both ends of the
+            # substep (predictor and corrector), which keeps the error second order.
+            drive[COMPRESSION1] = compress1(state[x1])
+            drive[COMPRESSION2] = compress2(state[x2])
+            predicted = phi @ state + gamma @ drive
+            if linear:
+                return predicted
+            drive[COMPRESSION1] = (drive[COMPRESSION1] + compress1(predicted[x1])) / 2
+            drive[COMPRESSION2] = (drive[COMPRESSION2] + compress2(predicted[x2])) / 2
+            return phi @ state + gamma @ drive
 
         codes = np.zeros(clocks, dtype=int)
         states = np.zeros((clocks, 2))
@@ -289,9 +303,7 @@ class Modulator:
             row = inputs[n]
             for k, (phi, gamma) in enumerate(discrete_before):
                 drive[U] = row[k]
-                drive[COMPRESSION1] = compress1(state[x1])
-                drive[COMPRESSION2] = compress2(state[x2])
-                state = phi @ state + gamma @ drive
+                state = step(phi, gamma, state, drive)
 
             if code != previous:
                 dac_on = state[on] if on is not None else self.dac.level(previous)
@@ -305,9 +317,7 @@ class Modulator:
 
             for k, (phi, gamma) in enumerate(discrete_after):
                 drive[U] = row[split + k]
-                drive[COMPRESSION1] = compress1(state[x1])
-                drive[COMPRESSION2] = compress2(state[x2])
-                state = phi @ state + gamma @ drive
+                state = step(phi, gamma, state, drive)
             previous = code
         self.final_state = state
         return codes, states
