@@ -90,3 +90,11 @@ def test_missing_include_fails(tmp_path):
     netlist.write_text("")
     with pytest.raises(bench.BenchError):
         bench.resolve_includes(".include spice/no_such_block.spice\n", netlist, "deck")
+
+
+# OPERATING POINT
+def test_transient_op_fallback_fails():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(bench.BenchError):
+        bench.check_operating_point("int1", log)
+    bench.check_operating_point("int1", "Note: Dynamic gmin stepping completed\n")

@@ -46,7 +46,12 @@ XLSC outr outr ycp ycn 0 sp_lshift
 * PAIR SWEEP COPY
 * x is forced about the common mode that the first copy settles at, and y' keeps
 * its Rpos and Rin2 loads.
-XSW incm incm dsw dsw ysp ysn ycp ycn xsp xsn osp osn t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int1
+* It has a bias block of its own. On the shared one, the operating point after
+* VXCM moved found no Newton solution and fell back to a transient op, at which
+* the extracted int1 read beta 0.61 in place of 0.85 (tt).
+IBIASS 0 ibiass 10u
+XBIASS ibiass vcass vrefp vrefn thps thns vtails clamps vdda 0 sp_bias
+XSW incm incm dsw dsw ysp ysn ycp ycn xsp xsn osp osn t0 t1 t2 t3 vtails vcass clamps vdda 0 sp_int1
 XLSS osp osn ysp ysn 0 sp_lshift
 XRS2P ysp x2cm 0 rppd w=0.5u l=960u b=0
 XRS2N ysn x2cm 0 rppd w=0.5u l=960u b=0

@@ -44,7 +44,12 @@ XLSC o1cm o1cm ycp ycn 0 sp_lshift
 * PAIR SWEEP COPY
 * x is forced about the common mode that the first copy settles at, and y' keeps
 * its Rpos load.
-XSW ycp ycn incm incm dsw dsw ysp ysn xsp xsn osp osn t0 t1 t2 t3 vtail vcas clamp vdda 0 sp_int2
+* It has a bias block of its own. On the shared one, the operating point after
+* VXCM moved found no Newton solution and fell back to a transient op, at which
+* the extracted int1 read beta 0.61 in place of 0.85 (tt).
+IBIASS 0 ibiass 10u
+XBIASS ibiass vcass vrefp vrefn thps thns vtails clamps vdda 0 sp_bias
+XSW ycp ycn incm incm dsw dsw ysp ysn xsp xsn osp osn t0 t1 t2 t3 vtails vcass clamps vdda 0 sp_int2
 XLSS osp osn ysp ysn 0 sp_lshift
 VXCM xcm 0 1.5
 VXD xd 0 0

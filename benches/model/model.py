@@ -143,9 +143,22 @@ class Runs:
         self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         return result
 
-    def deck(self, name, path, code=None, params=()):
+    def deck(self, name, path, code=None, params=(), operating_point=True):
         text = deck_text(path, self.header, self.netlist, code, params)
-        return self.timed(name, trim.run_deck, self.run_dir, name, text)
+        log = self.timed(name, trim.run_deck, self.run_dir, name, text)
+        if operating_point:
+            check_operating_point(name, log)
+        return log
+
+
+def check_operating_point(name, log):
+    """A block deck whose operating point fell back to a transient op is refused.
+
+    ngspice gives no error for it, and an ac analysis at that point read beta 0.61
+    in place of 0.85.
+    """
+    if "transient op started" in log.lower():
+        raise BenchError(f"{name}.sp: no Newton operating point, ngspice fell back to a transient op")
 
 
 # TRIM AT 27 C
@@ -265,7 +278,7 @@ def noise(runs, code):
 def transistor_dc(runs, code):
     for name in ("codes.txt", "integrators.txt"):
         (runs.run_dir / name).unlink(missing_ok=True)
-    log = runs.deck("dc", DC_DECK, code)
+    log = runs.deck("dc", DC_DECK, code, operating_point=False)
     vdd = read_figures(log, ["vdd_v"])["vdd_v"]
     codes, _ = mean_error_from_run(runs.run_dir / "codes.txt", dc_mean.FIRST_EDGE_S, dc_mean.PERIOD_S,
                                    SETTLE_CLOCKS, WINDOW_CLOCKS, DC_INPUT_FS, vdd)
