@@ -179,7 +179,5 @@ def sndr_db(codes, tone_hz, band_hz=BAND_HZ):
 
 def coherent_tone(tone_hz, points):
     """Nearest odd-bin tone frequency for a record of the given length."""
-    cycles = int(round(tone_hz * points / FS_HZ))
-    if cycles % 2 == 0:
-        cycles += 1
+    cycles = 2 * int(round((tone_hz * points / FS_HZ - 1) / 2)) + 1
     return cycles * FS_HZ / points

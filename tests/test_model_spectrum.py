@@ -20,7 +20,7 @@ def test_tone_record_of_a_known_sine_and_noise():
     # white noise: in-band share of sigma^2 over 3 bins to the band edge
     band_bin = int(BAND_HZ * points / FS_HZ)
     noise = sigma**2 * (band_bin + 1 - 3 - 7) / (points / 2)
-    assert result.tone_bin == 27 and result.peak_bin == 27
+    assert result.tone_bin == 25 and result.peak_bin == 25
     assert result.amplitude == pytest.approx(0.5, rel=1e-3)
     assert result.sndr_db == pytest.approx(10 * np.log10(0.125 / noise), abs=0.3)
     assert "16384 points, Hann window" in result.describe()
@@ -45,8 +45,9 @@ def test_tone_record_refuses_bad_records():
 
 def test_coherent_tone_is_an_odd_bin():
     tone = coherent_tone(2e3, 16384)
-    assert tone * 16384 / FS_HZ == pytest.approx(27)
+    assert tone * 16384 / FS_HZ == pytest.approx(25)            # 25.6 bins, 25 is nearer than 27
     assert coherent_tone(2e3, 65536) * 65536 / FS_HZ == pytest.approx(103)
+    assert coherent_tone(2e3, 4096) * 4096 / FS_HZ == pytest.approx(7)
 
 
 def test_dc_error_is_signed():
