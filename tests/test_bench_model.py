@@ -98,3 +98,14 @@ def test_transient_op_fallback_fails():
     with pytest.raises(bench.BenchError):
         bench.check_operating_point("int1", log)
     bench.check_operating_point("int1", "Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("deck", ["int1.sp", "int2.sp"])
+def test_sweep_copy_has_its_own_bias(deck):
+    nodes = {}
+    for line in (DECKS / deck).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XINT", "XSW"):
+            nodes[fields[0]] = fields[-6:-3]                 # vtail, vcas, clamp
+    assert set(nodes) == {"XINT", "XSW"}
+    assert not set(nodes["XINT"]) & set(nodes["XSW"])
