@@ -1,17 +1,18 @@
 .subckt sp_bias ibias vcas vrefp vrefn thp thn vtail clamp vdda vssa
 
 * MIRROR REFERENCE
-XQREF ibias ibias vssa vssa npn13G2 Nx=1 ; 10 uA from the bench, Vbe near 0.73 V
+* selft=0 on every npn13G2, as in int2 (see the pair of sp_int2).
+XQREF ibias ibias vssa vssa npn13G2 Nx=1 selft=0 ; 10 uA from the bench, Vbe near 0.73 V
 XCREF ibias vssa cap_cmim w=26u l=26u           ; 1 pF, holds the bases against base-current steps
 
 * FIRST DELTA-VBE CELL
 * Three cells in cascade, each giving about Vt ln(n Iin/Iout)/R. A constant IBIAS moves
 * the log argument of the first cell with temperature and rppd, and each later cell
 * divides that error by about 1 + its own log term, so the tails follow Vt/rppd.
-XQA1 ca ibias ea vssa npn13G2 Nx=8      ; n = 32 in all, 1.25 uA
-XQA2 ca ibias ea vssa npn13G2 Nx=8
-XQA3 ca ibias ea vssa npn13G2 Nx=8
-XQA4 ca ibias ea vssa npn13G2 Nx=8
+XQA1 ca ibias ea vssa npn13G2 Nx=8 selft=0      ; n = 32 in all, 1.25 uA
+XQA2 ca ibias ea vssa npn13G2 Nx=8 selft=0
+XQA3 ca ibias ea vssa npn13G2 Nx=8 selft=0
+XQA4 ca ibias ea vssa npn13G2 Nx=8 selft=0
 XRA ea vssa vssa rppd w=0.5u l=224u b=0         ; 114 kohm, Vt ln(256) at 1.25 uA
 XMCA pa vlow ca vssa sg13_hv_nmos w=20u l=1u ng=2 ad=4.8p as=9.6p pd=20.96u ps=41.92u ; holds ca below vlow
 XMPA pa pa vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u ; mirror unit, long for matching
@@ -19,11 +20,11 @@ XCPA vdda pa cap_cmim w=15u l=15u             ; 0.34 pF, gate follows VDDA steps
 
 * SECOND DELTA-VBE CELL
 XMPB rb pa vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XQRB rb rb vssa vssa npn13G2 Nx=1
-XQB1 cb rb eb vssa npn13G2 Nx=8      ; n = 32 in all
-XQB2 cb rb eb vssa npn13G2 Nx=8
-XQB3 cb rb eb vssa npn13G2 Nx=8
-XQB4 cb rb eb vssa npn13G2 Nx=8
+XQRB rb rb vssa vssa npn13G2 Nx=1 selft=0
+XQB1 cb rb eb vssa npn13G2 Nx=8 selft=0      ; n = 32 in all
+XQB2 cb rb eb vssa npn13G2 Nx=8 selft=0
+XQB3 cb rb eb vssa npn13G2 Nx=8 selft=0
+XQB4 cb rb eb vssa npn13G2 Nx=8 selft=0
 XRB eb vssa vssa rppd w=0.5u l=146u b=0         ; 74 kohm, sets the tail units to 10 uA at tt
 XMCB pb vlow cb vssa sg13_hv_nmos w=20u l=1u ng=2 ad=4.8p as=9.6p pd=20.96u ps=41.92u
 XMPC pb pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
@@ -40,7 +41,7 @@ XMPT5 vtail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u 
 XMPT6 vtail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 XMPT7 vtail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 XMPT8 vtail pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XQRT vtail vtail vssa vssa npn13G2 Nx=1
+XQRT vtail vtail vssa vssa npn13G2 Nx=1 selft=0
 XCTAIL vtail vssa cap_cmim w=26u l=26u          ; 1 pF, holds the tail bases against base-current steps
 
 * BIAS DETECTOR
@@ -51,7 +52,7 @@ XCTAIL vtail vssa cap_cmim w=26u l=26u          ; 1 pF, holds the tail bases aga
 * pair side that is off rise towards vcas.
 XMPD det pb vdda vdda sg13_hv_pmos w=4u l=4u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
 XRD det vssa vssa rppd w=0.5u l=2880u b=0       ; 1.46 Mohm, det near 1.8 V at tt
-XQD dc ibias vssa vssa npn13G2 Nx=1     ; copy of IBIAS, trips near 1 uA
+XQD dc ibias vssa vssa npn13G2 Nx=1 selft=0     ; copy of IBIAS, trips near 1 uA
 XMCD dx vlow dc vssa sg13_hv_nmos w=8u l=1u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u ; holds XQD below vlow, wide for its Vce at 10 uA
 XMKD vdda vlow dx vssa sg13_hv_nmos w=8u l=1u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u ; takes the excess of IBIAS over the pull-up, so XQD stays out of saturation
 XMND dn det dx vssa sg13_hv_nmos w=2u l=1u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u

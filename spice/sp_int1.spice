@@ -104,6 +104,7 @@ XMB3N b3n t3 xp vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u
 * PAIR
 * 56 separate instances a side, because the kit draws area mismatch per instance
 * and m= or a large Nx would not average it. 0.71 uA each.
+* Self-heating is the kit's default, as in the extracted layout, which has no selft.
 XQP1 cp xp ep vssa npn13G2 Nx=1
 XQP2 cp xp ep vssa npn13G2 Nx=1
 XQP3 cp xp ep vssa npn13G2 Nx=1

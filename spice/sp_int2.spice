@@ -104,23 +104,25 @@ XMB3N b3n t3 xp vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u 
 * PAIR
 * Eight instances a side at 2.5 uA each. Offset and noise here are divided by
 * the first integrator's gain.
-XQP1 cp xp ep vssa npn13G2 Nx=1
-XQP2 cp xp ep vssa npn13G2 Nx=1
-XQP3 cp xp ep vssa npn13G2 Nx=1
-XQP4 cp xp ep vssa npn13G2 Nx=1
-XQP5 cp xp ep vssa npn13G2 Nx=1
-XQP6 cp xp ep vssa npn13G2 Nx=1
-XQP7 cp xp ep vssa npn13G2 Nx=1
-XQP8 cp xp ep vssa npn13G2 Nx=1
+* selft=0 on every npn13G2 here, because the block decks' operating points did not
+* converge with self-heating in int2 and the bias. The rise is below 0.1 K.
+XQP1 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP2 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP3 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP4 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP5 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP6 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP7 cp xp ep vssa npn13G2 Nx=1 selft=0
+XQP8 cp xp ep vssa npn13G2 Nx=1 selft=0
 
-XQN1 cn xn en vssa npn13G2 Nx=1
-XQN2 cn xn en vssa npn13G2 Nx=1
-XQN3 cn xn en vssa npn13G2 Nx=1
-XQN4 cn xn en vssa npn13G2 Nx=1
-XQN5 cn xn en vssa npn13G2 Nx=1
-XQN6 cn xn en vssa npn13G2 Nx=1
-XQN7 cn xn en vssa npn13G2 Nx=1
-XQN8 cn xn en vssa npn13G2 Nx=1
+XQN1 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN2 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN3 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN4 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN5 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN6 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN7 cn xn en vssa npn13G2 Nx=1 selft=0
+XQN8 cn xn en vssa npn13G2 Nx=1 selft=0
 XREP ep tail vssa rppd w=4u l=13.1u b=0         ; Re/2 0.87 kohm, gain near 8.5 with the divider
 XREN en tail vssa rppd w=4u l=13.1u b=0
 
@@ -129,13 +131,13 @@ XREN en tail vssa rppd w=4u l=13.1u b=0
 * Under full-scale input the quantizer holds DN and x2p sits near 2.2 V at fast_hot,
 * so the resistor takes 0.2 V off the units' Vce in overload.
 XRTC tail tc vssa rppd w=2u l=38.5u b=0          ; 5 kohm, keeps the units' Vce under 1.4 V in overload
-XQT1 tc vtail et1 vssa npn13G2 Nx=8
+XQT1 tc vtail et1 vssa npn13G2 Nx=8 selft=0
 XRT1 et1 vssa vssa rppd w=1u l=20.4u b=0
-XQT2 tc vtail et2 vssa npn13G2 Nx=8
+XQT2 tc vtail et2 vssa npn13G2 Nx=8 selft=0
 XRT2 et2 vssa vssa rppd w=1u l=20.4u b=0
-XQT3 tc vtail et3 vssa npn13G2 Nx=8
+XQT3 tc vtail et3 vssa npn13G2 Nx=8 selft=0
 XRT3 et3 vssa vssa rppd w=1u l=20.4u b=0
-XQT4 tc vtail et4 vssa npn13G2 Nx=8
+XQT4 tc vtail et4 vssa npn13G2 Nx=8 selft=0
 XRT4 et4 vssa vssa rppd w=1u l=20.4u b=0
 
 * TAIL CLAMP

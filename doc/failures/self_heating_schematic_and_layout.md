@@ -10,13 +10,26 @@ selft=0 had been set on every schematic npn13G2 while the transient still stoppe
 
 ## Fix
 
-Every npn13G2 now simulates with the kit's default self-heating, in the schematics as in the extracted layout. This is the one choice that both netlists can make, and it is what the device does. At 1 to 10 uA a device the rise is below 0.1 K, so no figure is expected to move by it.
+The first integrator simulates with the kit's default self-heating in its schematic as in its extracted layout. This is the one choice that both netlists of the drawn block can make, and it is what the device does. int2 and the bias, which are never extracted, keep selft=0. At 1 to 10 uA a device the rise is below 0.1 K, so no figure is expected to move by it.
 
-The cost was measured with `benches/cpu/cpu.py` on the extracted first integrator (40 us of `dc`, one run after the other on an 8-core machine with seven other simulations running):
+Self-heating everywhere was tried first. Every npn13G2 with the kit's default cost about 10 % more CPU per evaluation on 40 us of `dc` (`benches/cpu/cpu.py`, extracted first integrator, one run after the other with seven other simulations running):
 
 | Corner | selft=0 in int2 and the bias (CPU s/us) | Kit default everywhere (CPU s/us) | Iterations per clock |
 | --- | --- | --- | --- |
 | tt | 2.19 | 2.38 | 728, 731 |
 | slow_cold | 2.24 | 2.49 | 733, 735 |
 
-Time points and iterations are unchanged, and each evaluation costs about 10 % more. `bias_absent` and `startup` at slow_cold, where a device at zero current or cold is most likely to stall, ran through with it (`signoff sim`: 1.105 V and 0 us, met). The long tone runs at each corner are in `make sweeps` (`doc/sweeps.md`).
+`bias_absent`, `startup`, `stability` (30 samples), `offset` and `noise` ran through with it (`signoff sim`, single corners). The model's block decks did not. Their operating points, solved from scratch for each analysis, diverged to NaN in the thermal nodes of the bias block and fell back to a transient operating point, which the model bench refuses because it gave a wrong beta before. Each solver setting that was tried failed somewhere:
+
+| Deck settings | int1 deck, tt | int1 deck, fast_hot | int2 deck, tt | int2 deck, slow_cold |
+| --- | --- | --- | --- | --- |
+| Default solver | transient op | | runs | |
+| KLU | runs | runs | DC solution failed | |
+| KLU, gmin 10 pS | runs | no result after 5 min | runs | |
+| KLU, gmin 10 pS, itl1=1000, gminsteps=20 | | DC solution failed | | |
+| Default solver, gmin 10 pS | transient op | transient op | | |
+| Bias with selft=0, default solver | runs | runs | runs | transient op in the pair sweep (and ngspice stopped in the int2 deck at fast_hot) |
+
+A blank cell was not run. The decks at tt ran as hand runs of the files that `signoff sim` wrote, and the last row as `signoff sim ... sndr` at each corner. Self-heating in the first integrator alone is what CI ran before, with the extracted layout, and its block decks converge at every corner.
+
+The long tone runs at each corner are in `make sweeps` (`doc/sweeps.md`).

@@ -12,7 +12,7 @@ The NaN came from the VBIC thermal node.
 
 ## Fix
 
-- Every npn13G2 carried selft=0 (self-heating is below 0.1 K at 1 to 10 uA per device). This was later dropped so that the schematics and the extracted layout simulate the same devices (`self_heating_schematic_and_layout.md`).
+- Every npn13G2 carried selft=0 (self-heating is below 0.1 K at 1 to 10 uA per device). The first integrator later took the kit's default, as its extracted layout has it (`self_heating_schematic_and_layout.md`).
 - The quantizer blocks carry estimated wire loads on their internal nodes, which they had lacked (5 to 10 fF in `sp_comp`, 30 fF on the decoder outputs that cross the macro, 20 fF on each DAC far end).
 - The full-modulator decks run with gear integration, reltol=1e-4 and a 3 ns maximum step (2 and 5 ns also passed 200 us at tt), which keeps the predictor close enough through each decision. The same decks with the default reltol or without the step limit still stopped in some runs.
 
