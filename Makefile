@@ -30,11 +30,14 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the pending list is printed last
+# Both configurations run at the same time, and each is judged even when the other fails.
+# The drawn block's log is printed after the models configuration, then the pending list.
 signoff: layout
-	@status=0; \
-	signoff run signoff/sinter_pair_int1.toml || status=1; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/sinter_pair_int1.toml > build/signoff_int1.log 2>&1 & int1=$$!; \
 	signoff run signoff/sinter_pair.toml || status=1; \
+	wait $$int1 || status=1; \
+	echo "== signoff run signoff/sinter_pair_int1.toml"; cat build/signoff_int1.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
