@@ -1,5 +1,4 @@
-.subckt sp_modulator inp inn vrefp vrefn ibias clk trim0 trim1 trim2 trim3 up dn
-+ trim_en trim_start trim_swap trim_trip vdda vssa vddd vssd
+.subckt sp_modulator inp inn vrefp vrefn ibias clk trim0 trim1 trim2 trim3 up dn vdda vssa
 
 * BIAS AND THRESHOLDS
 XBIAS ibias vcas vrefp vrefn thp thn vtail clamp vdda vssa sp_bias
@@ -23,7 +22,4 @@ XQL hi lo up upb dn dnb zero zerob vdda vssa sp_qlogic
 * DACS
 XDAC1 d1p d1n vrefp vrefn up upb dn dnb zero zerob vdda vssa sp_dac
 XDAC2 d2p d2n vrefp vrefn up upb dn dnb zero zerob vdda vssa sp_dac
-
-* TRIM REPLICA
-XREP trim_en trim_start trim_swap trim_trip vrefp vrefn vdda vssa sp_replica
 .ends

@@ -33,6 +33,16 @@ def test_schematics_without_extra_netlist(tmp_path):
     assert "sp_int1.spice" in names and "sp_int2.spice" in names
 
 
+def test_top_levels_are_left_to_the_deck(tmp_path):
+    result, text = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    names = [Path(path).name for path in included(text)]
+    assert "sp_replica.spice" in names
+    # The stand-in deck includes sp_modulator itself, once
+    assert names.count("sp_modulator.spice") == 1
+    assert "sp_macro.spice" not in names
+
+
 def test_extracted_netlist_replaces_its_cell_only(tmp_path):
     netlist = tmp_path / "extracted" / "sp_int1.spice"
     netlist.parent.mkdir()

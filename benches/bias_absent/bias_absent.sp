@@ -3,7 +3,6 @@ bias absent at power-up, arriving late and removed
 
 * SUPPLIES, IBIAS HELD AT ZERO UNTIL 10 US AFTER THE RAMP, REMOVED AT 40 US
 VDDA vdda 0 pwl(0 0 10u {vdd})
-VDDD vddd 0 {vddd}
 IBIAS 0 ibias pwl(0 0 20u 0 25u 10u 40u 10u 40.1u 0)
 
 * INPUT, +0.25 FS DIFFERENTIAL ABOUT 1.5 V, 500 OHM A SIDE
@@ -28,15 +27,14 @@ VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
-* CODE 7, TRIM REPLICA OFF
+* TRIM CODE 7
 VT0 t0 0 pwl(0 0 10u {vdd})
 VT1 t1 0 pwl(0 0 10u {vdd})
 VT2 t2 0 pwl(0 0 10u {vdd})
 VT3 t3 0 0
-VTEN ten 0 0
 
 * MODULATOR WITH 50 fF ON UP AND DN
-XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_modulator
+XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn vdda 0 sp_modulator
 CUP up 0 50f
 CDN dn 0 50f
 

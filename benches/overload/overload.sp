@@ -3,7 +3,6 @@ overload recovery, full scale then a quarter of full scale
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
 IBIAS 0 ibias 10u
 
 * INPUT, +1.0 FS FOR 128 CLOCKS, THEN +0.25 FS, 500 OHM A SIDE
@@ -27,24 +26,22 @@ VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0
 RCLK clk_s clk 50
 
-* CODE 7, TRIM REPLICA OFF
+* TRIM CODE 7
 VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 {vdd}
 VT3 t3 0 0
-VTEN ten 0 0
 
 * MODULATOR WITH 50 fF ON UP AND DN
-XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_modulator
+XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn vdda 0 sp_modulator
 CUP up 0 50f
 CDN dn 0 50f
 
 * KLU factors this matrix several times faster than the default solver at slow_cold.
 * The 1 Tohm shunts give a DC path to the nodes that have none at the first Newton
-* iteration (the disabled replica's resistor chains, the DAC far ends), without which
-* the operating point fails with KLU at fast_hot. With the extracted first integrator
-* it still failed there and fell back to a transient operating point, and gmin of
-* 10 pS, against 1 pS, lets it converge.
+* iteration (the DAC far ends), without which the operating point fails with KLU at
+* fast_hot. With the extracted first integrator it still failed there and fell back
+* to a transient operating point, and gmin of 10 pS, against 1 pS, lets it converge.
 .options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 supply power while converting at a quarter of full scale
 .include spice/sp_modulator.spice
+.include spice/sp_macro.spice
 
 * SUPPLIES
 VDDA vdda 0 {vdd}
@@ -34,8 +35,8 @@ VT2 t2 0 {vdd}
 VT3 t3 0 0
 VTEN ten 0 0
 
-* MODULATOR WITH 50 fF ON UP AND DN
-XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_modulator
+* MACRO WITH 50 fF ON UP AND DN
+XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_macro
 CUP up 0 50f
 CDN dn 0 50f
 
