@@ -24,7 +24,13 @@ XC2 ramp vssa cap_cmim w=90.8u l=90.8u
 
 * DISCHARGE
 * Held at VREFN rather than VSSA, so that the trip time depends on the ladder ratio alone.
-XM12 ramp startn vrefn vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; empties 24.8 pF within the 2 us before start
+* XM48 opens the path while en is low, so the idle ramp does not load VREFN while the loop
+* converts. XM49 then holds the ramp at VSSA, because a floating ramp would drift with junction
+* leakage and could dump up to 57 pC into VREFN when en rises. Rising from VSSA it draws 25 pC
+* instead, settled long before start.
+XM12 ramp startn stack_discharge vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; stack empties 24.8 pF within the 2 us before start
+XM48 stack_discharge en vrefn vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; isolates VREFN while disabled
+XM49 ramp enb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; idle clamp, no timing need
 
 * THRESHOLD LADDER
 * Tap at 2/3 of VREF, so the trip comes at tau ln 3 (8.1 us, about 670 counts).
