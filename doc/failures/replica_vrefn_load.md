@@ -1,7 +1,7 @@
 # Replica load on VREFN while disabled
 
 ## Symptom
-With TRIM_EN low, the replica's discharge switch XM12 is on (its gate, the start NAND, is high) and holds the 24.8 pF ramp on VREFN. The loop's DAC references therefore carried the idle ramp, and the converter decks could not leave the replica out. A small-signal run of the disabled replica alone (VREFN at 1.0 V, 1.28 MHz) saw 24.7 pF at tt and 22.3 pF at fast_hot into the VREFN pin.
+With TRIM_EN low, the replica's discharge switch XM12 is on (its gate, the start NAND, is high) and holds the 24.8 pF ramp on VREFN. The loop's DAC references therefore carried the idle ramp, and the converter decks could not leave the replica out. A small-signal run of the disabled replica alone (`benches/hand_run benches/power/replica_idle.sp CORNER DIR` with the former `sp_replica` given as an extra netlist, VREFN at 1.0 V, 1.28 MHz) saw 24.7 pF at tt and 22.3 pF at fast_hot into the VREFN pin.
 
 ## Cause
 The discharge path had no switch of its own on EN. The start NAND holds XM12 on whenever the replica is idle, because the ramp must start from VREFN.
@@ -9,9 +9,9 @@ The discharge path had no switch of its own on EN. The start NAND holds XM12 on 
 ## Fix
 XM48, an nmos gated by EN, now sits between XM12 and VREFN. With EN low the ramp is cut from VREFN, and XM49 (gate ENB) holds it at VSSA.
 
-A series switch alone left the ramp floating. In the same hand run it settled at 0.19 V at tt and 1.45 V at fast_hot, set by junction leakage against the 1 Tohm node shunts, so the charge that the ramp returns to VREFN when EN rises depended on corner and history (up to 57 pC from VDDA). Held at VSSA it always draws the same 25 pC from VREFN, with a peak of 1.03 mA for about 50 ns at tt, and it sits at VREFN again 2 us later, before START. Every device stays within the supply span.
+A series switch alone left the ramp floating. In the same hand run it settled at 0.19 V at tt and 1.45 V at fast_hot, set by junction leakage against the 1 Tohm node shunts, so the charge that the ramp returns to VREFN when EN rises depended on corner and history (up to 57 pC with the ramp near VDDA). Held at VSSA it always draws the same 25 pC from VREFN, with a peak of 1.03 mA for about 50 ns at tt, and it sits at VREFN again 2 us later, before START. Every device stays within the supply span.
 
-| Disabled replica, hand run of the schematic | tt | fast_hot |
+| Disabled replica, `replica_idle.sp` on the schematic | tt | fast_hot |
 | --- | --- | --- |
 | Capacitance into VREFN at 1.28 MHz, before | 24.7 pF | 22.3 pF |
 | Capacitance into VREFN at 1.28 MHz, after | 8.9 fF | 8.7 fF |
