@@ -19,4 +19,10 @@ A series switch alone left the ramp floating. In the same hand run it settled at
 | DC current from VREFP, after | 24 pA | 49 pA |
 | DC current from VDDA, after | 0.41 nA | 1.3 nA |
 
-The `trim` bench at tt (`signoff sim signoff/sinter_pair.toml trim --corner tt`, extracted first integrator, schematic replica) gave counts of 674 and 670 and a UGF error of 1.614 % after the change, within the 3 % row.
+The `trim` bench (`signoff sim signoff/sinter_pair.toml trim --corner CORNER`, extracted first integrator, schematic replica) gave the UGF errors after the change that the README lists for the extracted integrator before it (-1.61, -2.42 and +0.68 %):
+
+| Corner | Counts, swap low and high | Code | UGF error |
+| --- | --- | --- | --- |
+| tt | 674, 670 | 7 | -1.614 % |
+| slow_cold | 815, 810 | 2 | -2.418 % |
+| fast_hot | 547, 544 | 13 | +0.680 % |
