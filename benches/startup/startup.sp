@@ -1,8 +1,10 @@
 bias start-up with VDDA and IBIAS ramping together
 .include spice/sp_modulator.spice
+.include spice/sp_macro.spice
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 10u {vdd})
+VDDD vddd 0 {vddd}
 IBIAS 0 ibias pwl(0 0 10u 10u)
 
 * INPUT, +0.25 FS DIFFERENTIAL ABOUT 1.5 V, 500 OHM A SIDE
@@ -26,14 +28,15 @@ VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
-* TRIM CODE 7
+* CODE 7, TRIM REPLICA OFF
 VT0 t0 0 pwl(0 0 10u {vdd})
 VT1 t1 0 pwl(0 0 10u {vdd})
 VT2 t2 0 pwl(0 0 10u {vdd})
 VT3 t3 0 0
+VTEN ten 0 0
 
-* MODULATOR WITH 50 fF ON UP AND DN
-XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn vdda 0 sp_modulator
+* MACRO WITH 50 fF ON UP AND DN
+XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_macro
 CUP up 0 50f
 CDN dn 0 50f
 
@@ -41,11 +44,11 @@ CDN dn 0 50f
 .options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
-save v(vdda) v(xmod.xint1.et1) v(xmod.xint2.et1)
+save v(vdda) v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
 tran 20n 60u
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
-wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)
+wrdata tails.txt v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
 rusage totcpu
 .endc
 .end
