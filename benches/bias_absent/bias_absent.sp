@@ -20,12 +20,11 @@ RRP vrefp_s vrefp 50
 RRN vrefn_s vrefn 50
 
 * CLOCK, 1.28 MHz, 2 ns EDGES THROUGH 50 OHM, FROM THE END OF THE RAMP
-* The flat parts carry extra vertices every 0.5 ns for 10 ns after the rising edge, and
+* The flat parts carry extra vertices every 1 ns for 10 ns after the rising edge, and
 * 1 and 2 ns after the falling edge. Each is a breakpoint that restarts the time step
 * small, so the solver never strides into a comparator decision or reset.
 VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
-+ 12.5n {vdd} 13n {vdd} 13.5n {vdd} 14n {vdd} 14.5n {vdd} 15n {vdd} 15.5n {vdd} 16n {vdd} 16.5n {vdd} 17n {vdd}
-+ 17.5n {vdd} 18n {vdd} 18.5n {vdd} 19n {vdd} 19.5n {vdd} 20n {vdd} 20.5n {vdd} 21n {vdd} 21.5n {vdd} 22n {vdd}
++ 13n {vdd} 14n {vdd} 15n {vdd} 16n {vdd} 17n {vdd} 18n {vdd} 19n {vdd} 20n {vdd} 21n {vdd} 22n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
@@ -41,10 +40,11 @@ XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vdd
 CUP up 0 50f
 CDN dn 0 50f
 
-* Settings of the dc deck with reltol=1e-4 and a 2 ns step limit, which carry Newton
-* through the bias collapse after IBIAS is removed. Either alone stopped there at
-* tt or fast_hot. KLU keeps the extracted first integrator at about 5 minutes a
-* corner, where the default solver took over an hour at slow_cold.
+* Settings of the dc deck with reltol=1e-4 and a 4 ns step limit, which carry Newton
+* through the bias collapse after IBIAS is removed. Without a step limit, or with the
+* default reltol, it stopped there at tt or fast_hot. KLU keeps the extracted first
+* integrator at a few minutes a corner, where the default solver took over an hour at
+* slow_cold.
 .options method=gear klu rshunt=1e12 gmin=1e-11 reltol=1e-4
 .control
 set num_threads=1
@@ -57,7 +57,7 @@ save v(vdda) v(ibias) v(xtop.xmod.clamp) v(xtop.xmod.vtail)
 + @q.xtop.xmod.xint1.xqt1.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt2.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt3.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt4.qnpn13g2[ic]
 + @q.xtop.xmod.xint1.xqt5.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt6.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt7.qnpn13g2[ic] @q.xtop.xmod.xint1.xqt8.qnpn13g2[ic]
 + @q.xtop.xmod.xint2.xqt1.qnpn13g2[ic] @q.xtop.xmod.xint2.xqt2.qnpn13g2[ic] @q.xtop.xmod.xint2.xqt3.qnpn13g2[ic] @q.xtop.xmod.xint2.xqt4.qnpn13g2[ic]
-tran 20n 55u 0 2n
+tran 20n 55u 0 4n
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
 

@@ -92,3 +92,45 @@ The run before that (commit d83d424, schematic integrator, the pair dummies stil
 ## Stage 3
 
 Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 6,200 CPU s (104 CPU minutes) at 2.3 CPU s/us, on top of the 158 CPU minutes above. That is about 262 CPU minutes, over the 200 aim, so stage 3 needs a cheaper transient or fewer transistor runs.
+
+## Converter decks with and without the trim replica
+
+The converter decks can leave the trim replica out only if no converter figure moves without it. We ran `dc` and `overload` at three corners in two scratch clones, each after `make layout`, with `signoff sim signoff/sinter_pair.toml BENCH --corner CORNER -j 1 --out DIR`, so both sides simulate the extracted first integrator of the models configuration. The loop-alone side is commit 91467fb, whose decks instantiate `sp_modulator`. The macro side is commit 8aa8b4f, with the isolated replica, and a copy of each deck (not committed) that instantiates `sp_macro` with TRIM_EN, TRIM_START and TRIM_SWAP tied low. CPU is user plus system time of the whole command from `/usr/bin/time -v`, extraction and scripts included, with six to eight simulations running on the 8 cores.
+
+| Bench | Corner | Loop alone | CPU s | Macro, replica disabled | CPU s |
+| --- | --- | --- | --- | --- | --- |
+| `dc`, mean error (% FS) | tt | -0.1953 | 945 | -0.1953 | 1237 |
+| | slow_cold | 0.0000 | 927 | 0.0000 | 1238 |
+| | fast_hot | 0.0000 | 985 | 0.0000 | 1248 |
+| `overload`, recovery mean error (% FS) and largest Vce (V) | tt | 0.0000, 1.2116 | 1259 | -0.1953, 1.2116 | 1505 |
+| | slow_cold | 0.0000, 0.81025 | 1202 | 0.0000, 0.81025 | 1362 |
+| | fast_hot | 0.0000, 1.0299 | 1174 | 0.0000, 1.2891 | 1410 |
+
+The `dc` figures agree at every corner, and so does every operating-point figure that the deck prints (common modes and mean Vce, to the printed digit). `overload` does not. At tt the recovery mean is 128 codes in 512 with the loop alone and 127 with the macro. At fast_hot the largest Vce is 1.030 V against 1.289 V, on int1's tail units, and y1 peaks at 0.35 V against 1.17 V during the full-scale input. The replica therefore stays in the converter decks: `dc`, `overload`, `startup` and `bias_absent` instantiate `sp_macro` again (commit b05aa61), and `power` already did.
+
+The disabled replica loads VREFN with 9 fF and draws at most tens of pA from either reference (`doc/failures/replica_vrefn_load.md`), so we do not read the moves as an effect of its load.
+
+- At fast_hot the two runs start from different operating points. The comparators' SR latches are bistable, and the operating point of the loop alone settled with both latches high (UP), that of the macro with both low (DN). Starting in DN against the full-scale input drives int1 hard, which gives the higher Vce. At tt both runs start in DN and give 1.2116 V, and at slow_cold both start in UP.
+- At tt the two bitstreams agree for the first 199 clocks and then part, which is how a trajectory of this loop answers any small perturbation.
+- Control runs of `overload` on the loop alone with a disabled replica beside it, on its own supply and references with only ground shared, gave the loop-alone figures at tt (0.0000 % FS, 1.2116 V) and at fast_hot (0.0000 % FS, 1.0299 V, UP at the operating point).
+- A second control, the loop alone at tt with 10 fF from each reference pin to ground, also gave the loop-alone figures (0.0000 % FS, 1.2116 V).
+
+The controls leave the tt move without an electrical explanation, and these runs do not settle whether the connected replica acts on the loop or only perturbs the solver.
+
+The largest Vce in `overload` thus depends on which state the operating point picks for the latches, and the deck does not set it. At fast_hot the DN start gives 1.289 V against the 1.5 V row, and the UP start 1.030 V.
+
+With the replica in the decks, `dc` costs 1.31, 1.34 and 1.27 times the CPU of the loop alone and `overload` 1.20, 1.13 and 1.20 times, more than its 49 MOS in 235 suggest. `benches/cpu/cpu.py --corner tt --netlist` with the extracted `sp_int1` of the runs above, on 40 us of each side's `dc` deck and run at the same time, gave 1.540 CPU s per simulated us on the loop alone and 1.722 with the macro (12 % more), with the same 172.6 time points and 728 Newton iterations a clock. The replica therefore costs device evaluations at every iteration and nothing in the step control. The larger gap of the whole runs was not looked into.
+
+## Bias-absent deck
+
+`bias_absent` keeps reltol=1e-4 and a step limit, because without them it stopped at the bias collapse after IBIAS is removed. The step limit sets most of its time points, so the clock's 0.5 ns grid mattered little. We ran the deck at three corners with `signoff sim signoff/sinter_pair.toml bias_absent --corner CORNER -j 1 --out DIR` (extracted first integrator) in scratch clones, first on `sp_modulator` and then, once the replica was back in the converter decks, on `sp_macro`. CPU is user plus system time of the whole command, with six to eight simulations running.
+
+| Deck | tt: Vce (V), CPU s | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| `sp_modulator`, 0.5 ns grid, 2 ns limit (commit 91467fb) | 0.9922, 243 | 1.1059, 245 | 1.1054, 241 |
+| `sp_modulator`, 1 ns grid, 2 ns limit | 0.9922, 218 | 1.1059, 276 | 1.1054, 222 |
+| `sp_modulator`, 1 ns grid, 4 ns limit | 0.9921, 158 | 1.1059, 165 | 1.1054, 162 |
+| `sp_macro`, 1 ns grid, 2 ns limit | 0.9906, 230 | 1.1046, 252 | 1.1054, 227 |
+| `sp_macro`, 1 ns grid, 4 ns limit (kept) | 0.9905, 183 | 1.1046, 194 | 1.1054, 182 |
+
+The 1 ns grid alone moved no figure and saved nothing that the load on the machine does not hide. The 4 ns limit with it cut the CPU by 20 to 35 % and moved the figure by at most 0.1 mV, 0.39 V inside the 1.5 V row, so the deck now has both. The replica moves this figure by 1.6 mV at tt and 1.3 mV at slow_cold.
