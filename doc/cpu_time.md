@@ -121,6 +121,8 @@ The largest Vce in `overload` thus depends on which state the operating point pi
 
 With the replica in the decks, `dc` costs 1.31, 1.34 and 1.27 times the CPU of the loop alone and `overload` 1.20, 1.13 and 1.20 times, more than its 49 MOS in 235 suggest. `benches/cpu/cpu.py --corner tt --netlist` with the extracted `sp_int1` of the runs above, on 40 us of each side's `dc` deck and run at the same time, gave 1.540 CPU s per simulated us on the loop alone and 1.722 with the macro (12 % more), with the same 172.6 time points and 728 Newton iterations a clock. The replica therefore costs device evaluations at every iteration and nothing in the step control. The larger gap of the whole runs was not looked into.
 
+`startup` on `sp_macro` (commit b05aa61, the same `signoff sim` command) gave settle_us = 0 at all three corners, with int1 tail currents of 80.75, 62.26 and 97.2 uA and int2 tail currents of 40.36, 31.12 and 48.58 uA (tt, slow_cold, fast_hot), in 97, 100 and 103 CPU s.
+
 ## Bias-absent deck
 
 `bias_absent` keeps reltol=1e-4 and a step limit, because without them it stopped at the bias collapse after IBIAS is removed. The step limit sets most of its time points, so the clock's 0.5 ns grid mattered little. We ran the deck at three corners with `signoff sim signoff/sinter_pair.toml bias_absent --corner CORNER -j 1 --out DIR` (extracted first integrator) in scratch clones, first on `sp_modulator` and then, once the replica was back in the converter decks, on `sp_macro`. CPU is user plus system time of the whole command, with six to eight simulations running.
