@@ -26,3 +26,5 @@ The `trim` bench (`signoff sim signoff/sinter_pair.toml trim --corner CORNER`, e
 | tt | 674, 670 | 7 | -1.614 % |
 | slow_cold | 815, 810 | 2 | -2.418 % |
 | fast_hot | 547, 544 | 13 | +0.680 % |
+
+`power` at tt (`signoff sim signoff/sinter_pair.toml power --corner tt`, whole macro, replica disabled) gave 0.8185 mW after the change, the 0.818 mW that the README lists before it.
