@@ -1,5 +1,6 @@
 bias start-up with VDDA and IBIAS ramping together
 .include spice/sp_modulator.spice
+.include spice/sp_macro.spice
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 10u {vdd})
@@ -34,8 +35,8 @@ VT2 t2 0 pwl(0 0 10u {vdd})
 VT3 t3 0 0
 VTEN ten 0 0
 
-* MODULATOR WITH 50 fF ON UP AND DN
-XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_modulator
+* MACRO WITH 50 fF ON UP AND DN
+XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_macro
 CUP up 0 50f
 CDN dn 0 50f
 
@@ -43,11 +44,11 @@ CDN dn 0 50f
 .options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
-save v(vdda) v(xmod.xint1.et1) v(xmod.xint2.et1)
+save v(vdda) v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
 tran 20n 60u
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
-wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)
+wrdata tails.txt v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
 rusage totcpu
 .endc
 .end
