@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 RUN := build/hand
 
-.PHONY: setup main plots test pytest signoff integrators crossings cpu layout clean
+.PHONY: setup main plots test pytest signoff integrators crossings sweeps cpu layout clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -57,6 +57,13 @@ integrators:
 # BLOCK DECKS AT THE CROSSINGS, OUTSIDE CI
 crossings:
 	$(PYTHON) benches/crossings/run.py --dir $(RUN)/crossings --out doc/crossings.md
+
+# MODEL AND TRANSISTOR SWEEPS, OUTSIDE CI
+# The transistor tone runs take about 100 CPU minutes each, and finished runs in
+# build/sweeps are reused.
+sweeps: layout
+	signoff extract signoff/sinter_pair_int1.toml sp_int1
+	$(PYTHON) benches/sweeps/sweeps.py --out doc/sweeps.md --plots doc/plots
 
 # DRAWN FIRST INTEGRATOR
 layout:

@@ -1,0 +1,263 @@
+import re
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import transistor  # noqa: E402
+from common import EXTRACTED, ROOT  # noqa: E402
+from model.modulator import ERRORS  # noqa: E402
+
+SCRIPT = "benches/sweeps/sweeps.py"
+NOTES = Path(__file__).resolve().parent / "notes.md"
+SNDR_LIMIT_DB = 64.0
+SNDR_GAP_DB = 2.0
+HARMONIC_GAP_DB = 6.0
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}"
+
+
+def self_heating():
+    """What the netlists say about npn13G2 self-heating."""
+    extracted = EXTRACTED.read_text().lower() if EXTRACTED.is_file() else ""
+    schematic = (ROOT / "spice" / "sp_int2.spice").read_text().lower()
+    lines = [line for line in extracted.splitlines() if "npn13g2" in line]
+    if not lines:
+        return "The extracted netlist holds no npn13G2, so its self-heating is unknown."
+    set_off = sum("selft=0" in line for line in lines)
+    schematic_off = "selft=0" in schematic
+    if set_off == len(lines):
+        where = "every npn13G2 of the extracted first integrator sets selft=0"
+    elif set_off == 0:
+        where = (f"the {len(lines)} npn13G2 of the extracted first integrator carry no selft parameter, "
+                 "so they keep the kit's default self-heating (selft=1)")
+    else:
+        where = f"{set_off} of the {len(lines)} npn13G2 of the extracted first integrator set selft=0"
+    other = "the schematics set selft=0" if schematic_off else "the schematics do not set selft"
+    return f"In these runs {where}, and {other}."
+
+
+# PLOTS
+def plot_model(results, path):
+    part_a, part_c = results["a"], results["c"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    shown = [(level, sndr) for level, sndr, _ in part_a["amplitude"] if sndr is not None]
+    levels, sndr = zip(*shown)
+    left.plot(levels, sndr, "o-", ms=3, lw=0.8)
+    left.axhline(SNDR_LIMIT_DB, color="gray", lw=0.5, ls="--")
+    left.set_xlabel("input (dBFS)")
+    left.set_ylabel("SNDR (dB)")
+    left.set_title(f"Model at {part_a['worst']}, {part_a['tone_hz']:.1f} Hz, {part_a['points']} clocks", fontsize=8)
+    left.grid(lw=0.3)
+
+    inputs, means = zip(*part_a["transfer"])
+    right.plot(inputs, means, lw=0.8, label=f"model at {part_a['worst']}")
+    right.plot([-1, 1], [-1, 1], color="gray", lw=0.4, ls="--")
+    done = [row for row in part_c if "transistor_mean" in row]
+    if done:
+        right.plot([row["input_fs"] for row in done], [row["transistor_mean"] for row in done], "s", ms=4,
+                   mfc="none", label="transistors at tt")
+        right.plot([row["input_fs"] for row in done], [row["model_mean"] for row in done], "x", ms=4,
+                   label="model at tt")
+    right.set_xlabel("DC input (FS)")
+    right.set_ylabel("mean code")
+    right.set_title("DC transfer", fontsize=8)
+    right.legend(fontsize=7)
+    right.grid(lw=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# TABLES
+def part_a_lines(part_a):
+    lines = ["| Corner | Trim code | Model SNDR (dB) |", "| --- | --- | --- |"]
+    for corner, row in part_a["corners"].items():
+        lines.append(f"| {corner} | {row['code']} | {number(row['sndr_db'])} |")
+    lines += ["", f"The lowest is {part_a['worst']}, and the sweeps below are at that corner.", "",
+              "| Input (dBFS) | SNDR (dB) | Non-zero codes |", "| --- | --- | --- |"]
+    for level, sndr, active in part_a["amplitude"]:
+        lines.append(f"| {level:g} | {'none' if sndr is None else number(sndr, 1)} | {active} |")
+    lines.append("")
+    shown = [row for row in part_a["amplitude"] if row[1] is not None]
+    peak = max(shown, key=lambda row: row[1])
+    lines.append(f"The peak is {number(peak[1])} dB at {peak[0]:g} dBFS.")
+    silent = [row[0] for row in part_a["amplitude"] if row[1] is None]
+    if silent:
+        lines.append(f"At {', '.join(f'{level:g}' for level in silent)} dBFS every code of the record is zero, "
+                     "so the record holds no tone and no SNDR is given.")
+    transfer = part_a["transfer"]
+    lines += ["", "| DC input (FS) | Mean code | Error (% FS) |", "| --- | --- | --- |"]
+    for level, mean in transfer:
+        if abs(round(level * 10) - level * 10) < 1e-9:
+            lines.append(f"| {level:+.2f} | {mean:+.4f} | {100 * (mean - level):+.3f} |")
+    return lines
+
+
+def part_b_lines(part_b):
+    lines = ["| Crossing | Trim code | beta1 | beta2 | Leak pole int1 (Hz) | Leak pole int2 (Hz) | Model SNDR (dB) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for name, row in part_b.items():
+        if "error" in row:
+            lines.append(f"| {name} | | | | | | {row['error']} |")
+            continue
+        flag = "" if row["sndr_db"] >= SNDR_LIMIT_DB else " **missed**"
+        lines.append(f"| {name} | {row['code']} | {row['beta1']:.4f} | {row['beta2']:.4f} | {row['leak1_hz']:.0f} "
+                     f"| {row['leak2_hz']:.0f} | {number(row['sndr_db'])}{flag} |")
+    misses = {name: row for name, row in part_b.items() if "without" in row}
+    lines.append("")
+    if not misses and all("error" not in row for row in part_b.values()):
+        lines.append(f"Every crossing reaches {SNDR_LIMIT_DB:g} dB in the model.")
+        return lines
+    names = list(misses)
+    lines += ["Each miss was rerun with one error at a time switched to its ideal value:", "",
+              "| Error switched off | " + " | ".join(names) + " |",
+              "| --- | " + " | ".join("---" for _ in names) + " |"]
+    for error in ["none"] + list(ERRORS):
+        cells = [number(misses[name]["without"][error]) for name in names]
+        label = "none (all errors on)" if error == "none" else error
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for name in names:
+        without = misses[name]["without"]
+        best = max(ERRORS, key=lambda error: without[error])
+        lines.append(f"- {name} misses {SNDR_LIMIT_DB:g} dB at {number(misses[name]['sndr_db'])} dB. "
+                     f"The largest single cost is {best} ({ERRORS[best]}), whose ideal value gives "
+                     f"{number(without[best])} dB.")
+    return lines
+
+
+def part_c_lines(part_c):
+    lines = ["| Input (FS) | Trim code | Transistors | Model | Model less transistors (% FS) | Run | CPU (s) |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for row in part_c:
+        if "error" in row:
+            lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['error']} | | | `{row['folder']}` | |")
+            continue
+        lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['transistor_mean']:+.5f} | {row['model_mean']:+.5f} "
+                     f"| {100 * (row['model_mean'] - row['transistor_mean']):+.3f} | `{row['folder']}` "
+                     f"| {row['cpu_s']:.0f} |")
+    return lines
+
+
+def part_d_lines(part_d):
+    lines = ["| Corner | Trim code | Run | SNDR transistors (dB) | SNDR model (dB) | HD2 transistors (dBc) | HD2 model (dBc) "
+             "| HD3 transistors (dBc) | HD3 model (dBc) | CPU (min) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    gaps, failures = [], []
+    for row in part_d:
+        run = f"`{row['folder']}`"
+        if row.get("options"):
+            run += f" (with {row['options']})"
+        if "error" in row:
+            cpu = f"{row['cpu_s'] / 60:.0f}" if "cpu_s" in row else ""
+            lines.append(f"| {row['corner']} | {row.get('code', '')} | {run} | {row['error']} | | | | | | {cpu} |")
+            if "stopped_s" in row:
+                failures.append(f"- {row['corner']}, {run}: {row['error']}, last time point "
+                                f"{row['stopped_s'] * 1e3:.3f} ms. Log: "
+                                + "; ".join(f"\"{line}\"" for line in row["log"]) + ".")
+            continue
+        ours, model = row["transistor"], row["model"]
+        lines.append(f"| {row['corner']} | {row['code']} | {run} | {number(ours['sndr_db'])} | {number(model['sndr_db'])} "
+                     f"| {number(ours['hd2_dbc'], 1)} | {number(model['hd2_dbc'], 1)} | {number(ours['hd3_dbc'], 1)} "
+                     f"| {number(model['hd3_dbc'], 1)} | {row['cpu_s'] / 60:.0f} |")
+        if abs(ours["sndr_db"] - model["sndr_db"]) > SNDR_GAP_DB:
+            gaps.append(f"- {row['corner']}: SNDR differs by {model['sndr_db'] - ours['sndr_db']:+.2f} dB "
+                        "(model less transistors).")
+        for order in (2, 3):
+            key = f"hd{order}_dbc"
+            if abs(ours[key] - model[key]) > HARMONIC_GAP_DB:
+                gaps.append(f"- {row['corner']}: HD{order} differs by {model[key] - ours[key]:+.1f} dB "
+                            "(model less transistors).")
+    return lines, gaps, failures
+
+
+def parameter_failure_lines(rows):
+    if not rows:
+        return []
+    lines = ["Block decks of the model bench that failed, and their second attempt:", ""]
+    for row in rows:
+        settings = f" with `.option {row['options']}` added" if row["options"] else " with the decks' own settings"
+        if row["result"] == "passed":
+            lines.append(f"- {row['corner']}: every deck ran{settings}, and its parameters are used above.")
+        else:
+            reason = f" (\"{row['reason']}\")" if row["reason"] else ""
+            lines.append(f"- {row['corner']}: `{row['deck']}` stopped{settings}{reason}.")
+    return lines + [""]
+
+
+# DOCUMENT
+def write(results, params, out, plots):
+    image = plots / "sweeps_model.png"
+    plot_model(results, image)
+    part_a = results["a"]
+    part_d_table, gaps, failures = part_d_lines(results["d"])
+    lines = [
+        "# Sweeps",
+        "",
+        f"This file is generated by `make sweeps` (`{SCRIPT}`). Rerun the script rather than edit it.",
+        "The section on model and transistor differences comes from `benches/sweeps/notes.md`.",
+        "",
+        "Every model figure comes from the behavioural model in `model/` with the parameters of one corner.",
+        "The parameters are made by the model bench's own block decks and functions (`benches/model/`),",
+        "run by hand with every block as its schematic, as `model.py --hand` runs them. The transistor",
+        "runs are variants of the `dc` deck (`benches/dc/dc.sp`) that the script writes into `build/sweeps/`,",
+        "on the extracted first integrator (`build/extracted/sp_int1.spice`, made by `signoff extract`) and",
+        "every other block as its schematic. They run at the trim code that the model bench's trim functions",
+        "pick from the same replica count with the extracted integrator's x1 wiring capacitance, and the",
+        "model beside each of them is moved to that code (`model.parameters.at_code`). " + self_heating(),
+        "",
+        "## Model at the worst corner",
+        "",
+        f"The SNDR record is a coherent tone of {part_a['tone_hz']:.1f} Hz at -3 dBFS, {part_a['settle']} clocks",
+        f"of settle and {part_a['points']} clocks of record, Hann window, noise from bin 3 to 20 kHz",
+        "(`model/figures.py`, as the model bench prints it).",
+        "",
+        *part_a_lines(part_a),
+        "",
+        f"The DC transfer is the mean code of {part_a['transfer_window']} clocks after a settle of "
+        f"{part_a['transfer_settle']} clocks, from rest, at each input.",
+        f"`doc/plots/{image.name}` shows both sweeps (model).",
+        "",
+        f"![Model sweeps](plots/{image.name})",
+        "",
+        "## Model at the crossings",
+        "",
+        "The crossing corners are those of `benches/crossings/run.py` (`doc/crossings.md`). The record is",
+        "the same as above.",
+        "",
+        *part_b_lines(results["b"]),
+        "",
+        *parameter_failure_lines(results["param_failures"]),
+        "## DC transfer on transistors at tt",
+        "",
+        "Each run is the `dc` deck with its DC input moved, 64 clocks of settle and a window of 512 clocks,",
+        "on the extracted first integrator. The model runs the same window from the state (y1', y2') of",
+        "the transistor run at the first clock edge.",
+        "",
+        *part_c_lines(results["c"]),
+        "",
+        "## Tone runs on transistors",
+        "",
+        f"Each run is the `dc` deck with a -3 dBFS tone of {transistor.TONE_HZ:g} Hz ({transistor.TONE_CYCLES} "
+        f"cycles in {transistor.TONE_CLOCKS} clocks) in place of its DC input, behind the deck's 500 ohm a side,",
+        f"for {transistor.SETTLE_CLOCKS} + {transistor.TONE_CLOCKS} clocks on the extracted first integrator. "
+        "The model runs the same tone and record",
+        "from the state of the transistor run at the first clock edge. SNDR is taken as above, and HD2 and",
+        "HD3 are the power of three bins at each harmonic against the tone.",
+        "",
+        *part_d_table,
+        "",
+    ]
+    if failures:
+        lines += ["Runs that stopped:", "", *failures, ""]
+    if gaps:
+        lines += ["Differences over 2 dB in SNDR or 6 dB in a harmonic:", "", *gaps, ""]
+    if NOTES.is_file():
+        lines += [NOTES.read_text().strip(), ""]
+    out.write_text("\n".join(lines))

@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "sweeps"))
+
+import analysis  # noqa: E402
+import transistor  # noqa: E402
+
+from model.loop import FS_HZ  # noqa: E402
+
+DECK = transistor.DC_DECK.read_text()
+
+
+# HARMONICS
+def test_harmonics_of_a_known_record():
+    points = 4096
+    tone = transistor.TONE_HZ
+    phase = 2 * np.pi * tone * np.arange(points) / FS_HZ
+    record = 0.7 * np.sin(phase) + 0.7e-3 * np.sin(2 * phase + 0.4) + 0.07e-3 * np.cos(3 * phase)
+    harmonics = analysis.harmonics_dbc(record, tone)
+    assert harmonics[2] == pytest.approx(-60.0, abs=0.01)
+    assert harmonics[3] == pytest.approx(-80.0, abs=0.05)
+
+
+def test_tone_figures_of_the_transistor_record():
+    points = transistor.TONE_CLOCKS
+    tone = transistor.TONE_HZ
+    assert tone * points / FS_HZ == pytest.approx(transistor.TONE_CYCLES)
+    assert tone == pytest.approx(2187.5)
+    record = 10 ** (-3 / 20) * np.sin(2 * np.pi * tone * np.arange(points) / FS_HZ)
+    record += 1e-4 * np.random.default_rng(4).standard_normal(points)
+    figures = analysis.tone_figures(record, tone)
+    assert figures["amplitude_fs"] == pytest.approx(10 ** (-3 / 20), rel=1e-3)
+    assert figures["points"] == points
+    assert figures["hd2_dbc"] < -70 and figures["hd3_dbc"] < -70
+
+
+def test_harmonic_out_of_band_fails():
+    tone = 9 * FS_HZ / 1024
+    record = np.sin(2 * np.pi * tone * np.arange(1024) / FS_HZ)
+    with pytest.raises(ValueError, match="out of band"):
+        analysis.harmonics_dbc(record, tone)
+
+
+# DECKS
+def test_tone_deck():
+    deck = transistor.variant(DECK, transistor.tone_inputs(), 64 + 4096, code=5)
+    assert "VINP inp_s 0 sin(1.5 0.353973 2187.5 11n)" in deck
+    assert "VINN inn_s 0 sin(1.5 -0.353973 2187.5 11n)" in deck
+    assert "tran 20n 3250.011u" in deck
+    assert "VT1 t1 0 0" in deck and "VT0 t0 0 {vdd}" in deck
+    assert "1.625" not in deck
+    assert deck.splitlines()[0] == DECK.splitlines()[0]
+
+
+def test_dc_deck_and_options():
+    deck = transistor.variant(DECK, transistor.dc_inputs(-0.5), 64 + 512, options="reltol=1e-4")
+    assert "VINP inp_s 0 1.25" in deck and "VINN inn_s 0 1.75" in deck
+    assert "tran 20n 450.011u" in deck
+    assert "gmin=1e-11 reltol=1e-4" in deck
+
+
+def test_deck_without_its_input_fails():
+    with pytest.raises(transistor.DeckError, match="VINP"):
+        transistor.variant(DECK.replace("VINP", "VXXP"), transistor.dc_inputs(0.1), 576)
+
+
+def test_stopped_run_time(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "run.log").write_text(
+        "Warning: ...\ndoAnalyses: TRAN:  Timestep too small; time = 0.00183971, timestep = 1.25e-20: "
+        "trouble with node \"xmod.xint1.xqt8.c\"\ntran simulation(s) aborted\n")
+    assert transistor.last_time_s(tmp_path) == pytest.approx(1.83971e-3)
