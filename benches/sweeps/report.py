@@ -7,7 +7,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import transistor  # noqa: E402
-from common import EXTRACTED, ROOT  # noqa: E402
+from common import BUILD, ROOT  # noqa: E402
 from model.modulator import ERRORS  # noqa: E402
 
 SCRIPT = "benches/sweeps/sweeps.py"
@@ -21,24 +21,22 @@ def number(value, digits=2):
     return f"{value:.{digits}f}"
 
 
-def self_heating():
-    """What the netlists say about npn13G2 self-heating."""
-    extracted = EXTRACTED.read_text().lower() if EXTRACTED.is_file() else ""
-    schematic = (ROOT / "spice" / "sp_int2.spice").read_text().lower()
-    lines = [line for line in extracted.splitlines() if "npn13g2" in line]
-    if not lines:
-        return "The extracted netlist holds no npn13G2, so its self-heating is unknown."
-    set_off = sum("selft=0" in line for line in lines)
-    schematic_off = "selft=0" in schematic
-    if set_off == len(lines):
-        where = "every npn13G2 of the extracted first integrator sets selft=0"
-    elif set_off == 0:
-        where = (f"the {len(lines)} npn13G2 of the extracted first integrator carry no selft parameter, "
-                 "so they keep the kit's default self-heating (selft=1)")
-    else:
-        where = f"{set_off} of the {len(lines)} npn13G2 of the extracted first integrator set selft=0"
-    other = "the schematics set selft=0" if schematic_off else "the schematics do not set selft"
-    return f"In these runs {where}, and {other}."
+def self_heating(folder):
+    """selft=0 counts that a run wrote when it started, as 'schematics; extracted'."""
+    path = Path(folder) / "self_heating.txt"
+    if not path.is_file():
+        return "not recorded"
+    counts = re.findall(r"(\d+) of (\d+)", path.read_text())
+    return "; ".join(f"{off}/{total}" for off, total in counts)
+
+
+def parameter_self_heating(names):
+    states = {name: self_heating(BUILD / "params" / name) for name in names}
+    if len(set(states.values())) == 1:
+        return (f"In every parameter run, {next(iter(states.values()))} of the schematics' npn13G2 set selft=0 "
+                "(the rest keep the kit's default self-heating).")
+    return "The parameter runs had these npn13G2 with selft=0: " + ", ".join(
+        f"{name} {state}" for name, state in states.items()) + "."
 
 
 # PLOTS
@@ -74,23 +72,50 @@ def plot_model(results, path):
     plt.close(figure)
 
 
+def plot_tone(row, path):
+    figure, axis = plt.subplots(figsize=(8, 3.2))
+    for name, style in (("transistor", "-"), ("model", "-")):
+        codes = np.asarray(row["codes"][name], dtype=float)
+        window = np.hanning(len(codes))
+        spectrum = np.abs(np.fft.rfft(codes * window)) ** 2
+        full = (len(codes) * np.sum(window**2)) / 2         # a full-scale sine
+        frequency = np.fft.rfftfreq(len(codes), transistor.PERIOD_S)
+        label = "transistors" if name == "transistor" else "model"
+        axis.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] / full + 1e-20), style, lw=0.6,
+                      label=f"{label}, SNDR {row[name]['sndr_db']:.1f} dB")
+    axis.axvline(20e3, color="gray", lw=0.5, ls="--")
+    axis.set_xlim(frequency[1], frequency[-1])
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dBFS (Hann)")
+    axis.set_title(f"{row['corner']}, -3 dBFS at {transistor.TONE_HZ:g} Hz, {transistor.TONE_CLOCKS} clocks, "
+                   f"code {row['code']}", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 # TABLES
 def part_a_lines(part_a):
     lines = ["| Corner | Trim code | Model SNDR (dB) |", "| --- | --- | --- |"]
     for corner, row in part_a["corners"].items():
         lines.append(f"| {corner} | {row['code']} | {number(row['sndr_db'])} |")
     lines += ["", f"The lowest is {part_a['worst']}, and the sweeps below are at that corner.", "",
-              "| Input (dBFS) | SNDR (dB) | Non-zero codes |", "| --- | --- | --- |"]
-    for level, sndr, active in part_a["amplitude"]:
-        lines.append(f"| {level:g} | {'none' if sndr is None else number(sndr, 1)} | {active} |")
-    lines.append("")
+              f"| Input (dBFS) | SNDR at {part_a['worst']} (dB) | Non-zero codes | SNDR, ideal blocks (dB) "
+              "| Non-zero codes, ideal blocks |", "| --- | --- | --- | --- | --- |"]
+    for (level, sndr, active), (_, ideal, ideal_active) in zip(part_a["amplitude"], part_a["amplitude_ideal"]):
+        lines.append(f"| {level:g} | {'none' if sndr is None else number(sndr, 1)} | {active} "
+                     f"| {'none' if ideal is None else number(ideal, 1)} | {ideal_active} |")
+    lines += ["", "The ideal blocks are `model.parameters.ideal_parameters()`, the design loop with no error.", ""]
     shown = [row for row in part_a["amplitude"] if row[1] is not None]
     peak = max(shown, key=lambda row: row[1])
     lines.append(f"The peak is {number(peak[1])} dB at {peak[0]:g} dBFS.")
     silent = [row[0] for row in part_a["amplitude"] if row[1] is None]
     if silent:
-        lines.append(f"At {', '.join(f'{level:g}' for level in silent)} dBFS every code of the record is zero, "
-                     "so the record holds no tone and no SNDR is given.")
+        lines.append(f"At {', '.join(f'{level:g}' for level in silent)} dBFS every code of the record at "
+                     f"{part_a['worst']} is zero, so the record holds no tone and no SNDR is given.")
     transfer = part_a["transfer"]
     lines += ["", "| DC input (FS) | Mean code | Error (% FS) |", "| --- | --- | --- |"]
     for level, mean in transfer:
@@ -133,22 +158,23 @@ def part_b_lines(part_b):
 
 
 def part_c_lines(part_c):
-    lines = ["| Input (FS) | Trim code | Transistors | Model | Model less transistors (% FS) | Run | CPU (s) |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| Input (FS) | Trim code | Transistors | Model | Model less transistors (% FS) | Run | selft=0 | CPU (s) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in part_c:
         if "error" in row:
-            lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['error']} | | | `{row['folder']}` | |")
+            lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['error']} | | | `{row['folder']}` "
+                         f"| {self_heating(ROOT / row['folder'])} | |")
             continue
         lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['transistor_mean']:+.5f} | {row['model_mean']:+.5f} "
                      f"| {100 * (row['model_mean'] - row['transistor_mean']):+.3f} | `{row['folder']}` "
-                     f"| {row['cpu_s']:.0f} |")
+                     f"| {self_heating(ROOT / row['folder'])} | {row['cpu_s']:.0f} |")
     return lines
 
 
 def part_d_lines(part_d):
     lines = ["| Corner | Trim code | Run | SNDR transistors (dB) | SNDR model (dB) | HD2 transistors (dBc) | HD2 model (dBc) "
-             "| HD3 transistors (dBc) | HD3 model (dBc) | CPU (min) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "| HD3 transistors (dBc) | HD3 model (dBc) | selft=0 | CPU (min) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     gaps, failures = [], []
     for row in part_d:
         run = f"`{row['folder']}`"
@@ -156,7 +182,8 @@ def part_d_lines(part_d):
             run += f" (with {row['options']})"
         if "error" in row:
             cpu = f"{row['cpu_s'] / 60:.0f}" if "cpu_s" in row else ""
-            lines.append(f"| {row['corner']} | {row.get('code', '')} | {run} | {row['error']} | | | | | | {cpu} |")
+            lines.append(f"| {row['corner']} | {row.get('code', '')} | {run} | {row['error']} | | | | | "
+                         f"| {self_heating(ROOT / row['folder'])} | {cpu} |")
             if "stopped_s" in row:
                 failures.append(f"- {row['corner']}, {run}: {row['error']}, last time point "
                                 f"{row['stopped_s'] * 1e3:.3f} ms. Log: "
@@ -165,7 +192,7 @@ def part_d_lines(part_d):
         ours, model = row["transistor"], row["model"]
         lines.append(f"| {row['corner']} | {row['code']} | {run} | {number(ours['sndr_db'])} | {number(model['sndr_db'])} "
                      f"| {number(ours['hd2_dbc'], 1)} | {number(model['hd2_dbc'], 1)} | {number(ours['hd3_dbc'], 1)} "
-                     f"| {number(model['hd3_dbc'], 1)} | {row['cpu_s'] / 60:.0f} |")
+                     f"| {number(model['hd3_dbc'], 1)} | {self_heating(ROOT / row['folder'])} | {row['cpu_s'] / 60:.0f} |")
         if abs(ours["sndr_db"] - model["sndr_db"]) > SNDR_GAP_DB:
             gaps.append(f"- {row['corner']}: SNDR differs by {model['sndr_db'] - ours['sndr_db']:+.2f} dB "
                         "(model less transistors).")
@@ -197,6 +224,10 @@ def write(results, params, out, plots):
     plot_model(results, image)
     part_a = results["a"]
     part_d_table, gaps, failures = part_d_lines(results["d"])
+    finished = [row for row in results["d"] if "codes" in row]
+    tone_image = plots / "sweeps_tone.png"
+    if finished:
+        plot_tone(finished[0], tone_image)
     lines = [
         "# Sweeps",
         "",
@@ -210,7 +241,12 @@ def write(results, params, out, plots):
         "on the extracted first integrator (`build/extracted/sp_int1.spice`, made by `signoff extract`) and",
         "every other block as its schematic. They run at the trim code that the model bench's trim functions",
         "pick from the same replica count with the extracted integrator's x1 wiring capacitance, and the",
-        "model beside each of them is moved to that code (`model.parameters.at_code`). " + self_heating(),
+        "model beside each of them is moved to that code (`model.parameters.at_code`).",
+        "",
+        parameter_self_heating(list(params)) + " The column selft=0 of each transistor run gives the npn13G2 with",
+        "selft=0 among the schematics' and among the extracted integrator's, as the run found them when it",
+        "started. The project's choice is the kit's default self-heating everywhere",
+        "(`doc/failures/self_heating_schematic_and_layout.md`).",
         "",
         "## Model at the worst corner",
         "",
@@ -254,6 +290,10 @@ def write(results, params, out, plots):
         *part_d_table,
         "",
     ]
+    if finished:
+        lines += [f"`doc/plots/{tone_image.name}` shows the spectra of the {finished[0]['corner']} run "
+                  f"(`{finished[0]['folder']}`, extracted) and of the model beside it.", "",
+                  f"![Tone spectra](plots/{tone_image.name})", ""]
     if failures:
         lines += ["Runs that stopped:", "", *failures, ""]
     if gaps:

@@ -19,7 +19,7 @@ import transistor  # noqa: E402
 
 from model.figures import TONE_DBFS, TONE_HZ, TONE_POINTS, TONE_SETTLE, tone_figure  # noqa: E402
 from model.modulator import ERRORS, Modulator  # noqa: E402
-from model.parameters import at_code, load_parameters  # noqa: E402
+from model.parameters import at_code, ideal_parameters, load_parameters  # noqa: E402
 from model.spectrum import coherent_tone  # noqa: E402
 
 crossings = load_module("crossings_run", ROOT / "benches" / "crossings" / "run.py")
@@ -175,6 +175,8 @@ def model_part_a(params):
                   transfer_settle=TRANSFER_SETTLE, transfer_window=TRANSFER_WINDOW)
     result["amplitude"] = analysis.sndr_against_amplitude(params[worst], AMPLITUDES_DBFS, TONE_POINTS, TONE_HZ,
                                                           TONE_SETTLE)
+    result["amplitude_ideal"] = analysis.sndr_against_amplitude(ideal_parameters(), AMPLITUDES_DBFS, TONE_POINTS,
+                                                                TONE_HZ, TONE_SETTLE)
     result["transfer"] = analysis.dc_transfer(params[worst], TRANSFER_FS, TRANSFER_SETTLE, TRANSFER_WINDOW)
     return result
 
@@ -247,6 +249,7 @@ def model_part_d(params):
             model = analysis.model_tone(at_code(params[corner], extracted_code(corner)), transistor.TONE_DBFS, transistor.TONE_HZ, start,
                                         transistor.SETTLE_CLOCKS, transistor.TONE_CLOCKS)
             row["model"] = analysis.tone_figures(model, transistor.TONE_HZ)
+            row["codes"] = {"transistor": [int(code) for code in record], "model": [int(code) for code in model]}
             row["start"] = list(start)
             rows.append(row)
     return rows
@@ -281,6 +284,7 @@ def main(argv=None):
     # The model's sweeps are kept until their parameter files change
     cache = BUILD / "model_sweeps.json"
     stamp = {name: parameter_path(name).stat().st_mtime for name in params}
+    stamp["script"] = Path(__file__).stat().st_mtime
     results = json.loads(cache.read_text()) if cache.is_file() else {}
     if args.fresh or results.get("stamp") != stamp:
         start = cpu_s()

@@ -104,7 +104,9 @@ def codes(run_dir, clocks):
 def last_time_s(run_dir):
     """Last time point written, from the log of a run that stopped."""
     text = (Path(run_dir) / "run" / "run.log").read_text(errors="replace")
-    times = re.findall(r"(?i)time\s*=\s*([-+0-9.eE]+)", text)
+    times = re.findall(r"(?i)\btime\s*=\s*([-+0-9.eE]+)", text)
+    if not times:
+        times = re.findall(r"Reference value :\s*([-+0-9.eE]+)", text)
     return float(times[-1]) if times else math.nan
 
 
