@@ -100,9 +100,10 @@ periodic in its own length, which suits a coherent tone record.
 ## Solving the loop
 
 Between clock edges the equations are linear apart from the tanh. The state holds x1, x2, y1', y2'
-(with a pole), q (with a preamp lag), d_on and d_off (with finite edges). Each clock is cut into 16
-substeps, split at the decision delay so that the DAC changes on a substep boundary, and each substep
-uses the exact matrix exponential of the linear part with the inputs held. The tanh enters as a
+(with a pole), q (with a preamp lag), d_on and d_off (with finite edges). Each clock is cut into
+substeps of at most a sixteenth of a clock, with a boundary at the decision delay so that the DAC
+changes between substeps, and each substep uses the exact matrix exponential of the linear part with
+the inputs held (u taken at the middle of the substep). The tanh enters as a
 compression term A (x - x_os) - f(x), held over each substep at the mean of its values at both ends
 (predictor and corrector), which keeps the step error second order. A run starts with y1' and y2' at
 given values (x found by inverting the tanh), so that the model can start from the state of a
