@@ -120,3 +120,13 @@ def test_report_of_known_results(tmp_path):
     assert "1.840 ms" in text
     assert (tmp_path / "plots" / "sweeps_model.png").is_file()
     assert (tmp_path / "plots" / "sweeps_tone.png").is_file()
+
+
+def test_report_without_the_ideal_sweep(tmp_path):
+    import report
+
+    results = results_of(tmp_path)
+    del results["a"]["amplitude_ideal"]
+    out = tmp_path / "sweeps.md"
+    report.write(results, {"tt": {}}, out, tmp_path / "plots")
+    assert "| -60 | none | 0 | not run |  |" in out.read_text()

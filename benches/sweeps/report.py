@@ -32,11 +32,19 @@ def self_heating(folder):
 
 def parameter_self_heating(names):
     states = {name: self_heating(BUILD / "params" / name) for name in names}
-    if len(set(states.values())) == 1:
-        return (f"In every parameter run, {next(iter(states.values()))} of the schematics' npn13G2 set selft=0 "
-                "(the rest keep the kit's default self-heating).")
-    return "The parameter runs had these npn13G2 with selft=0: " + ", ".join(
-        f"{name} {state}" for name, state in states.items()) + "."
+    if len(set(states.values())) != 1:
+        return "The parameter runs had these npn13G2 with selft=0: " + ", ".join(
+            f"{name} {state}" for name, state in states.items()) + "."
+    counts = re.match(r"(\d+)/(\d+)$", next(iter(states.values())))
+    if not counts:
+        return "The self-heating of the parameter runs was not recorded."
+    off, total = int(counts.group(1)), int(counts.group(2))
+    if off == total:
+        return f"In every parameter run all {total} npn13G2 of the schematics set selft=0."
+    if off == 0:
+        return (f"In every parameter run none of the {total} npn13G2 of the schematics set selft, so all keep "
+                "the kit's default self-heating.")
+    return f"In every parameter run {off} of the {total} npn13G2 of the schematics set selft=0."
 
 
 # PLOTS
@@ -53,17 +61,18 @@ def plot_model(results, path):
     left.grid(lw=0.3)
 
     inputs, means = zip(*part_a["transfer"])
-    right.plot(inputs, means, lw=0.8, label=f"model at {part_a['worst']}")
-    right.plot([-1, 1], [-1, 1], color="gray", lw=0.4, ls="--")
+    errors = [100 * (mean - level) for level, mean in part_a["transfer"]]
+    right.plot(inputs, errors, "o-", ms=2, lw=0.8, label=f"model at {part_a['worst']}")
     done = [row for row in part_c if "transistor_mean" in row]
     if done:
-        right.plot([row["input_fs"] for row in done], [row["transistor_mean"] for row in done], "s", ms=4,
-                   mfc="none", label="transistors at tt")
-        right.plot([row["input_fs"] for row in done], [row["model_mean"] for row in done], "x", ms=4,
-                   label="model at tt")
+        levels = [row["input_fs"] for row in done]
+        right.plot(levels, [100 * (row["transistor_mean"] - row["input_fs"]) for row in done], "s", ms=4,
+                   mfc="none", label="transistors at tt (extracted)")
+        right.plot(levels, [100 * (row["model_mean"] - row["input_fs"]) for row in done], "x", ms=4,
+                   label="model at tt, same start")
     right.set_xlabel("DC input (FS)")
-    right.set_ylabel("mean code")
-    right.set_title("DC transfer", fontsize=8)
+    right.set_ylabel("mean code less input (% FS)")
+    right.set_title("DC transfer error", fontsize=8)
     right.legend(fontsize=7)
     right.grid(lw=0.3)
     figure.tight_layout()
@@ -105,9 +114,11 @@ def part_a_lines(part_a):
     lines += ["", f"The lowest is {part_a['worst']}, and the sweeps below are at that corner.", "",
               f"| Input (dBFS) | SNDR at {part_a['worst']} (dB) | Non-zero codes | SNDR, ideal blocks (dB) "
               "| Non-zero codes, ideal blocks |", "| --- | --- | --- | --- | --- |"]
-    for (level, sndr, active), (_, ideal, ideal_active) in zip(part_a["amplitude"], part_a["amplitude_ideal"]):
+    ideal_rows = part_a.get("amplitude_ideal") or [(level, "not run", "") for level, _, _ in part_a["amplitude"]]
+    for (level, sndr, active), (_, ideal, ideal_active) in zip(part_a["amplitude"], ideal_rows):
+        ideal_text = ideal if isinstance(ideal, str) else ("none" if ideal is None else number(ideal, 1))
         lines.append(f"| {level:g} | {'none' if sndr is None else number(sndr, 1)} | {active} "
-                     f"| {'none' if ideal is None else number(ideal, 1)} | {ideal_active} |")
+                     f"| {ideal_text} | {ideal_active} |")
     lines += ["", "The ideal blocks are `model.parameters.ideal_parameters()`, the design loop with no error.", ""]
     shown = [row for row in part_a["amplitude"] if row[1] is not None]
     peak = max(shown, key=lambda row: row[1])

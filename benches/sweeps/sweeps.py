@@ -231,6 +231,7 @@ def model_part_d(params):
             if state is None:
                 if not retry or folder.is_dir():
                     rows.append({"corner": corner, "folder": str(folder.relative_to(ROOT)),
+                                 "code": extracted_code(corner) if corner in params else "",
                                  "error": "still running" if (folder / "run" / "run.log").is_file() else "not run"})
                 continue
             row = {"corner": corner, "folder": str(folder.relative_to(ROOT)), "retry": retry,
@@ -268,6 +269,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="simulations at a time")
     parser.add_argument("--fresh", action="store_true", help="rerun the block decks even when their parameters exist")
     parser.add_argument("--no-transistors", action="store_true", help="use only the transistor runs already made")
+    parser.add_argument("--cached-model", action="store_true",
+                        help="take the model's sweeps from the last run even when a newer part of them is missing")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sweeps.md")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
@@ -284,9 +287,9 @@ def main(argv=None):
     # The model's sweeps are kept until their parameter files change
     cache = BUILD / "model_sweeps.json"
     stamp = {name: parameter_path(name).stat().st_mtime for name in params}
-    stamp["script"] = Path(__file__).stat().st_mtime
     results = json.loads(cache.read_text()) if cache.is_file() else {}
-    if args.fresh or results.get("stamp") != stamp:
+    complete = "amplitude_ideal" in results.get("a", {})
+    if args.fresh or results.get("stamp") != stamp or not (complete or args.cached_model):
         start = cpu_s()
         results = {"a": model_part_a(params), "b": model_part_b(params), "stamp": stamp}
         results["model_cpu_s"] = cpu_s() - start
