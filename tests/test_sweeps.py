@@ -98,8 +98,9 @@ def results_of(tmp_path):
                             "reason": "Timestep too small"}],
         "c": [{"input_fs": 0.25, "code": 7, "folder": "build/sweeps/dc-tt-+0.25", "error": "not run"}],
         "d": [{"corner": "tt", "code": 7, "folder": "build/sweeps/tone-tt", "retry": False, "options": "",
-               "cpu_s": 6000.0, "transistor": figures, "model": figures,
-               "codes": {"transistor": codes, "model": codes}},
+               "cpu_s": 6000.0, "transistor": figures, "model": {**figures, "sndr_db": figures["sndr_db"] + 3},
+               "codes": {"transistor": codes, "model": codes},
+               "model_without": {"tanh": {**figures, "hd3_dbc": -99.0}}},
               {"corner": "slow_cold", "code": 2, "folder": "build/sweeps/tone-slow_cold", "retry": False,
                "options": "", "cpu_s": 4000.0, "error": "ngspice exit 1", "stopped_s": 1.84e-3,
                "log": ["Timestep too small"]}],
@@ -118,6 +119,8 @@ def test_report_of_known_results(tmp_path):
     assert "| slow_cold_3v6 | | | | | | no parameters, the block decks failed |" in text
     assert "`int2.sp` stopped" in text
     assert "1.840 ms" in text
+    assert "tt: SNDR differs by +3.00 dB" in text
+    assert "| tanh | " in text and "| -99.0 |" in text
     assert (tmp_path / "plots" / "sweeps_model.png").is_file()
     assert (tmp_path / "plots" / "sweeps_tone.png").is_file()
 

@@ -212,6 +212,16 @@ def part_d_lines(part_d):
             if abs(ours[key] - model[key]) > HARMONIC_GAP_DB:
                 gaps.append(f"- {row['corner']}: HD{order} differs by {model[key] - ours[key]:+.1f} dB "
                             "(model less transistors).")
+    for row in part_d:
+        if "model_without" not in row:
+            continue
+        gaps += ["", f"The model at {row['corner']} with one error at a time at its ideal value, on the same tone and record:",
+                 "", "| Error switched off | SNDR (dB) | HD2 (dBc) | HD3 (dBc) |", "| --- | --- | --- | --- |",
+                 f"| none (all errors on) | {number(row['model']['sndr_db'])} | {number(row['model']['hd2_dbc'], 1)} "
+                 f"| {number(row['model']['hd3_dbc'], 1)} |"]
+        for error, figures in row["model_without"].items():
+            gaps.append(f"| {error} | {number(figures['sndr_db'])} | {number(figures['hd2_dbc'], 1)} "
+                        f"| {number(figures['hd3_dbc'], 1)} |")
     return lines, gaps, failures
 
 

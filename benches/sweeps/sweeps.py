@@ -27,6 +27,8 @@ crossings = load_module("crossings_run", ROOT / "benches" / "crossings" / "run.p
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CROSSINGS = tuple(cross.name for cross in crossings.CROSSINGS)
 SNDR_LIMIT_DB = 64.0
+SNDR_GAP_DB = 2.0
+HARMONIC_GAP_DB = 6.0
 
 # PART A
 AMPLITUDES_DBFS = tuple(range(-80, 1, 5))
@@ -251,9 +253,22 @@ def model_part_d(params):
                                         transistor.SETTLE_CLOCKS, transistor.TONE_CLOCKS)
             row["model"] = analysis.tone_figures(model, transistor.TONE_HZ)
             row["codes"] = {"transistor": [int(code) for code in record], "model": [int(code) for code in model]}
+            if gap(row["transistor"], row["model"]):
+                row["model_without"] = {}
+                for error in ERRORS:
+                    codes = analysis.model_tone(at_code(params[corner], extracted_code(corner)), transistor.TONE_DBFS,
+                                                transistor.TONE_HZ, start, transistor.SETTLE_CLOCKS,
+                                                transistor.TONE_CLOCKS, ideal={error})
+                    row["model_without"][error] = analysis.tone_figures(codes, transistor.TONE_HZ)
             row["start"] = list(start)
             rows.append(row)
     return rows
+
+
+def gap(ours, model):
+    """Whether the model and the transistors differ by more than 2 dB in SNDR or 6 dB in a harmonic."""
+    return (abs(ours["sndr_db"] - model["sndr_db"]) > SNDR_GAP_DB
+            or any(abs(ours[key] - model[key]) > HARMONIC_GAP_DB for key in ("hd2_dbc", "hd3_dbc")))
 
 
 def stop_lines(folder):
