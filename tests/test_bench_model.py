@@ -90,3 +90,22 @@ def test_missing_include_fails(tmp_path):
     netlist.write_text("")
     with pytest.raises(bench.BenchError):
         bench.resolve_includes(".include spice/no_such_block.spice\n", netlist, "deck")
+
+
+# OPERATING POINT
+def test_transient_op_fallback_fails():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(bench.BenchError):
+        bench.check_operating_point("int1", log)
+    bench.check_operating_point("int1", "Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("deck", ["int1.sp", "int2.sp"])
+def test_sweep_copy_has_its_own_bias(deck):
+    nodes = {}
+    for line in (DECKS / deck).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XINT", "XSW"):
+            nodes[fields[0]] = fields[-6:-3]                 # vtail, vcas, clamp
+    assert set(nodes) == {"XINT", "XSW"}
+    assert not set(nodes["XINT"]) & set(nodes["XSW"])
