@@ -49,8 +49,7 @@ def write_self_heating(folder, extracted=None):
 
 # MODEL PARAMETERS OF ONE CORNER
 # The block decks run as the model bench runs them by hand, with every block as its
-# schematic. With the extracted first integrator its int1 deck alone took over 15 CPU
-# minutes a corner, against seconds on the schematic.
+# schematic.
 def parameter_path(corner):
     return BUILD / "params" / corner / "model_parameters.json"
 

@@ -8,7 +8,9 @@ import numpy as np  # noqa: E402
 
 import transistor  # noqa: E402
 from common import BUILD, ROOT  # noqa: E402
+from model.figures import TONE_HZ  # noqa: E402
 from model.modulator import ERRORS  # noqa: E402
+from model.spectrum import coherent_tone  # noqa: E402
 
 SCRIPT = "benches/sweeps/sweeps.py"
 NOTES = Path(__file__).resolve().parent / "notes.md"
@@ -239,6 +241,14 @@ def parameter_failure_lines(rows):
     return lines + [""]
 
 
+def record_note(part_a):
+    current = coherent_tone(TONE_HZ, part_a["points"])
+    if abs(current - part_a["tone_hz"]) < 1e-6:
+        return "It is the record of `model/figures.py`, which the model bench prints."
+    return (f"`model/figures.py` now puts its tone at {current:.1f} Hz, the odd bin nearest 2 kHz, and these "
+            "sweeps were made before that change.")
+
+
 # DOCUMENT
 def write(results, params, out, plots):
     image = plots / "sweeps_model.png"
@@ -272,8 +282,8 @@ def write(results, params, out, plots):
         "## Model at the worst corner",
         "",
         f"The SNDR record is a coherent tone of {part_a['tone_hz']:.1f} Hz at -3 dBFS, {part_a['settle']} clocks",
-        f"of settle and {part_a['points']} clocks of record, Hann window, noise from bin 3 to 20 kHz",
-        "(`model/figures.py`, as the model bench prints it).",
+        f"of settle and {part_a['points']} clocks of record, Hann window, noise from bin 3 to 20 kHz.",
+        record_note(part_a),
         "",
         *part_a_lines(part_a),
         "",

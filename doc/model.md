@@ -114,7 +114,8 @@ of the linearised loop (tanh at its slope, one mean DAC edge, quantizer gain 1 /
 
 The model bench runs these decks at one corner, with the block netlists that signoff gives it (the
 extracted first integrator in the sign-off configuration). The trim code comes first, and every later
-deck runs at that code.
+deck runs at that code. A deck whose operating point fell back to a transient op is refused, because
+ngspice reports no error for it and the AC figures at such a point are wrong.
 
 | Parameter | Deck | Measurement |
 | --- | --- | --- |
@@ -172,8 +173,8 @@ with the 500 ohm of the fixture.
 
 `model/spectrum.py` takes the SNDR of a coherent record with a Hann window: the tone is summed over
 its bin and 3 either side, and the noise from bin 3 to the 20 kHz edge less the tone. The record of
-`model/figures.py` is a -3 dBFS tone near 2 kHz on an odd bin (2109.4 Hz, bin 27), 256 clocks of
-settle and 16,384 clocks of record, from rest. The DC figures are the mean code of a 512-clock window
+`model/figures.py` is a -3 dBFS tone at the odd bin nearest 2 kHz (1953.1 Hz, bin 25), 256 clocks
+of settle and 16,384 clocks of record, from rest. The DC figures are the mean code of a 512-clock window
 after a 64-clock settle, and the mean, spread and extremes of 32 such windows.
 
 ## Tests with known answers
@@ -209,7 +210,8 @@ falling noise table fails, a negative beta is kept, the ideal set realises the d
 
 `tests/test_model_spectrum.py` checks the figures: a known sine in white noise gives its bin, its
 amplitude within 0.1 % and its SNDR within 0.3 dB, bad records are refused (not coherent, out of band,
-not finite, too short), the coherent tone is on an odd bin (27 of 16,384 and 103 of 65,536), the DC
+not finite, too short), the coherent tone is on the nearest odd bin (25 of 16,384, 103 of 65,536 and 7
+of 4,096), the DC
 error is signed, the window statistics match a built record, the quantizer's trips and hysteresis
 switch where they should, flat noise has the variance of its density, a 1/f table gives the density
 at 1 and 10 kHz within 10 % and a ratio of sqrt(10) per decade, and the table's ends are held.
