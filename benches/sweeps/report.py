@@ -89,7 +89,7 @@ def plot_tone(row, path):
         codes = np.asarray(row["codes"][name], dtype=float)
         window = np.hanning(len(codes))
         spectrum = np.abs(np.fft.rfft(codes * window)) ** 2
-        full = (len(codes) * np.sum(window**2)) / 2         # a full-scale sine
+        full = (np.sum(window) / 2) ** 2                    # peak bin of a full-scale sine
         frequency = np.fft.rfftfreq(len(codes), transistor.PERIOD_S)
         label = "transistors" if name == "transistor" else "model"
         axis.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] / full + 1e-20), style, lw=0.6,

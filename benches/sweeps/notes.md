@@ -6,10 +6,20 @@
   which left the operating point to a transient op (`doc/model_bench.md`). That was mended after the
   parameter runs here, whose logs show no transient op. The model beside a transistor run therefore
   sees the extracted integrator only through the trim code.
-- The tt tone run started before the schematics dropped selft=0, so it ran int2 and the bias
-  without self-heating and the extracted first integrator with it. The fast_hot run and every later
-  run have the kit's default self-heating everywhere, as the project now has it. The parameter runs
-  also predate the change. The rise is below 0.1 K a device, and no figure is expected to move by it.
-- At most two simulations ran at a time. The tone runs at tt and fast_hot held both for over two
+- Self-heating changed twice while these runs were made. The parameter runs and the tt tone run had
+  selft=0 in int2 and the bias and the kit's default in the extracted first integrator, which is the
+  project's choice now (`doc/failures/self_heating_schematic_and_layout.md`). The fast_hot tone run
+  started while every npn13G2 had the kit's default, and the slow_cold run started after the return
+  to the present choice. The rise is below 0.1 K a device, and no figure is expected to move by it.
+- At most two simulations ran at a time. The tone runs at tt and fast_hot held both for about two
   hours, so the DC runs at tt were not made in this pass, and the slow_cold tone run started only when
   the tt run ended.
+- At tt the model and the transistors agree within 2 dB in SNDR and 6 dB in HD2 and HD3, so no
+  missing error is named. The model is 1.3 dB below the transistors in SNDR and 3 to 5 dB higher in
+  both harmonics. One record of 4,096 clocks scatters by about 1 dB with the noise draw. The
+  in-band noise of three bins is near -81 dBc in the transistor record and -80 dBc in the model's,
+  so HD2 is at the noise in both and HD3 is 5 to 8 dB above it.
+- Below about -55 dBFS every code of the model's record is zero, at slow_cold and with ideal blocks
+  alike. The three-level quantizer holds ZERO while y2' stays within its trips (40 mV), and a small
+  tone never takes it there. The input-referred noise of int1 is too small to dither it. That dead
+  zone is a property of the loop as designed, and the specification sets no figure below -3 dBFS.
