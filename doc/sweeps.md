@@ -19,42 +19,42 @@ started. The project's choice is the kit's default self-heating everywhere
 
 ## Model at the worst corner
 
-The SNDR record is a coherent tone of 2109.4 Hz at -3 dBFS, 256 clocks
+The SNDR record is a coherent tone of 1953.1 Hz at -3 dBFS, 256 clocks
 of settle and 16384 clocks of record, Hann window, noise from bin 3 to 20 kHz.
-`model/figures.py` now puts its tone at 1953.1 Hz, the odd bin nearest 2 kHz, and these sweeps were made before that change.
+It is the record of `model/figures.py`, which the model bench prints.
 
 | Corner | Trim code | Model SNDR (dB) |
 | --- | --- | --- |
-| tt | 7 | 66.83 |
-| slow_cold | 2 | 66.21 |
-| fast_hot | 14 | 66.72 |
+| tt | 7 | 66.37 |
+| slow_cold | 2 | 66.35 |
+| fast_hot | 14 | 66.49 |
 
 The lowest is slow_cold, and the sweeps below are at that corner.
 
 | Input (dBFS) | SNDR at slow_cold (dB) | Non-zero codes | SNDR, ideal blocks (dB) | Non-zero codes, ideal blocks |
 | --- | --- | --- | --- | --- |
-| -80 | none | 0 | not run |  |
-| -75 | none | 0 | not run |  |
-| -70 | none | 0 | not run |  |
-| -65 | none | 0 | not run |  |
-| -60 | none | 0 | not run |  |
-| -55 | 5.4 | 1114 | not run |  |
-| -50 | 19.2 | 5931 | not run |  |
-| -45 | 22.1 | 4632 | not run |  |
-| -40 | 28.5 | 5852 | not run |  |
-| -35 | 31.5 | 5966 | not run |  |
-| -30 | 36.1 | 5616 | not run |  |
-| -25 | 46.0 | 6279 | not run |  |
-| -20 | 49.7 | 5780 | not run |  |
-| -15 | 55.3 | 6071 | not run |  |
-| -10 | 61.7 | 6259 | not run |  |
-| -5 | 66.4 | 7232 | not run |  |
-| 0 | 45.5 | 11200 | not run |  |
+| -80 | none | 0 | none | 0 |
+| -75 | none | 0 | none | 0 |
+| -70 | none | 0 | none | 0 |
+| -65 | none | 0 | none | 0 |
+| -60 | none | 0 | none | 0 |
+| -55 | none | 0 | 16.3 | 3914 |
+| -50 | 21.1 | 5992 | 22.9 | 6944 |
+| -45 | 22.8 | 4710 | 22.0 | 5226 |
+| -40 | 28.6 | 5169 | 28.5 | 5892 |
+| -35 | 30.8 | 6437 | 32.7 | 7607 |
+| -30 | 37.4 | 6254 | 40.4 | 7323 |
+| -25 | 45.6 | 6322 | 45.7 | 7519 |
+| -20 | 49.9 | 6251 | 52.3 | 7414 |
+| -15 | 55.8 | 6129 | 59.0 | 6679 |
+| -10 | 61.3 | 6312 | 62.1 | 6696 |
+| -5 | 66.6 | 7458 | 66.5 | 7507 |
+| 0 | 46.8 | 11204 | 45.2 | 11333 |
 
 The ideal blocks are `model.parameters.ideal_parameters()`, the design loop with no error.
 
-The peak is 66.38 dB at -5 dBFS.
-At -80, -75, -70, -65, -60 dBFS every code of the record at slow_cold is zero, so the record holds no tone and no SNDR is given.
+The peak is 66.63 dB at -5 dBFS.
+At -80, -75, -70, -65, -60, -55 dBFS every code of the record at slow_cold is zero, so the record holds no tone and no SNDR is given.
 
 | DC input (FS) | Mean code | Error (% FS) |
 | --- | --- | --- |
@@ -92,10 +92,10 @@ the same as above.
 
 | Crossing | Trim code | beta1 | beta2 | Leak pole int1 (Hz) | Leak pole int2 (Hz) | Model SNDR (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
-| slow_cold_3v6 | 2 | 0.8482 | 0.8436 | 2704 | 2160 | 66.42 |
-| fast_hot_3v0 | 14 | 0.8614 | 0.8687 | 2365 | 1717 | 67.40 |
-| slow_bcs_rc | 14 | 0.7970 | 0.7581 | 3732 | 3629 | 65.61 |
-| fast_wcs_rc | 2 | 0.8779 | 0.8978 | 2093 | 1318 | 66.49 |
+| slow_cold_3v6 | 2 | 0.8482 | 0.8436 | 2704 | 2160 | 65.95 |
+| fast_hot_3v0 | 14 | 0.8614 | 0.8687 | 2365 | 1717 | 65.98 |
+| slow_bcs_rc | 14 | 0.7970 | 0.7581 | 3732 | 3629 | 65.91 |
+| fast_wcs_rc | 2 | 0.8779 | 0.8978 | 2093 | 1318 | 67.80 |
 
 Every crossing reaches 64 dB in the model.
 
@@ -126,9 +126,39 @@ HD3 are the power of three bins at each harmonic against the tone.
 
 | Corner | Trim code | Run | SNDR transistors (dB) | SNDR model (dB) | HD2 transistors (dBc) | HD2 model (dBc) | HD3 transistors (dBc) | HD3 model (dBc) | selft=0 | CPU (min) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7 | `build/sweeps/tone-tt` | still running | | | | | | 32/32; 0/120 |  |
-| fast_hot | 13 | `build/sweeps/tone-fast_hot` | still running | | | | | | 0/32; 0/120 |  |
-| slow_cold | 2 | `build/sweeps/tone-slow_cold` | not run | | | | | | not recorded |  |
+| tt | 7 | `build/sweeps/tone-tt` | 68.49 | 67.19 | -85.4 | -80.5 | -75.5 | -72.0 | 32/32; 0/120 | 117 |
+| fast_hot | 13 | `build/sweeps/tone-fast_hot` | 69.25 | 66.69 | -91.4 | -80.9 | -73.7 | -72.4 | 0/32; 0/120 | 113 |
+| slow_cold | 2 | `build/sweeps/tone-slow_cold` | still running | | | | | | 32/32; 0/120 |  |
+
+`doc/plots/sweeps_tone.png` shows the spectra of the tt run (`build/sweeps/tone-tt`, extracted) and of the model beside it.
+
+![Tone spectra](plots/sweeps_tone.png)
+
+Differences over 2 dB in SNDR or 6 dB in a harmonic:
+
+- fast_hot: SNDR differs by -2.56 dB (model less transistors).
+- fast_hot: HD2 differs by +10.6 dB (model less transistors).
+
+The model at fast_hot with one error at a time at its ideal value, on the same tone and record:
+
+| Error switched off | SNDR (dB) | HD2 (dBc) | HD3 (dBc) |
+| --- | --- | --- | --- |
+| none (all errors on) | 66.69 | -80.9 | -72.4 |
+| leak | 69.44 | -85.5 | -74.8 |
+| pole | 66.86 | -87.3 | -71.8 |
+| tanh | 66.97 | -75.4 | -73.1 |
+| offset | 66.69 | -80.9 | -72.4 |
+| threshold | 67.35 | -83.3 | -71.2 |
+| hysteresis | 66.69 | -80.9 | -72.4 |
+| delay | 66.25 | -78.7 | -72.7 |
+| preamp | 67.47 | -82.5 | -74.3 |
+| vref | 67.13 | -88.1 | -72.2 |
+| dac_ron | 68.36 | -80.7 | -73.5 |
+| dac_isi | 66.98 | -85.2 | -75.5 |
+| dac_edges | 66.98 | -85.2 | -75.5 |
+| trim | 67.58 | -83.3 | -72.7 |
+| noise | 67.32 | -95.5 | -75.2 |
+| source | 66.76 | -79.5 | -72.1 |
 
 ## Notes on these runs
 
@@ -138,10 +168,29 @@ HD3 are the power of three bins at each harmonic against the tone.
   which left the operating point to a transient op (`doc/model_bench.md`). That was mended after the
   parameter runs here, whose logs show no transient op. The model beside a transistor run therefore
   sees the extracted integrator only through the trim code.
-- The tt tone run started before the schematics dropped selft=0, so it ran int2 and the bias
-  without self-heating and the extracted first integrator with it. The fast_hot run and every later
-  run have the kit's default self-heating everywhere, as the project now has it. The parameter runs
-  also predate the change. The rise is below 0.1 K a device, and no figure is expected to move by it.
-- At most two simulations ran at a time. The tone runs at tt and fast_hot held both for over two
+- Self-heating changed twice while these runs were made. The parameter runs and the tt tone run had
+  selft=0 in int2 and the bias and the kit's default in the extracted first integrator, which is the
+  project's choice now (`doc/failures/self_heating_schematic_and_layout.md`). The fast_hot tone run
+  started while every npn13G2 had the kit's default, and the slow_cold run started after the return
+  to the present choice. The rise is below 0.1 K a device, and no figure is expected to move by it.
+- At most two simulations ran at a time. The tone runs at tt and fast_hot held both for about two
   hours, so the DC runs at tt were not made in this pass, and the slow_cold tone run started only when
   the tt run ended.
+- At tt the model and the transistors agree within 2 dB in SNDR and 6 dB in HD2 and HD3, so no
+  missing error is named. The model is 1.3 dB below the transistors in SNDR and 3 to 5 dB higher in
+  both harmonics. One record of 4,096 clocks scatters by about 1 dB with the noise draw. The
+  in-band noise of three bins is near -81 dBc in the transistor record and -80 dBc in the model's,
+  so HD2 is at the noise in both and HD3 is 5 to 8 dB above it.
+- At fast_hot the model is 2.6 dB below the transistors in SNDR and its HD2 is 10.6 dB higher. With
+  the leak switched to its ideal value the model gives 69.4 dB, the transistors' figure, and no other
+  single error moves it by more than 1.7 dB. The model's leak comes from the schematic integrators,
+  while the transistor run has the extracted first integrator, so a smaller leak there could account
+  for the gap, but these runs do not show it, and the noise draw alone moves a record by about 1 dB.
+  With the noise switched off the model's HD2 falls to -95.5 dBc, so the model's HD2 bins hold noise
+  rather than distortion, and the transistors' -91.4 dBc lies 10 dB under their own noise of three
+  bins. No missing error (base current, rppd voltage coefficient, switches) is shown by these runs,
+  and none was added to the model.
+- Below about -55 dBFS every code of the model's record is zero, at slow_cold and with ideal blocks
+  alike. The three-level quantizer holds ZERO while y2' stays within its trips (40 mV), and a small
+  tone never takes it there. The input-referred noise of int1 is too small to dither it. That dead
+  zone is a property of the loop as designed, and the specification sets no figure below -3 dBFS.

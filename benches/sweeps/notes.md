@@ -19,6 +19,15 @@
   both harmonics. One record of 4,096 clocks scatters by about 1 dB with the noise draw. The
   in-band noise of three bins is near -81 dBc in the transistor record and -80 dBc in the model's,
   so HD2 is at the noise in both and HD3 is 5 to 8 dB above it.
+- At fast_hot the model is 2.6 dB below the transistors in SNDR and its HD2 is 10.6 dB higher. With
+  the leak switched to its ideal value the model gives 69.4 dB, the transistors' figure, and no other
+  single error moves it by more than 1.7 dB. The model's leak comes from the schematic integrators,
+  while the transistor run has the extracted first integrator, so a smaller leak there could account
+  for the gap, but these runs do not show it, and the noise draw alone moves a record by about 1 dB.
+  With the noise switched off the model's HD2 falls to -95.5 dBc, so the model's HD2 bins hold noise
+  rather than distortion, and the transistors' -91.4 dBc lies 10 dB under their own noise of three
+  bins. No missing error (base current, rppd voltage coefficient, switches) is shown by these runs,
+  and none was added to the model.
 - Below about -55 dBFS every code of the model's record is zero, at slow_cold and with ideal blocks
   alike. The three-level quantizer holds ZERO while y2' stays within its trips (40 mV), and a small
   tone never takes it there. The input-referred noise of int1 is too small to dither it. That dead
