@@ -260,6 +260,19 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
      - blocks landing
      - As S1, and the whole CI's CPU minutes are recorded.
      - ``doc/cpu_time.md``. Not met at 1.0 CPU s/us.
+   * - P2
+     - One 512-clock mean moves by about 0.25 % FS with the first integrator's
+       state at the window's ends, and the model and the transistors reach the
+       window in different states, so the two can differ by 0.5 % FS before
+       any model error.
+     - costs margin
+     - The model starts from the transistor run's y1' and y2' at its first
+       clock, with the same 64-clock settle and 512-clock window, and also
+       prints the mean and spread over 32 windows of a longer record.
+     - ``model`` at every corner (``dc_agree_pct`` against the row
+       ``agreement``, with ``model_windows_mean_error_pct`` and
+       ``model_windows_spread_pct`` beside it). ``tests/test_agreement.py`` reads a
+       known state between two points and takes known windows.
    * - P3
      - Extraction adds wiring capacitance on x1 that the replica does not see,
        which moves every residual.
@@ -291,6 +304,106 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        samples at slow_cold and fast_hot, outside the row. One sample at
        fast_hot reached 0.931 in int2, over the 0.92 bound, so int2's margin
        at fast_hot with mismatch is thin (``crossing_leak_beta``).
+
+Review of the drawn integrator and of the stage-3 plan
+------------------------------------------------------
+
+The stage-2 landing was read again and rerun on the extracted first integrator
+(cases T1 to T8), and one reviewer who had no part in the stage-3 plan worked
+its CPU time and its model fault by hand (Q1 to Q3). T7, Q3 and P4 belong to
+the trim timer and are not covered yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - CI took 158 CPU minutes, and the model's transistor run at three
+       corners with a model fault that reruns it would add about 85 more, over
+       the 120 minutes that a 2-core machine has. Every converter deck also
+       evaluates the idle trim replica.
+     - blocks landing
+     - ``sp_modulator`` is the loop alone and ``sp_macro`` the whole macro. The
+       disabled replica is cut from VREFN (XM48) and its ramp held at VSSA
+       (XM49). The model fault fails the project row ``sndr_typical`` of the
+       ``sndr`` bench, which runs no transistor loop. ``bias_absent`` runs with
+       a 4 ns step limit. Both configurations run at the same time in CI.
+     - ``doc/cpu_time.md`` (per-bench CPU and the whole CI). Taking the
+       replica out of ``dc`` and ``overload`` moved two ``overload`` figures
+       (``doc/cpu_time.md``), so the converter decks keep ``sp_macro`` with
+       the replica disabled. The CI run of commit dd4af30 took 251 CPU
+       minutes and 61 minutes on 8 cores, so neither aim is met
+       (``signoff/pending``, ``ci_budget``).
+   * - T2
+     - int2's beta reaches 0.923 and the mean leak pole 4.5 kHz at two
+       crossings.
+     - margin
+     - None in the circuit. The model's SNDR at the four crossings is at
+       least 65.6 dB.
+     - ``make sweeps`` (``doc/sweeps.md``). The two crossing figures stay
+       listed in ``signoff/pending`` (``crossing_leak_beta``).
+   * - T3
+     - The time to the first valid code after the clock starts is not
+       measured.
+     - record
+     - ``dc`` prints ``first_valid_us``: the first clock after which the
+       32-clock moving mean stays within 0.2 FS of the input (1000 if never).
+     - ``dc`` at every corner (7.8, 18.8 and 5.5 us at tt, slow_cold and fast_hot
+       in the CI run of commit dd4af30), and
+       ``tests/test_bitstream.py``.
+   * - T4
+     - The main job's plot title named clocks 64 to 159 while it printed the
+       mean of clocks 32 to 159.
+     - docs
+     - ``benches/dc/plot.py`` takes the settle and the clock count, and
+       ``make main`` passes the same window to both.
+     - ``make main``.
+   * - T5
+     - The crossings record named the run folder of the machine that made it.
+     - docs
+     - It names the command that made it.
+     - ``tests/test_crossings.py``.
+   * - T6
+     - The README's schematic and extracted columns came from different
+       circuits.
+     - docs
+     - One set of columns, from one CI run.
+     - ``README.md``.
+   * - T8
+     - A long tone run at slow_cold stopped at 1.84 ms, and the extracted
+       integrator carried the kit's self-heating while the schematics did not.
+     - blocks the sweeps
+     - The first integrator simulates the kit's default self-heating in its
+       schematic as in its layout. int2 and the bias keep selft=0, because the
+       model's block decks did not converge with self-heating in them
+       (``doc/failures/self_heating_schematic_and_layout.md``).
+     - ``make sweeps`` runs the long tone at each corner (``doc/sweeps.md``).
+       The tt and fast_hot runs ran through. The
+       slow_cold run had not finished when this table was written.
+   * - Q1
+     - Stage 3 lands at 214 to 231 CPU minutes if only the hierarchy and the
+       short model fault are done, and the disabled replica still loads VREFN.
+     - blocks landing
+     - As T1.
+     - ``doc/cpu_time.md``. The CI run of commit dd4af30 took 251 CPU
+       minutes and 61 minutes on 8 cores, so neither aim is met
+       (``signoff/pending``, ``ci_budget``).
+   * - Q2
+     - A slip in ``sp_modulator`` or in the schematic of ``sp_int1`` never
+       reaches the model, whose block decks use their own wiring and the
+       extracted layout.
+     - check that cannot fail
+     - The model fault takes int2's Rpos2 to the opposite summing node
+       (``tests/faults/rpos2_opposite_node.patch``), in a leaf that the block
+       decks simulate.
+     - The fault must fail ``spec:sndr_typical``. On a patched copy, ``signoff
+       sim ... sndr --corner tt`` ran through and printed beta2 = -0.885 and
+       ``sndr_db`` = 59.26.
 
 Not checked
 -----------

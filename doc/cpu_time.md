@@ -81,7 +81,36 @@ The 0.5 ns grid gave a `dc` mean error of -0.1953 % FS at tt (mean code 127/512)
 
 The 1 ns grid gave mean codes of 128, 128 and 127 in 512 at tt, slow_cold and fast_hot (hand runs on the extracted integrator with 40 pair devices a side). The 0.5 ns grid on the same netlist at fast_hot gave 127 as well, the same code. The other two corners were not rerun with the 0.5 ns grid.
 
+## Per bench at stage 3
+
+The table gives each bench's CPU from rusage (user plus system of `signoff sim ... -j 1`, `/usr/bin/time -v`, extracted first integrator, six to nine simulations running on 8 cores), per corner, and its sum over the runs that CI makes. The converter decks are on `sp_macro` with the replica disabled. `power`, `noise`, `offset` and `stability` were not measured one by one at stage 3.
+
+| Bench | tt (CPU s) | slow_cold | fast_hot | CI runs | CPU min in CI |
+| --- | --- | --- | --- | --- | --- |
+| `dc` | 1237 | 1238 | 1248 | 3 | 62 |
+| `overload` | 1505 | 1362 | 1410 | 3 | 71 |
+| `model` (transistor `dc` run, block decks, Python) | 1180, 121, 12 | 1222, 108, 10 | 1277, 162, 10 | 3 | 67 |
+| `sndr` | 141 | | | 1 | 2 |
+| `bias_absent` (1 ns grid, 4 ns step limit) | 183 | 194 | 182 | 3 | 9 |
+| `startup` | 96 | 100 | 102 | 3 | 5 |
+| `trim` | 18 | 24 | 23 | 3 | 1 |
+| Faults: `dc` at tt, `startup` at three corners, `sndr` at tt | | | | 5 | about 27 |
+
+The `model` figures are the bench's own `cpu_*_s` lines from the CI run of commit dd4af30. The others are from the stage-3 runs named in the sections below, and the faults are estimated from the same runs (the patched `sndr` took 3.7 CPU minutes). The benches above account for about 244 of the 251 CPU minutes of the whole CI, which leaves the layout, DRC, LVS, `noise`, `offset`, `stability`, `power` and the tests about 7 to 10 minutes together.
+
 ## Whole CI
+
+One `.ci/run` on a clean clone of commit dd4af30 with an empty HOME took 60.8 minutes of wall time and 251 CPU minutes (15,025 s user and 53 s system, from `/usr/bin/time`), with both configurations running at the same time and one `make sweeps` tone run beside it. The spec group of `signoff/sinter_pair.toml` took 44.5 minutes and its three faults 15.8 minutes, most of it the faulty `dc` run at tt. Neither aim is met: 45 minutes on 8 cores and 200 CPU minutes, so a 2-core machine would need about 126 minutes, over CI's 120. The run ended SIGNOFF FAIL only because `signoff/pending` still listed the model's rows `sndr` and `agreement`, which both met their limits. They are off the list now, and the whole CI has not been run again since.
+
+Three attempts were made against the 200 CPU-minute aim at stage 3:
+
+- The idle replica out of the converter decks. The replica is now cut from VREFN while disabled, and the loop alone costs 1.13 to 1.34 times less CPU, but two `overload` figures moved without it (below), so the decks keep it.
+- `bias_absent` with a 4 ns step limit on the 1 ns clock grid, 20 to 35 % less CPU for that deck, about 3 CPU minutes in CI.
+- The model fault on `sndr` at tt, 3.7 CPU minutes in place of three transistor runs.
+
+Fewer devices in the decode and the comparators' preamps were not tried. Within the pins of `sp_qlogic` about four MOS could go, about 2 % of the transient.
+
+## Earlier whole CI runs
 
 One `.ci/run` on a clean clone of commit 45b6fc9 with an empty HOME took 35.6 minutes of wall time and 158 CPU minutes (9,435 s user and 30 s system, from `/usr/bin/time`), with the models configuration on the extracted first integrator (56 pair devices a side), the 1 ns breakpoint grid and `startup` on the `dc` deck's settings. One hand run of `overload` ran beside it for its first 26 minutes. The spec group of `signoff/sinter_pair.toml` took 23 minutes and the two faults 12 minutes. Both aims are met: 45 minutes on 8 cores, and under 200 CPU minutes, so a 2-core machine would need about 80 minutes. The per-bench times of neither run were kept. From the hand runs above, most of the saving against the run below should come from `startup` and its fault, each of which ran the old deck at three corners.
 
