@@ -34,8 +34,9 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - The input also feeds x2 through Rb2 = Rd2 (``sp_int2``), so y1' carries no
        DC.
      - ``dc`` at every corner, which prints the x1, x2, y1' and y2' common modes.
-       The model's DC mean at +-0.25 and +-0.5 FS is not built yet (listed in
-       ``signoff/pending``).
+       The model's DC transfer from -1 to +1 FS is in ``doc/sweeps.md``
+       (``make sweeps``). Of the transistor points beside it only -0.5 FS has
+       run (``signoff/pending``, ``sweeps``).
    * - R3
      - A fixed tail current leaves re out of the rppd ratio, so the pair gain A
        falls 2.7 % at fast_hot and the trim residual nears 3.7 %.
@@ -58,7 +59,8 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - ``make integrators`` gives a mean leak pole of 2.43 kHz at tt, 1.99 kHz at
        slow_cold and 2.49 kHz at fast_hot. Beta now follows the pair's input
        resistance over process (0.803 to 0.876 in int1), which the budget of
-       0.83 to 0.86 does not cover. The model's SNDR at fast_hot is not built yet.
+       0.83 to 0.86 does not cover. The model's SNDR at fast_hot is 66.70 dB
+       (``model``, CI run of commit dd4af30).
    * - R5
      - The pair output follows VDDA - Ic Rc, so a divider set for 1.5 V at tt
        leaves int2's tail about 0.24 V at slow_cold and puts 1.9 V on an npn sink
