@@ -11,14 +11,11 @@ EXTRACTED = ROOT / "build" / "extracted" / "sp_int1.spice"
 BUILD = ROOT / "build" / "sweeps"
 
 
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_module("model_bench", ROOT / "benches" / "model" / "model.py")
+# The model bench is a script, not a package, so it is loaded from its path
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+load_module = model_bench.load_module
 
 from measure.spice_io import read_figures  # noqa: E402
 from measure.trim import pick_code, x1_wiring_pf  # noqa: E402
