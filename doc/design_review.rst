@@ -35,8 +35,9 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
        DC.
      - ``dc`` at every corner, which prints the x1, x2, y1' and y2' common modes.
        The model's DC transfer from -1 to +1 FS is in ``doc/sweeps.md``
-       (``make sweeps``). Of the transistor points beside it only -0.5 FS has
-       run (``signoff/pending``, ``sweeps``).
+       (``make sweeps``), with transistor runs at -0.5, -0.25, +0.25 and
+       +0.5 FS at tt beside it: the model's 512-clock mean equals the
+       transistors' at three points and differs by one code at +0.5 FS.
    * - R3
      - A fixed tail current leaves re out of the rppd ratio, so the pair gain A
        falls 2.7 % at fast_hot and the trim residual nears 3.7 %.
@@ -385,8 +386,11 @@ the trim timer and are not covered yet (``signoff/pending``).
        model's block decks did not converge with self-heating in them
        (``doc/failures/self_heating_schematic_and_layout.md``).
      - ``make sweeps`` runs the long tone at each corner (``doc/sweeps.md``).
-       The tt and fast_hot runs ran through. The
-       slow_cold run had not finished when this table was written.
+       All three ran through: 68.49, 66.71 and 69.25 dB at tt, slow_cold and
+       fast_hot on the extracted first integrator. The slow_cold run carries
+       the same self-heating as the run that stopped; the replica's cut from
+       VREFN and ``sp_macro`` came between them, and which change let it run
+       through was not isolated.
    * - Q1
      - Stage 3 lands at 214 to 231 CPU minutes if only the hierarchy and the
        short model fault are done, and the disabled replica still loads VREFN.

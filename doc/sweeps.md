@@ -112,10 +112,10 @@ the transistor run at the first clock edge.
 
 | Input (FS) | Trim code | Transistors | Model | Model less transistors (% FS) | Run | selft=0 | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| -0.50 | 7 | not run | | | `build/sweeps/dc-tt--0.50` | not recorded | |
-| -0.25 | 7 | not run | | | `build/sweeps/dc-tt--0.25` | not recorded | |
-| +0.25 | 7 | not run | | | `build/sweeps/dc-tt-+0.25` | not recorded | |
-| +0.50 | 7 | not run | | | `build/sweeps/dc-tt-+0.50` | not recorded | |
+| -0.50 | 7 | -0.49805 | -0.49805 | +0.000 | `build/sweeps/dc-tt--0.50` | 32/32; 0/120 | 931 |
+| -0.25 | 7 | -0.25000 | -0.25000 | +0.000 | `build/sweeps/dc-tt--0.25` | 32/32; 0/120 | 1056 |
+| +0.25 | 7 | +0.24805 | +0.24805 | +0.000 | `build/sweeps/dc-tt-+0.25` | 32/32; 0/120 | 2122 |
+| +0.50 | 7 | +0.49805 | +0.49609 | -0.195 | `build/sweeps/dc-tt-+0.50` | 32/32; 0/120 | 2222 |
 
 ## Tone runs on transistors
 
@@ -128,7 +128,7 @@ HD3 are the power of three bins at each harmonic against the tone.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 7 | `build/sweeps/tone-tt` | 68.49 | 67.19 | -85.4 | -80.5 | -75.5 | -72.0 | 32/32; 0/120 | 117 |
 | fast_hot | 13 | `build/sweeps/tone-fast_hot` | 69.25 | 66.69 | -91.4 | -80.9 | -73.7 | -72.4 | 0/32; 0/120 | 113 |
-| slow_cold | 2 | `build/sweeps/tone-slow_cold` | still running | | | | | | 32/32; 0/120 |  |
+| slow_cold | 2 | `build/sweeps/tone-slow_cold` | 66.71 | 66.20 | -78.7 | -80.5 | -71.9 | -73.0 | 32/32; 0/120 | 125 |
 
 `doc/plots/sweeps_tone.png` shows the spectra of the tt run (`build/sweeps/tone-tt`, extracted) and of the model beside it.
 
@@ -174,8 +174,17 @@ The model at fast_hot with one error at a time at its ideal value, on the same t
   started while every npn13G2 had the kit's default, and the slow_cold run started after the return
   to the present choice. The rise is below 0.1 K a device, and no figure is expected to move by it.
 - At most two simulations ran at a time. The tone runs at tt and fast_hot held both for about two
-  hours, so the DC runs at tt were not made in this pass, and the slow_cold tone run started only when
-  the tt run ended.
+  hours, and the slow_cold tone run started only when the tt run ended. The DC runs at tt ran last,
+  after the slow_cold tone run.
+- The slow_cold tone run ran through all 64 + 4,096 clocks with the deck's own settings (exit 0,
+  125 CPU minutes). Its devices carry the same self-heating as those of the run that had stopped at
+  1.84 ms: int2 and the bias at selft=0, the extracted first integrator at the kit's default (the
+  schematic first integrator is not in the run). Between the two runs the disabled replica was cut
+  from VREFN (XM48, XM49) and the converter decks moved to `sp_macro`. Which change let it run
+  through was not isolated, and the run that stopped was not repeated. It agrees with the model
+  within 0.6 dB in SNDR and 2 dB in HD2 and HD3.
+- At the four DC points the model's 512-clock mean equals the transistors' at three and differs by
+  one code (0.195 % FS) at +0.5 FS.
 - At tt the model and the transistors agree within 2 dB in SNDR and 6 dB in HD2 and HD3, so no
   missing error is named. The model is 1.3 dB below the transistors in SNDR and 3 to 5 dB higher in
   both harmonics. One record of 4,096 clocks scatters by about 1 dB with the noise draw. The

@@ -12,8 +12,17 @@
   started while every npn13G2 had the kit's default, and the slow_cold run started after the return
   to the present choice. The rise is below 0.1 K a device, and no figure is expected to move by it.
 - At most two simulations ran at a time. The tone runs at tt and fast_hot held both for about two
-  hours, so the DC runs at tt were not made in this pass, and the slow_cold tone run started only when
-  the tt run ended.
+  hours, and the slow_cold tone run started only when the tt run ended. The DC runs at tt ran last,
+  after the slow_cold tone run.
+- The slow_cold tone run ran through all 64 + 4,096 clocks with the deck's own settings (exit 0,
+  125 CPU minutes). Its devices carry the same self-heating as those of the run that had stopped at
+  1.84 ms: int2 and the bias at selft=0, the extracted first integrator at the kit's default (the
+  schematic first integrator is not in the run). Between the two runs the disabled replica was cut
+  from VREFN (XM48, XM49) and the converter decks moved to `sp_macro`. Which change let it run
+  through was not isolated, and the run that stopped was not repeated. It agrees with the model
+  within 0.6 dB in SNDR and 2 dB in HD2 and HD3.
+- At the four DC points the model's 512-clock mean equals the transistors' at three and differs by
+  one code (0.195 % FS) at +0.5 FS.
 - At tt the model and the transistors agree within 2 dB in SNDR and 6 dB in HD2 and HD3, so no
   missing error is named. The model is 1.3 dB below the transistors in SNDR and 3 to 5 dB higher in
   both harmonics. One record of 4,096 clocks scatters by about 1 dB with the noise draw. The

@@ -33,3 +33,7 @@ Self-heating everywhere was tried first. Every npn13G2 with the kit's default co
 A blank cell was not run. The decks at tt ran as hand runs of the files that `signoff sim` wrote, and the last row as `signoff sim ... sndr` at each corner. Self-heating in the first integrator alone is what CI ran before, with the extracted layout, and its block decks converge at every corner.
 
 The long tone runs at each corner are in `make sweeps` (`doc/sweeps.md`).
+
+## The long run after the fix
+
+`make sweeps` ran the slow_cold tone run again (64 + 4,096 clocks, extracted first integrator, the deck's own settings) and it ran through: exit 0, 125 CPU minutes, 66.71 dB (`doc/sweeps.md`). Its devices carry the same self-heating as those of the run that stopped, since the extracted first integrator replaces the schematic one: int2 and the bias at selft=0, the first integrator at the kit's default. So the choice above does not explain why it now runs through. Between the two runs the disabled replica was cut from VREFN (XM48, XM49) and the converter decks moved to `sp_macro`. Which change let it run through was not isolated, and the run that stopped was not repeated.
