@@ -100,7 +100,9 @@ The `model` figures are the bench's own `cpu_*_s` lines from the CI run of commi
 
 ## Whole CI
 
-One `.ci/run` on a clean clone of commit dd4af30 with an empty HOME took 60.8 minutes of wall time and 251 CPU minutes (15,025 s user and 53 s system, from `/usr/bin/time`), with both configurations running at the same time and one `make sweeps` tone run beside it. The spec group of `signoff/sinter_pair.toml` took 44.5 minutes and its three faults 15.8 minutes, most of it the faulty `dc` run at tt. Neither aim is met: 45 minutes on 8 cores and 200 CPU minutes, so a 2-core machine would need about 126 minutes, over CI's 120. The run ended SIGNOFF FAIL only because `signoff/pending` still listed the model's rows `sndr` and `agreement`, which both met their limits. They are off the list now, and the whole CI has not been run again since.
+One `.ci/run` on a clean clone of commit dd4af30 with an empty HOME took 60.8 minutes of wall time and 251 CPU minutes (15,025 s user and 53 s system, from `/usr/bin/time`), with both configurations running at the same time and one `make sweeps` tone run beside it. The spec group of `signoff/sinter_pair.toml` took 44.5 minutes and its three faults 15.8 minutes, most of it the faulty `dc` run at tt. Neither aim is met: 45 minutes on 8 cores and 200 CPU minutes, so a 2-core machine would need about 126 minutes, over CI's 120. The run ended SIGNOFF FAIL only because `signoff/pending` still listed the model's rows `sndr` and `agreement`, which both met their limits. They are off the list now.
+
+One `.ci/run` on a clean clone of commit 1353390 with an empty HOME took 58.2 minutes of wall time and 255 CPU minutes (15,221 s user and 55 s system, from `/usr/bin/time`), with both configurations running at the same time and, for its first 20 minutes, one transistor DC run of `make sweeps` beside it. The spec group took 42.6 minutes (2554 s) and the three faults 15.1 minutes (904 s). It ended SIGNOFF OPEN for `signoff/sinter_pair.toml` (open only the logic and flow rows of the trim timer) and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`, with the same worst figures as the run of dd4af30. Neither aim is met. In that run the model bench at fast_hot was the last spec bench to finish, with its transistor `dc` run started after its block decks; running those two side by side inside the bench is a wall-time lever not yet tried.
 
 Three attempts were made against the 200 CPU-minute aim at stage 3:
 
