@@ -159,3 +159,48 @@ def error_pct(measured, design):
                for value in (measured, design)) or not design > 0:
         raise ValueError(f"bad value {measured!r} against design {design!r}")
     return 100.0 * (measured - design) / design
+
+
+# MARGIN BETWEEN CODES
+def half_steps(code, wiring_pf=0.0):
+    """Half a step to each neighbour, nearest in 1/C, as f_u ratios (low side, high side).
+
+    A part trimmed to code lies between the boundaries with its neighbours, where
+    the predicted f_u of two codes are equally far from design. The end codes have
+    one neighbour, and a part beyond them is outside the bank's range, so the
+    missing side is given as None.
+    """
+    capacitance = capacitance_pf(code, wiring_pf)
+    low = high = None
+    if code > TRIM_CODES[0]:
+        below = capacitance_pf(code - 1, wiring_pf)
+        low = (capacitance - below) / (capacitance + below)
+    if code < TRIM_CODES[-1]:
+        above = capacitance_pf(code + 1, wiring_pf)
+        high = (above - capacitance) / (above + capacitance)
+    return low, high
+
+
+def worst_residual_pct(code, prediction_error_pct, wiring_pf=0.0):
+    """Largest |f_u error| of a part trimmed to code, with the procedure's own error.
+
+    A part at the boundary toward one neighbour is predicted at 1 + high (or
+    1 - low), and lands at that times (1 + e), with e the signed prediction error
+    (simulated against predicted f_u at the code).
+    """
+    if not (isinstance(prediction_error_pct, (int, float, np.floating)) and math.isfinite(prediction_error_pct)):
+        raise ValueError(f"bad prediction error {prediction_error_pct!r}")
+    error = prediction_error_pct / 100.0
+    low, high = half_steps(code, wiring_pf)
+    sides = []
+    if high is not None:
+        sides.append((1 + high) * (1 + error) - 1)
+    if low is not None:
+        sides.append(1 - (1 - low) * (1 + error))
+    return 100.0 * max(sides)
+
+
+def prediction_error_pct(simulated_hz, count, code, design_hz, design_count=REPLICA_DESIGN_COUNT, wiring_pf=0.0):
+    """Signed error of the simulated f_u at code against the procedure's prediction, in %."""
+    predicted_hz = design_hz * predicted_ugf_ratio(count, code, design_count, wiring_pf)
+    return error_pct(simulated_hz, predicted_hz)

@@ -6,7 +6,8 @@ import pytest
 
 from measure.trim import (
     COUNT_LIMIT, TCLK_PERIOD_S, UNIT_PF, averaged_count, bank_ratio, capacitance_pf,
-    checked_count, count_from_time, error_pct, pick_code, predicted_ugf_ratio, x1_wiring_pf)
+    checked_count, count_from_time, error_pct, half_steps, pick_code, predicted_ugf_ratio,
+    prediction_error_pct, worst_residual_pct, x1_wiring_pf)
 
 DESIGN_COUNT = 672.0
 PERIOD_NS = 1e3 / 81.92
@@ -211,3 +212,42 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
     garbled.write_text(EXTRACTED.replace("4e-13", "4x"))
     with pytest.raises(ValueError):
         x1_wiring_pf(garbled)
+
+
+# MARGIN BETWEEN CODES
+def test_half_steps_meet_between_codes():
+    for code in range(15):
+        _, high = half_steps(code)
+        low_next, _ = half_steps(code + 1)
+        # The boundary seen from both codes is the same f_u
+        ratio = capacitance_pf(code + 1) / capacitance_pf(code)
+        assert (1 + high) == pytest.approx((1 - low_next) * ratio)
+
+
+def test_half_steps_at_the_ends():
+    assert half_steps(0)[0] is None
+    assert half_steps(15)[1] is None
+
+
+def test_worst_residual_at_a_slow_code():
+    # Code 2 with the slow_cold prediction error of -0.90 % lands near 3.0 %
+    assert worst_residual_pct(2, -0.90) == pytest.approx(3.01, abs=0.01)
+    assert worst_residual_pct(7, 0.0) == pytest.approx(100 * half_steps(7)[0])
+
+
+def test_worst_residual_takes_the_worse_side():
+    low, high = half_steps(7)
+    assert worst_residual_pct(7, 0.5) == pytest.approx(100 * ((1 + high) * 1.005 - 1))
+    assert worst_residual_pct(7, -0.5) == pytest.approx(100 * (1 - (1 - low) * 0.995))
+
+
+@pytest.mark.parametrize("error", [math.nan, math.inf, None, "1"])
+def test_worst_residual_refuses_bad_error(error):
+    with pytest.raises(ValueError):
+        worst_residual_pct(7, error)
+
+
+def test_prediction_error_sign():
+    count = 700.0
+    predicted = 1e5 * predicted_ugf_ratio(count, 7)
+    assert prediction_error_pct(predicted * 0.99, count, 7, 1e5) == pytest.approx(-1.0)
