@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "trim"))
+
+from measure.spice_io import read_figures, read_wrdata  # noqa: E402
+from measure.trim import (  # noqa: E402
+    TCLK_HZ, averaged_count, error_pct, pick_code, prediction_error_pct, worst_residual_pct,
+    x1_wiring_pf)
+from measure.ugf import unity_gain_hz  # noqa: E402
+from model.loop import INT1_UGF_HZ, TRIM_CODES  # noqa: E402
+from trim import FIXTURE, BenchError, hand_setup, run_deck, signoff_setup  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+FIXTURE_END = "* SAME INTEGRATOR WITH THE LEAK COMPENSATION OPEN"
+
+
+# DECK
+def fixture_part():
+    """The int1 fixture's circuit up to its second, open-loop integrator."""
+    if not FIXTURE.is_file():
+        raise BenchError(f"{FIXTURE} is missing")
+    lines = FIXTURE.read_text().splitlines()[1:]
+    text = "\n".join(lines)
+    circuit, found, _ = text.partition(FIXTURE_END)
+    if not found:
+        raise BenchError(f"{FIXTURE}: no line '{FIXTURE_END}'")
+    if ".control" in circuit:
+        raise BenchError(f"{FIXTURE}: control block before '{FIXTURE_END}'")
+    for source in ("VT0 t0 0", "VT1 t1 0", "VT2 t2 0", "VT3 t3 0", "XINT "):
+        if source not in circuit:
+            raise BenchError(f"{FIXTURE}: no '{source}'")
+    return circuit.rstrip()
+
+
+def code_block(code, vdd):
+    lines = [f"* code {code}"]
+    for bit in range(4):
+        level = vdd if (code >> bit) & 1 else 0
+        lines.append(f"alter vt{bit} dc = {level}")
+    lines += ["ac dec 20 30k 150k",
+              "let hmag = mag(v(y1p) - v(y1n))",
+              f"wrdata margin_code{code}.txt hmag"]
+    return "\n".join(lines)
+
+
+def margin_deck(header, netlist, vdd):
+    text = (HERE / "margin.sp").read_text()
+    codes = "\n".join(code_block(code, vdd) for code in TRIM_CODES)
+    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@VDD@", vdd),
+                       ("@FIXTURE@", fixture_part()), ("@CODES@", codes)):
+        text = text.replace(key, str(value))
+    return text
+
+
+# COUNT
+def phase_averaged_count(trip_s):
+    """Count of the trim timer for a trip time, nearest whole period.
+
+    The timer's count, averaged over the phase of TCLK at START, is the trip
+    time in periods. The deck has no TCLK, so it takes the nearest whole count.
+    """
+    if not (isinstance(trip_s, float) and math.isfinite(trip_s) and trip_s > 0):
+        raise ValueError(f"bad trip time {trip_s!r}")
+    return int(math.floor(trip_s * TCLK_HZ + 0.5))
+
+
+# PROCEDURE
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim margin at 27 C with the replica and int1 in one draw.")
+    parser.add_argument("--hand", metavar="CORNER", help="run outside signoff")
+    parser.add_argument("--dir", type=Path, help="run folder for --hand")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.hand:
+            run_dir = (args.dir or Path(f"/tmp/sinter_margin_{args.hand}")).resolve()
+            header, netlist = hand_setup(args.hand, run_dir)
+            vdd = {"tt": 3.3, "slow_cold": 3.0, "fast_hot": 3.6}[args.hand]
+        else:
+            header, netlist, run_dir = signoff_setup()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+
+        for old in run_dir.glob("margin_code*.txt"):
+            old.unlink()
+        log = run_deck(run_dir, "margin", margin_deck(header, netlist, vdd))
+
+        trips = read_figures(log, ["trip_low_s", "trip_high_s"])
+        counts = [phase_averaged_count(trips[name]) for name in ("trip_low_s", "trip_high_s")]
+        print(f"count_low = {counts[0]}")
+        print(f"count_high = {counts[1]}")
+        count = averaged_count(*counts)
+        print(f"count = {count:g}")
+
+        wiring_pf = x1_wiring_pf(netlist)
+        code = pick_code(count, wiring_pf=wiring_pf)
+        print(f"code = {code}")
+
+        ugf = {}
+        for each in TRIM_CODES:
+            ((frequency, magnitude),) = read_wrdata(run_dir / f"margin_code{each}.txt", pairs=1)
+            ugf[int(each)] = unity_gain_hz(frequency, magnitude)
+        signed = error_pct(ugf[code], INT1_UGF_HZ)
+        print(f"ugf_hz = {ugf[code]:.1f}")
+        print(f"ugf_error_signed_pct = {signed:.3f}")
+        print(f"ugf_error_pct = {abs(signed):.3f}")
+
+        # Nearest code in the simulated f_u, which the procedure should have picked
+        best = min(ugf, key=lambda each: abs(ugf[each] - INT1_UGF_HZ))
+        print(f"best_code = {best}")
+
+        prediction = prediction_error_pct(ugf[code], count, code, INT1_UGF_HZ, wiring_pf=wiring_pf)
+        print(f"prediction_error_signed_pct = {prediction:.3f}")
+        print(f"prediction_error_pct = {abs(prediction):.3f}")
+        print(f"worst_residual_pct = {worst_residual_pct(code, prediction, wiring_pf):.3f}")
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"trim_margin: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
