@@ -12,15 +12,16 @@ module sp_trim_timer (
 
     // SYNCHRONISERS
     // START and TRIP take the same two stages and the same edge detector, so both
-    // ends of the count carry the same latency.
+    // ends of the count carry the same latency. Both reset to ones, so that a level
+    // still high when TRST_N is released is not taken for a new edge.
     logic [2:0] start_sync;
     logic [2:0] trip_sync;
     logic       counting;
 
     always_ff @(posedge tclk or negedge trst_n) begin
         if (!trst_n) begin
-            start_sync <= '0;
-            trip_sync  <= '0;
+            start_sync <= '1;
+            trip_sync  <= '1;
         end else begin
             start_sync <= {start_sync[1:0], start};
             trip_sync  <= {trip_sync[1:0], trip};
