@@ -6,14 +6,14 @@ module timer_reset_tb;
     localparam int CHECKED_PERIODS = 16;
 
     // Inputs stay X until driven, and no register of the DUT is set by the bench
-    logic       tclk;
-    logic       trst_n;
-    logic       start;
-    logic       trip;
-    logic [9:0] count;
-    logic       done;
+    logic        tclk;
+    logic        trst_n;
+    logic        start;
+    logic        trip;
+    logic [9:0]  count;
+    logic        done;
     wire  [10:0] outputs = {done, count};
-    logic [10:0] unknown = '0;
+    logic [10:0] unknown = '0;                   // bits seen X or Z after TRST_N
 
     sp_trim_timer dut (.*);
 
@@ -21,7 +21,11 @@ module timer_reset_tb;
     initial begin
         #(3 * PERIOD);
         trst_n = 1'b0;
-        #(2 * PERIOD);
+        #(PERIOD);
+        for (int i = 0; i < 11; i++)
+            if ($isunknown(outputs[i]))
+                unknown[i] = 1'b1;
+        #(PERIOD);
 
         tclk  = 1'b0;
         start = 1'b0;
@@ -35,7 +39,7 @@ module timer_reset_tb;
         #(4 * PERIOD + PERIOD / 4);
         trst_n = 1'b1;
 
-        // OUTPUT BITS AFTER RELEASE
+        // OUTPUTS AFTER RELEASE
         repeat (CHECKED_PERIODS) begin
             @(negedge tclk);
             for (int i = 0; i < 11; i++)
