@@ -84,8 +84,8 @@ module timer_tb;
     // Works on the TCLK edges at which each input is sampled. An input that changes
     // exactly on an edge may be sampled at that edge or at the next one, so every
     // such change doubles the variants, and the DUT must match one of them.
-    task automatic model(input int variant, output int model_count,
-                                  output bit model_done, output longint model_end);
+    task automatic model(input int variant, output int model_count, output bit model_done,
+                         output longint model_end);
         longint sample_edge [MAX_EVENTS];
         int     on_edge_index = 0;
         bit     start_level = 1'b0;
@@ -316,6 +316,8 @@ module timer_tb;
         failures = 0;
 
         // counts near 0
+        // A TRIP first sampled at the same edge as START does not come after it, so
+        // that count runs to saturation.
         timed_case("trip_in_start_period", 10, 2000, 7000);
         timed_case("count_1", 10, 2000, PERIOD);
         timed_case("count_1_short", 10, 11000, 2207);
