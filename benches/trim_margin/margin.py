@@ -14,7 +14,7 @@ from measure.trim import (  # noqa: E402
     TCLK_HZ, averaged_count, error_pct, pick_code, prediction_error_pct, worst_residual_pct,
     x1_wiring_pf)
 from measure.ugf import unity_gain_hz  # noqa: E402
-from model.loop import INT1_UGF_HZ, TRIM_CODES  # noqa: E402
+from model.loop import INT1_UGF_HZ  # noqa: E402
 from trim import FIXTURE, BenchError, hand_setup, run_deck, signoff_setup  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -39,8 +39,24 @@ def fixture_part():
     return circuit.rstrip()
 
 
-def code_block(code, vdd):
-    lines = [f"* code {code}"]
+REPLICA_ANALYSIS = """save v(trip) v(start)
+
+* REPLICA, SWAP LOW AND HIGH
+tran 2n 13.5u 0 20n
+meas tran start_low when v(start)=1.5 rise=1
+meas tran trip_low when v(trip)=1.5 rise=1 td=2u
+let trip_low_s = trip_low - start_low
+print trip_low_s
+alter vrep_swap dc = {vdd}
+tran 2n 13.5u 0 20n
+meas tran start_high when v(start)=1.5 rise=1
+meas tran trip_high when v(trip)=1.5 rise=1 td=2u
+let trip_high_s = trip_high - start_high
+print trip_high_s"""
+
+
+def code_analysis(code, vdd):
+    lines = ["save v(y1p) v(y1n)", "", f"* FIRST INTEGRATOR AT CODE {code}"]
     for bit in range(4):
         level = vdd if (code >> bit) & 1 else 0
         lines.append(f"alter vt{bit} dc = {level}")
@@ -50,11 +66,11 @@ def code_block(code, vdd):
     return "\n".join(lines)
 
 
-def margin_deck(header, netlist, vdd):
+def margin_deck(header, netlist, analysis):
+    """Both runs of a sample simulate this same circuit, so they draw the same mismatch."""
     text = (HERE / "margin.sp").read_text()
-    codes = "\n".join(code_block(code, vdd) for code in TRIM_CODES)
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@VDD@", vdd),
-                       ("@FIXTURE@", fixture_part()), ("@CODES@", codes)):
+    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist),
+                       ("@FIXTURE@", fixture_part()), ("@ANALYSIS@", analysis)):
         text = text.replace(key, str(value))
     return text
 
@@ -87,10 +103,7 @@ def main(argv=None):
             header, netlist, run_dir = signoff_setup()
             vdd = float(os.environ["SIGNOFF_VDD"])
 
-        for old in run_dir.glob("margin_code*.txt"):
-            old.unlink()
-        log = run_deck(run_dir, "margin", margin_deck(header, netlist, vdd))
-
+        log = run_deck(run_dir, "margin_replica", margin_deck(header, netlist, REPLICA_ANALYSIS.format(vdd=vdd)))
         trips = read_figures(log, ["trip_low_s", "trip_high_s"])
         counts = [phase_averaged_count(trips[name]) for name in ("trip_low_s", "trip_high_s")]
         print(f"count_low = {counts[0]}")
@@ -102,20 +115,17 @@ def main(argv=None):
         code = pick_code(count, wiring_pf=wiring_pf)
         print(f"code = {code}")
 
-        ugf = {}
-        for each in TRIM_CODES:
-            ((frequency, magnitude),) = read_wrdata(run_dir / f"margin_code{each}.txt", pairs=1)
-            ugf[int(each)] = unity_gain_hz(frequency, magnitude)
-        signed = error_pct(ugf[code], INT1_UGF_HZ)
-        print(f"ugf_hz = {ugf[code]:.1f}")
+        table = run_dir / f"margin_code{code}.txt"
+        table.unlink(missing_ok=True)
+        run_deck(run_dir, "margin_int1", margin_deck(header, netlist, code_analysis(code, vdd)))
+        ((frequency, magnitude),) = read_wrdata(table, pairs=1)
+        ugf_hz = unity_gain_hz(frequency, magnitude)
+        signed = error_pct(ugf_hz, INT1_UGF_HZ)
+        print(f"ugf_hz = {ugf_hz:.1f}")
         print(f"ugf_error_signed_pct = {signed:.3f}")
         print(f"ugf_error_pct = {abs(signed):.3f}")
 
-        # Nearest code in the simulated f_u, which the procedure should have picked
-        best = min(ugf, key=lambda each: abs(ugf[each] - INT1_UGF_HZ))
-        print(f"best_code = {best}")
-
-        prediction = prediction_error_pct(ugf[code], count, code, INT1_UGF_HZ, wiring_pf=wiring_pf)
+        prediction = prediction_error_pct(ugf_hz, count, code, INT1_UGF_HZ, wiring_pf=wiring_pf)
         print(f"prediction_error_signed_pct = {prediction:.3f}")
         print(f"prediction_error_pct = {abs(prediction):.3f}")
         print(f"worst_residual_pct = {worst_residual_pct(code, prediction, wiring_pf):.3f}")

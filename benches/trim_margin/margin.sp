@@ -20,24 +20,6 @@ Ctrip trip 0 20f
 set num_threads=1
 option temp=27
 option method=gear reltol=1e-4
-save v(trip) v(start)
-
-* REPLICA, SWAP LOW AND HIGH
-tran 2n 13.5u 0 20n
-meas tran start_low when v(start)=1.5 rise=1
-meas tran trip_low when v(trip)=1.5 rise=1 td=2u
-let trip_low_s = trip_low - start_low
-print trip_low_s
-alter vrep_swap dc = @VDD@
-tran 2n 13.5u 0 20n
-meas tran start_high when v(start)=1.5 rise=1
-meas tran trip_high when v(trip)=1.5 rise=1 td=2u
-let trip_high_s = trip_high - start_high
-print trip_high_s
-
-* FIRST INTEGRATOR AT EVERY CODE
-delete all
-save v(y1p) v(y1n)
-@CODES@
+@ANALYSIS@
 .endc
 .end
