@@ -19,8 +19,8 @@ CORES = 2
 SOURCES = [HERE / "config.mk", HERE / f"{DESIGN}.sdc", HERE / "tracks.tcl", HERE / "fastroute.tcl",
            HERE / "post_cts.tcl", ROOT / "rtl" / f"{DESIGN}.sv"]
 CORNERS = {
-    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "max"),
-    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "min"),
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "max", 1.11),
+    "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "min", 0.89),
 }
 
 
@@ -130,11 +130,13 @@ def flow(run_dir):
 
     # SLACK
     slack = {}
-    for corner, (liberty, check) in CORNERS.items():
-        env = dict(os.environ, TIMER_LIB=str(flow_home / "platforms" / PLATFORM / "lib" / liberty),
-                   TIMER_ODB=str(results / "6_final.odb"), TIMER_SPEF=str(results / "6_final.spef"),
-                   TIMER_SDC=str(design_dir / f"{DESIGN}.sdc"), TIMER_CHECK=check)
-        for name in ("TIMER_LIB", "TIMER_ODB", "TIMER_SPEF"):
+    platform_dir = flow_home / "platforms" / PLATFORM
+    for corner, (liberty, check, rc_factor) in CORNERS.items():
+        env = dict(os.environ, TIMER_LIB=str(platform_dir / "lib" / liberty),
+                   TIMER_ODB=str(results / "6_final.odb"), TIMER_SDC=str(design_dir / f"{DESIGN}.sdc"),
+                   TIMER_RCX=str(platform_dir / "rcx_patterns.rules"), TIMER_RC=str(rc_factor),
+                   TIMER_SPEF=str(run_dir / f"{DESIGN}_{corner}.spef"), TIMER_CHECK=check)
+        for name in ("TIMER_LIB", "TIMER_ODB", "TIMER_RCX"):
             read(Path(env[name]))
         log = run_dir / f"timing_{corner}.log"
         run(["openroad", "-exit", "-no_init", "-threads", "1", str(HERE / "slack.tcl")], log, env)
