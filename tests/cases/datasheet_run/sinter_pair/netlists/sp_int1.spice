@@ -1,0 +1,1 @@
+* sp_int1, extracted
