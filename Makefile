@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := tt slow_cold fast_hot
 RUN := build/hand
 
-.PHONY: setup main plots test pytest signoff integrators crossings sweeps cpu layout clean
+.PHONY: setup main plots test pytest signoff integrators crossings sweeps cpu layout datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -67,6 +67,15 @@ crossings:
 sweeps: layout
 	signoff extract signoff/sinter_pair_int1.toml sp_int1
 	$(PYTHON) benches/sweeps/sweeps.py --out doc/sweeps.md --plots doc/plots
+
+# DATASHEET FROM A SIGNOFF RUN
+# RUN is build/signoff of a whole CI run, or its sinter_pair folder, and COMMIT the commit
+# that CI ran. The record, the plots and the generated tables are remade together.
+datasheet:
+	@test -n "$(COMMIT)" || { echo "usage: make datasheet RUN=<signoff run folder> COMMIT=<hash>"; exit 2; }
+	$(PYTHON) benches/datasheet/collect.py $(RUN) --commit $(COMMIT)
+	$(PYTHON) benches/datasheet/plots.py
+	$(PYTHON) benches/datasheet/tables.py
 
 # DRAWN FIRST INTEGRATOR
 layout:

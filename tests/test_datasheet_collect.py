@@ -125,3 +125,12 @@ def test_command_line(tmp_path):
     assert collect.main([str(CASE), "--commit", "1353390", "--out", str(out)]) == 0
     assert json.loads(out.read_text())["commit"] == "1353390"
     assert collect.main([str(tmp_path / "none" / "sinter_pair"), "--commit", "1353390", "--out", str(out)]) == 1
+
+
+def test_folder_of_runs_and_sibling(tmp_path):
+    main = copy_case(tmp_path)
+    int1 = tmp_path / "sinter_pair_int1"
+    int1.mkdir()
+    assert collect.run_folders([tmp_path]) == [main, int1]
+    assert collect.run_folders([main]) == [main, int1]
+    assert collect.run_folders([main, int1]) == [main, int1]

@@ -16,7 +16,7 @@ RECORD = ROOT / "doc" / "data" / "ci_record.json"
 CONFIGS = {"sinter_pair": "signoff/sinter_pair.toml", "sinter_pair_int1": "signoff/sinter_pair_int1.toml"}
 MAIN_CONFIG = "sinter_pair"
 NOISE_POINTS = 26
-SPEC_KEYS = ("figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch", "cell")
+SPEC_KEYS = ("file", "figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch", "cell")
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+(?:from|at)=.*)?$")
 LOOKS_LIKE_FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=")
@@ -75,12 +75,13 @@ def load_config(path):
     if not path.is_file():
         raise CollectError(f"{path}: configuration missing")
     data = tomllib.loads(path.read_text())
+    for row in data.get("spec", []):
+        row["file"] = str(path.relative_to(ROOT))
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
         extra = load_config(ROOT / name)
-        data.setdefault("spec", []).extend(extra["spec"])
-        data.setdefault("corner", []).extend(extra["corner"])
-        data.setdefault("bench", []).extend(extra["bench"])
+        for key in ("spec", "corner", "bench"):
+            data[key] = extra[key] + data.get(key, [])
     for key in ("spec", "corner", "bench"):
         data.setdefault(key, [])
     return data
@@ -160,7 +161,7 @@ def collect_run(run_dir, config):
     if not spec_dir.is_dir():
         raise CollectError(f"{spec_dir}: folder missing")
 
-    run = {"folder": str(run_dir), "verdict": report.get("verdict"), "views": netlist_views(run_dir),
+    run = {"verdict": report.get("verdict"), "views": netlist_views(run_dir),
            "corners": [{key: corner[key] for key in ("name", "process", "vdd", "temp") if key in corner}
                        for corner in config["corner"]],
            "spec": spec_rows(config), "values": read_values(run_dir),
@@ -202,10 +203,31 @@ def collect_run(run_dir, config):
     return report.get("name"), run
 
 
+def run_folders(paths):
+    """The configuration run folders to read, from the folders given.
+
+    A folder that holds the runs (build/signoff) stands for every configuration run in it,
+    and a run of the main configuration brings the drawn block's run beside it.
+    """
+    folders = []
+    for path in map(Path, paths):
+        if path.name not in CONFIGS and (path / MAIN_CONFIG).is_dir():
+            folders += [path / name for name in CONFIGS if (path / name).is_dir()]
+        else:
+            folders.append(path)
+            if path.name == MAIN_CONFIG:
+                folders += [path.parent / name for name in CONFIGS
+                            if name != MAIN_CONFIG and (path.parent / name).is_dir()]
+    unique = []
+    for folder in folders:
+        if folder.resolve() not in [each.resolve() for each in unique]:
+            unique.append(folder)
+    return unique
+
+
 def collect(run_dirs, commit):
     runs = {}
-    for run_dir in run_dirs:
-        run_dir = Path(run_dir)
+    for run_dir in run_folders(run_dirs):
         if not run_dir.is_dir():
             raise CollectError(f"{run_dir}: run folder missing")
         name = run_dir.name
@@ -231,7 +253,7 @@ def collect(run_dirs, commit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Record the figures of a signoff run for the datasheet.")
     parser.add_argument("runs", nargs="+", type=Path, metavar="RUN_DIR",
-                        help="build/signoff/sinter_pair, and build/signoff/sinter_pair_int1 where it was run")
+                        help="build/signoff, or build/signoff/sinter_pair (with sinter_pair_int1 beside it if present)")
     parser.add_argument("--commit", required=True, help="commit whose CI made the run")
     parser.add_argument("--out", type=Path, default=RECORD)
     args = parser.parse_args(argv)

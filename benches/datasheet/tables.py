@@ -1,0 +1,402 @@
+import argparse
+import json
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure.trim import prediction_error_pct, worst_residual_pct
+from model.loop import INT1_UGF_HZ
+
+RECORD = ROOT / "doc" / "data" / "ci_record.json"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+README = ROOT / "README.md"
+SCRIPT = "benches/datasheet/tables.py"
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+MAIN = "sinter_pair"
+MODEL_BENCHES = ("model", "sndr")
+LOGIC_BENCHES = ("logic", "flow")
+NOT_RUN = "not run"
+
+LABELS = {
+    "dc_typical": "512-clock mean error at +0.25 FS, tt alone (% FS)",
+    "dc": "512-clock mean error at +0.25 FS (% FS)",
+    "stability": "Mean error after full-scale overload (% FS)",
+    "vce": "Largest npn13G2 Vce in overload (V)",
+    "vce_bias_absent": "Largest npn13G2 Vce with IBIAS absent, late, removed (V)",
+    "startup": "Bias start-up after the ramp (us)",
+    "power": "Supply power including IBIAS and VREF (mW)",
+    "noise": "Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms)",
+    "noise_stretch": "Input-referred noise, stretch row (uV rms)",
+    "offset": "First integrator input offset before trim (mV)",
+    "trim": "f_u error after trim at 27 C, against 60.0 kHz (%)",
+    "trim_margin_mismatch": "Worst f_u residual after trim over the mismatch samples (%)",
+    "leak_beta": "Largest leak-compensation loop gain beta",
+    "leak_beta_low": "Smallest leak-compensation loop gain beta",
+    "leak_beta_mismatch": "Largest beta over the mismatch samples",
+    "sndr": "SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB)",
+    "sndr_stretch": "SNDR, stretch row (dB)",
+    "sndr_typical": "SNDR at tt from the bench without the transistor run (dB)",
+    "agreement": "Model against transistors, 512-clock mean at +0.25 FS (% FS)",
+    "logic_bench": "Trim timer bench failures against its model",
+    "logic_reset": "Trim timer outputs unknown after reset",
+    "flow_clean": "Routing and DRC violations of the trim timer flow",
+    "flow_setup": "Worst setup slack at the slow corner (ns)",
+    "flow_hold": "Worst hold slack at the fast corner (ns)",
+}
+CONFIG_LABELS = {"sinter_pair_int1": "Input-referred noise of the extracted first integrator alone (uV rms)"}
+
+# Key parameters: label, bench, figure, scale, unit
+KEY_PARAMETERS = (
+    ("Supply power at 3.3 V, with IBIAS and VREF", "power", "total_mw", 1, "mW"),
+    ("First integrator tail current", "startup", "tail_int1_ua", 1, "uA"),
+    ("Second integrator tail current", "startup", "tail_int2_ua", 1, "uA"),
+    ("First integrator DC gain", "stability", "gain1_dc", 1, ""),
+    ("First integrator leak pole", "stability", "leak1_hz", 1, "Hz"),
+    ("Second integrator leak pole", "stability", "leak2_hz", 1, "Hz"),
+    ("Input-referred noise, 100 Hz to 20 kHz", "noise", "input_uv", 1, "uV rms"),
+    ("Input-referred noise density at 1 kHz", "model", "noise_density_1k_nv_rthz", 1, "nV/rtHz"),
+    ("First integrator f_u at code 7, against 60.0 kHz", "trim", "untrimmed_error_signed_pct", 1, "%"),
+    ("First integrator f_u after trim, against 60.0 kHz", "trim", "ugf_error_signed_pct", 1, "%"),
+    ("Quantizer decision delay", "model", "quantizer_delay_s", 1e9, "ns"),
+    ("DAC reference, differential", "model", "dac_vref_v", 1, "V"),
+    ("SNDR, 1953 Hz at -3 dBFS", "model", "sndr_db", 1, "dB"),
+    ("512-clock mean error at +0.25 FS", "dc", "mean_error_pct", 1, "% FS"),
+    ("Time to the first valid code", "dc", "first_valid_us", 1, "us"),
+)
+
+
+class TableError(Exception):
+    pass
+
+
+# NUMBERS
+def number(value, digits=4):
+    if value is None:
+        return NOT_RUN
+    if isinstance(value, SignedValue):
+        return "0" if value == 0 else f"{value:+.{digits}g}"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    text = f"{value:.{digits}g}"
+    return "0" if text == "-0" else text
+
+
+def signed(value, digits=2):
+    return NOT_RUN if value is None else f"{value:+.{digits}f}"
+
+
+def limit_text(row):
+    parts = []
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    text = ", ".join(parts)
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+# RECORD
+def run_view(run):
+    return "extracted" if run["views"]["extracted"] else "schematic"
+
+
+def run_key(record, name):
+    return "ABCDEFGH"[list(record["runs"]).index(name)]
+
+
+def view_text(run):
+    if not run["views"]["extracted"]:
+        return "every block as its schematic"
+    rest = " with the other blocks as schematics" if run["views"]["schematic"] else ""
+    return f"extracted {', '.join(run['views']['extracted'])}{rest}"
+
+
+def column_of(run, row):
+    bench = row["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench in LOGIC_BENCHES:
+        return "logic"
+    return run_view(run)
+
+
+def signed_twin(run, row, corner, value):
+    """The signed figure that a bench prints beside a judged magnitude (x_pct and x_signed_pct)."""
+    bench, name = row["figure"].split(".", 1)
+    if not name.endswith("_pct"):
+        return value
+    twin = figure(run, bench, name[:-len("_pct")] + "_signed_pct", corner)
+    if twin is None or abs(abs(twin) - value) > 1e-9 * max(1.0, value):
+        return value
+    return SignedValue(twin)
+
+
+class SignedValue(float):
+    pass
+
+
+def row_value(run, row, corner):
+    """The run's value of a row at a corner, and a note on how it was taken, or (None, "")."""
+    found = [entry for entry in run["values"] if entry["row"] == row["name"]]
+    for entry in found:
+        if entry["where"] == corner:
+            return signed_twin(run, row, corner, entry["value"]), ""
+    for entry in found:
+        if entry["where"].startswith(corner + ", "):
+            return entry["value"], entry["where"][len(corner) + 2:]
+    samples = [entry["value"] for entry in found if entry["where"].startswith(corner + " sample ")]
+    if samples:
+        worst = min(samples) if "min" in row and "max" not in row else max(samples)
+        return worst, f"worst of {len(samples)} samples"
+    return None, ""
+
+
+def figure(run, bench, name, corner):
+    return run["benches"].get(bench, {}).get("figures", {}).get(corner, {}).get(name)
+
+
+def rows_of(record):
+    for name, run in record["runs"].items():
+        for row in run["spec"]:
+            yield name, run, row
+
+
+def label_of(config, row):
+    if config in CONFIG_LABELS:
+        return CONFIG_LABELS[config]
+    label = LABELS.get(row["name"], row.get("about", row["name"]).split(". ")[0])
+    return label + (" (project's row)" if row.get("file", "").endswith(f"{config}.toml") else "")
+
+
+# TABLES
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "| " + " | ".join("---" for _ in header) + " |"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def sources_lines(record):
+    commit = record["commit"]
+    lines = [f"Every figure below comes from the signoff runs of commit {commit} recorded in "
+             f"`doc/data/ci_record.json`:", ""]
+    for name, run in record["runs"].items():
+        lines.append(f"- Run {run_key(record, name)}: `signoff run {run['config']}`, {view_text(run)}, "
+                     f"verdict {run['verdict']}.")
+    lines += ["", "The model column holds the behavioural model with its parameters from block decks that the "
+              "same run simulated at the corner."]
+    return lines
+
+
+def results_lines(record, corner):
+    body, logic = [], []
+    for config, run, row in rows_of(record):
+        value, note = row_value(run, row, corner)
+        cell = NOT_RUN if value is None else number(value) + (f" ({note})" if note else "")
+        column = column_of(run, row)
+        source = run_key(record, config) if value is not None else NOT_RUN
+        if column == "logic":
+            if corner == "tt":
+                logic.append([label_of(config, row), limit_text(row), cell, source])
+            continue
+        cells = {name: NOT_RUN for name in ("schematic", "extracted", "model")}
+        cells[column] = cell
+        body.append([label_of(config, row), limit_text(row), cells["schematic"], cells["extracted"],
+                     cells["model"], source])
+    lines = table(("Row", "Limit", "Schematic", "Extracted", "Model", "Run"), body)
+    alone = [f"`{row['name']}` ({', '.join(row['corners'])})" for _, run, row in rows_of(record)
+             if corner not in row.get("corners", CORNERS) and column_of(run, row) != "logic"]
+    if alone:
+        lines += ["", f"These rows are judged at the corners named and are not run at {corner}: "
+                  f"{', '.join(alone)}."]
+    if logic:
+        lines += ["", "The trim timer's rows come from its RTL bench in Icarus and its layout flow, which run once "
+                  "with no analog corner.", ""]
+        lines += table(("Row", "Limit", "RTL", "Run"), logic)
+    return lines
+
+
+def trim_rows(record):
+    """One row per run and corner of the trim bench, with the derived prediction error and residual."""
+    rows = []
+    derived = False
+    for config, run in record["runs"].items():
+        if "trim" not in run["benches"]:
+            continue
+        for corner in CORNERS:
+            values = run["benches"]["trim"]["figures"].get(corner)
+            if not values:
+                rows.append([corner] + [NOT_RUN] * 10)
+                continue
+            count, code = values.get("count"), values.get("code")
+            prediction = values.get("prediction_error_signed_pct")
+            residual = values.get("worst_residual_pct")
+            if prediction is None and None not in (count, code, values.get("ugf_hz")):
+                prediction = prediction_error_pct(values["ugf_hz"], count, int(code), INT1_UGF_HZ,
+                                                  wiring_pf=values.get("x1_wiring_pf", 0.0))
+                derived = True
+            if residual is None and prediction is not None and code is not None:
+                residual = worst_residual_pct(int(code), prediction, values.get("x1_wiring_pf", 0.0))
+                derived = True
+            rows.append([corner, number(count), number(values.get("x1_wiring_pf")),
+                         NOT_RUN if code is None else f"{code:g}",
+                         signed(values.get("untrimmed_error_signed_pct")),
+                         signed(values.get("ugf_error_signed_pct")), signed(prediction),
+                         number(residual, 3), signed(values.get("ugf_m40_error_pct")),
+                         signed(values.get("ugf_85_error_pct")), run_key(record, config)])
+    return rows, derived
+
+
+def trim_lines(record):
+    rows, derived = trim_rows(record)
+    if not rows:
+        return ["The trim bench was not run."]
+    lines = table(("Corner", "Count", "x1 wiring (pF)", "Code", "Untrimmed (%)", "Trimmed (%)", "Prediction error (%)",
+                   "Worst residual (%)", "At -40 C (%)", "At 85 C (%)", "Run"), rows)
+    if derived:
+        lines += ["", "The bench prints the count, the code and each f_u. Where it prints no prediction error "
+                  "or worst residual, both are computed here from its figures by `prediction_error_pct` and "
+                  "`worst_residual_pct` of `measure/trim.py`, as the trim margin bench computes them."]
+    margin = [(config, run) for config, run in record["runs"].items() if "trim_margin" in run["samples"]]
+    for config, run in margin:
+        for corner, samples in run["samples"]["trim_margin"].items():
+            residuals = [values["worst_residual_pct"] for values in samples.values() if "worst_residual_pct" in values]
+            predictions = [values["prediction_error_signed_pct"] for values in samples.values()
+                           if "prediction_error_signed_pct" in values]
+            codes = sorted({int(values["code"]) for values in samples.values() if "code" in values})
+            if residuals:
+                lines += ["", f"Over {len(residuals)} mismatch samples at {corner} (trim margin bench, "
+                          f"{run_key(record, config)}) the worst residual is "
+                          f"{max(residuals):.3f} %, the prediction error lies between {min(predictions):+.3f} "
+                          f"and {max(predictions):+.3f} %, and the codes picked are "
+                          f"{', '.join(str(code) for code in codes)}."]
+    if not margin:
+        lines += ["", "The trim margin bench over mismatch samples was not run."]
+    return lines
+
+
+def first_valid_lines(record):
+    rows = []
+    for config, run in record["runs"].items():
+        if "dc" not in run["benches"]:
+            continue
+        for corner in CORNERS:
+            value = figure(run, "dc", "first_valid_us", corner)
+            rows.append([corner, number(value, 3), run_key(record, config)])
+    if not rows:
+        return ["The dc bench was not run."]
+    return table(("Corner", "First valid code after the clock starts (us)", "Run"), rows)
+
+
+def key_parameter_lines(record):
+    run = record["runs"][MAIN]
+    rows = []
+    for label, bench, name, scale, unit in KEY_PARAMETERS:
+        values = {corner: figure(run, bench, name, corner) for corner in CORNERS}
+        present = [value * scale for value in values.values() if value is not None]
+        typical = values["tt"] * scale if values["tt"] is not None else None
+        spread = len(present) == len(CORNERS)
+        view = "model" if bench in MODEL_BENCHES else run_view(run)
+        rows.append([label, number(min(present)) if spread else NOT_RUN, number(typical),
+                     number(max(present)) if spread else NOT_RUN, unit, f"`{bench}`, {view}"])
+    sigma = next((entry["value"] for entry in run["values"] if entry["row"] == "offset"
+                  and entry["where"].startswith("tt, sigma")), None)
+    samples = run["samples"].get("offset", {}).get("tt", {})
+    if samples and sigma is None:
+        sigma = statistics.pstdev(values["input_mv"] for values in samples.values())
+    rows.append(["First integrator input offset, sigma at tt", NOT_RUN, number(sigma), NOT_RUN, "mV",
+                 f"`offset`, {run_view(run)}, {len(samples) or 'no'} samples"])
+    return table(("Parameter", "Min", "Typ", "Max", "Unit", "Source"), rows)
+
+
+def not_run_lines(record):
+    lines = []
+    for config, run in record["runs"].items():
+        for missing in run["not_run"]:
+            lines.append(f"- Bench `{missing['bench']}` of `{run['config']}`: {missing['reason']}.")
+        for row in run["spec"]:
+            wanted = row.get("corners", CORNERS)
+            absent = [corner for corner in wanted if row_value(run, row, corner)[0] is None]
+            if absent:
+                lines.append(f"- Row `{row['name']}` of `{run['config']}` has no value at {', '.join(absent)}.")
+    return lines or ["Every bench and row of the configurations ran."]
+
+
+def readme_lines(record):
+    commit = record["commit"]
+    body = []
+    for config, run, row in rows_of(record):
+        if row.get("stretch"):
+            continue
+        cells = []
+        for corner in CORNERS:
+            value, note = row_value(run, row, corner)
+            cells.append(NOT_RUN if value is None else number(value) + (f" ({note})" if note else ""))
+        column = column_of(run, row)
+        bench = row["figure"].split(".")[0]
+        source = {"logic": "RTL", "flow": "trim timer layout flow"}.get(bench, column)
+        if row["name"] == "agreement":
+            source = "model and " + run_view(run)
+        body.append([label_of(config, row), limit_text(row)] + cells + [source, f"`{bench}`", f"`{config}`"])
+        if row["name"] == "dc":
+            values = [number(figure(run, "dc", "first_valid_us", corner), 3) for corner in CORNERS]
+            body.append(["Time to the first valid code after the clock starts (us)", "no limit"] + values +
+                        [run_view(run), "`dc`", f"`{config}`"])
+    lines = [f"From the signoff runs of commit {commit} (`doc/data/ci_record.json`). \"not run\" marks a value "
+             "that the run did not make, such as a row judged at tt alone.", ""]
+    return lines + table(("Row", "Limit", "tt", "slow_cold", "fast_hot", "Source", "Bench", "Configuration"), body)
+
+
+# MARKERS
+def begin_marker(name):
+    return f"<!-- generated by {SCRIPT} from doc/data/ci_record.json: {name} -->"
+
+
+def end_marker(name):
+    return f"<!-- end of generated {name} -->"
+
+
+def replace_section(text, name, lines, path):
+    pattern = re.compile(re.escape(begin_marker(name)) + r"\n.*?" + re.escape(end_marker(name)), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise TableError(f"{path}: expected one pair of markers for {name}")
+    block = begin_marker(name) + "\n" + "\n".join(lines) + "\n" + end_marker(name)
+    return pattern.sub(lambda _: block, text)
+
+
+def sections(record):
+    result = {"sources": sources_lines(record), "key_parameters": key_parameter_lines(record)}
+    for corner in CORNERS:
+        result[f"results_{corner}"] = results_lines(record, corner)
+    result["trim"] = trim_lines(record)
+    result["first_valid"] = first_valid_lines(record)
+    result["not_run"] = not_run_lines(record)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet and README tables from the CI record.")
+    parser.add_argument("--record", type=Path, default=RECORD)
+    parser.add_argument("--datasheet", type=Path, default=DATASHEET)
+    parser.add_argument("--readme", type=Path, default=README)
+    args = parser.parse_args(argv)
+    try:
+        record = json.loads(args.record.read_text())
+        datasheet = args.datasheet.read_text()
+        for name, lines in sections(record).items():
+            datasheet = replace_section(datasheet, name, lines, args.datasheet)
+        readme = replace_section(args.readme.read_text(), "results", readme_lines(record), args.readme)
+    except (TableError, OSError, KeyError, ValueError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    args.datasheet.write_text(datasheet)
+    args.readme.write_text(readme)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
