@@ -1,0 +1,275 @@
+# Sinter-pair datasheet
+
+Sinter-pair is a hard macro in IHP SG13G2 that converts one I or Q channel of a narrowband receiver baseband. It is a second-order continuous-time delta-sigma modulator with a three-level quantizer, clocked at 1.28 MHz for a 20 kHz band (OSR 32), and it gives a code of +1, 0 or -1 on UP and DN every clock. It runs from a 3.0 to 3.6 V analog supply over -40 to 85 C. A 4-bit capacitor bank on both integrators is set by pins, and the code is picked in production from a replica RC that a test clock times.
+
+## Operation
+
+The loop filter has no op-amp. Each integrator is an rppd and cap_cmim summing node followed by a degenerated npn13G2 pair with an sg13_hv cascode and rppd loads, so its gain is a ratio of resistors. The finite gain of each pair is folded into the loop coefficients. A resistor Rpos from each stage's level-shifted output back to its own node cancels most of the node conductance (leak compensation), and Rres closes a resonator around both integrators that places the noise-transfer zeros near 11.5 kHz. The input also feeds the second node through Rb2 = Rd2, so the first integrator's output carries no DC.
+
+Two StrongARM comparators at plus and minus 40 mV on the second integrator's output are clocked by CLK. The decode drives UP, DN and the switches of both three-level resistor DACs, whose zero state draws no current. VREFP less VREFN (1.0 V) sets full scale. The integrator tails are Delta-Vbe mirrors from IBIAS, so the tail current follows the emitter resistors and the pair gain holds over process and temperature.
+
+```
+INP/INN --Rin1--+                            y1' --Rin2--+
+DAC1    --Rd1---+ x1 [C1] pair1 -> lshift -> y1'  INP --Rb2---+ x2 [C2] pair2 -> lshift -> y2' --> comp +Vth
+y1'     --Rpos1-+                             DAC2 --Rd2---+                                 --> comp -Vth
+y2'     --Rres--+ (crossed)                   y2' --Rpos2--+                                       |
+                                                                                    decode, DAC switches
+DAC1, DAC2 <--------------------------------------- UP / DN / ZERO <-------------------------------+
+
+                       sp_macro (VDDA)                                      VDDD
+ INP, INN, VREFP, VREFN, IBIAS, CLK, TRIM[3:0] -> sp_modulator -> UP, DN
+ TRIM_EN, TRIM_SWAP, TRIM_START --------------> sp_replica -> TRIM_TRIP
+ TRIM_START, TRIM_TRIP -> sp_lshift_down (VDDA to VDDD) ------------> sp_trim_timer -> COUNT[9:0], DONE
+                                                                TCLK, TRST_N ->
+```
+
+The trim replica (`sp_replica`) copies two Rin1 segments and two C1 units of the first integrator, so its RC follows the same rppd and cap_cmim corners. While TRIM_EN is low its comparator bias is cut, the ramp is disconnected from VREFN and it is held at VSSA. The trim timer (`rtl/sp_trim_timer.sv`) sits on VDDD and counts whole TCLK periods from a rising TRIM_START to a rising TRIM_TRIP. Both edges pass through the same two-stage synchroniser, so their latencies cancel. A START restarts the count at any time, and a count that reaches 1023 stops with DONE set, which marks a replica that never tripped. The two down-shifters (`spice/sp_lshift_down.spice`) carry TRIM_START and TRIM_TRIP from VDDA to the timer's VDDD domain.
+
+## Views
+
+| View | Path | Made by |
+| --- | --- | --- |
+| Schematics, one block a file | `spice/*.spice` | Hand-written SPICE, `sp_modulator` and `sp_macro` above the blocks |
+| Layout of the first integrator | `layout/sp_int1.py` | `make layout`, into `build/gds/sp_int1.gds` (not committed) |
+| Extracted first integrator | `build/extracted/sp_int1.spice` | `signoff extract signoff/sinter_pair_int1.toml sp_int1` |
+| Behavioural model | `model/` | Parameters from the block decks of `benches/model/` at each corner (`doc/model.md`) |
+| Trim timer RTL | `rtl/sp_trim_timer.sv` | SystemVerilog, simulated in Icarus by `benches/logic/` |
+| Testbenches | `benches/` | One folder per bench, run by `signoff run` on `signoff/*.toml` |
+| This datasheet's tables and plots | `benches/datasheet/` | `make datasheet RUN=<signoff run folder> COMMIT=<hash>` |
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+| --- | --- | --- | --- |
+| VDDA, VSSA | supply | 3.0 to 3.6 V | Analog supply and ground |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | Trim timer supply and ground |
+| INP, INN | in | VDDA | Signal input, common mode 1.5 V, full scale +-1.0 V differential peak |
+| VREFP, VREFN | in | VDDA | DAC reference, 2.0 V and 1.0 V |
+| IBIAS | in | VDDA | Bias current, 10 uA into the mirror |
+| CLK | in | VDDA | Sample clock, 1.28 MHz |
+| TRIM[3:0] | in | VDDA | Capacitor bank code of both integrators, static |
+| UP, DN | out | VDDA | Code +1 (UP), -1 (DN) or 0 (neither), valid 20 ns after CLK rises |
+| TRIM_EN | in | VDDA | Replica enable |
+| TRIM_START | in | VDDA | Replica start, also to the timer through a down-shifter |
+| TRIM_SWAP | in | VDDA | Replica comparator input swap |
+| TRIM_TRIP | out | VDDA | Replica comparator, also to the timer through a down-shifter |
+| TCLK | in | VDDD | Test clock, 81.92 MHz |
+| TRST_N | in | VDDD | Timer reset, asserted low |
+| COUNT[9:0] | out | VDDD | TCLK periods from START to TRIP |
+| DONE | out | VDDD | Count complete, or saturated at 1023 |
+
+## Key parameters
+
+Min and max are taken over the three corners (tt, slow_cold and fast_hot), and typ is tt. A parameter that the run made at tt alone has no min or max.
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: key_parameters -->
+| Parameter | Min | Typ | Max | Unit | Source |
+| --- | --- | --- | --- | --- | --- |
+| Supply power at 3.3 V, with IBIAS and VREF | not run | 0.8185 | not run | mW | `power`, extracted |
+| First integrator tail current | 62.26 | 80.75 | 97.2 | uA | `startup`, extracted |
+| Second integrator tail current | 31.12 | 40.36 | 48.58 | uA | `startup`, extracted |
+| First integrator DC gain | 22.63 | 22.63 | 25.56 |  | `stability`, extracted |
+| First integrator leak pole | 2169 | 2630 | 2834 | Hz | `stability`, extracted |
+| Second integrator leak pole | 1797 | 2200 | 2200 | Hz | `stability`, extracted |
+| Input-referred noise, 100 Hz to 20 kHz | 15.17 | 16.64 | 16.96 | uV rms | `noise`, extracted |
+| Input-referred noise density at 1 kHz | 116.7 | 131.2 | 131.2 | nV/rtHz | `model`, model |
+| First integrator f_u at code 7, against 60.0 kHz | -18.76 | -1.614 | 21.16 | % | `trim`, extracted |
+| First integrator f_u after trim, against 60.0 kHz | -2.418 | -1.614 | 0.68 | % | `trim`, extracted |
+| Quantizer decision delay | 8 | 8.976 | 10.11 | ns | `model`, model |
+| DAC reference, differential | 0.9996 | 0.9996 | 0.9997 | V | `model`, model |
+| SNDR, 1953 Hz at -3 dBFS | 66.07 | 66.49 | 66.7 | dB | `model`, model |
+| 512-clock mean error at +0.25 FS | 0 | 0.1953 | 0.1953 | % FS | `dc`, extracted |
+| Time to the first valid code | 5.469 | 7.812 | 18.75 | us | `dc`, extracted |
+| First integrator input offset, sigma at tt | not run | 1.207 | not run | mV | `offset`, extracted, 30 samples |
+<!-- end of generated key_parameters -->
+
+## Results
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: sources -->
+Every figure below comes from the signoff runs of commit 1353390 recorded in `doc/data/ci_record.json`:
+
+- Run A: `signoff run signoff/sinter_pair.toml`, extracted sp_int1 with the other blocks as schematics, verdict OPEN.
+- Run B: `signoff run signoff/sinter_pair_int1.toml`, extracted sp_int1, verdict PASS.
+
+The model column holds the behavioural model with its parameters from block decks that the same run simulated at the corner.
+<!-- end of generated sources -->
+
+The corners are tt (3.3 V, 27 C, all typical), slow_cold (ss, rppd, cap_cmim and npn13G2 at wcs, 3.0 V, -40 C) and fast_hot (ff, all at bcs, 3.6 V, 85 C). The limit column is the specification's, or the project's where the row says so. The extracted column is the extracted first integrator in the loop, with every other block as its schematic. A row on the model holds the model's figure, and the agreement row compares the model with the transistor `dc` run of the same bench.
+
+### tt
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: results_tt -->
+| Row | Limit | Schematic | Extracted | Model | Run |
+| --- | --- | --- | --- | --- | --- |
+| 512-clock mean error at +0.25 FS, tt alone (% FS) | at most 1.5 | not run | -0.1953 | not run | A |
+| 512-clock mean error at +0.25 FS (% FS) | at most 1.5 | not run | -0.1953 | not run | A |
+| Mean error after full-scale overload (% FS) | at most 1.5 | not run | -0.1953 | not run | A |
+| Largest npn13G2 Vce in overload (V) | at most 1.5 | not run | 1.212 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
+| Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | 0.8185 | not run | A |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 16.64 | not run | A |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 16.64 | not run | A |
+| First integrator input offset before trim (mV) | at most 2 | not run | 1.207 (sigma of 30 samples) | not run | A |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | -1.614 | not run | A |
+| SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.49 | A |
+| SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.49 | A |
+| Model against transistors, 512-clock mean at +0.25 FS (% FS) | at most 1 | not run | not run | +0.1953 | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 0.9905 | not run | A |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8696 | not run | A |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.863 | not run | A |
+| Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | 0.8939 (worst of 30 samples) | not run | A |
+| Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | not run | not run | not run |
+| SNDR at tt from the bench without the transistor run (dB) (project's row) | at least 64 | not run | not run | 66.49 | A |
+| Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 16.64 | not run | B |
+
+The trim timer's rows come from its RTL bench in Icarus and its layout flow, which run once with no analog corner.
+
+| Row | Limit | RTL | Run |
+| --- | --- | --- | --- |
+| Trim timer bench failures against its model | at most 0 | not run | not run |
+| Trim timer outputs unknown after reset | at most 0 | not run | not run |
+| Routing and DRC violations of the trim timer flow | at most 0 | not run | not run |
+| Worst setup slack at the slow corner (ns) | at least 0 | not run | not run |
+| Worst hold slack at the fast corner (ns) | at least 0 | not run | not run |
+<!-- end of generated results_tt -->
+
+### slow_cold
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: results_slow_cold -->
+| Row | Limit | Schematic | Extracted | Model | Run |
+| --- | --- | --- | --- | --- | --- |
+| 512-clock mean error at +0.25 FS, tt alone (% FS) | at most 1.5 | not run | not run | not run | not run |
+| 512-clock mean error at +0.25 FS (% FS) | at most 1.5 | not run | 0 | not run | A |
+| Mean error after full-scale overload (% FS) | at most 1.5 | not run | 0 | not run | A |
+| Largest npn13G2 Vce in overload (V) | at most 1.5 | not run | 0.8103 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
+| Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | not run | not run | not run |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 15.17 | not run | A |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 15.17 | not run | A |
+| First integrator input offset before trim (mV) | at most 2 | not run | not run | not run | not run |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | -2.418 | not run | A |
+| SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.07 | A |
+| SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.07 | A |
+| Model against transistors, 512-clock mean at +0.25 FS (% FS) | at most 1 | not run | not run | -0.1953 | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 1.105 | not run | A |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8713 | not run | A |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.8665 | not run | A |
+| Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | not run | not run | not run |
+| Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | not run | not run | not run |
+| SNDR at tt from the bench without the transistor run (dB) (project's row) | at least 64 | not run | not run | not run | not run |
+| Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 15.17 | not run | B |
+
+These rows are judged at the corners named and are not run at slow_cold: `dc_typical` (tt), `power` (tt), `offset` (tt), `leak_beta_mismatch` (tt), `trim_margin_mismatch` (tt), `sndr_typical` (tt).
+<!-- end of generated results_slow_cold -->
+
+### fast_hot
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: results_fast_hot -->
+| Row | Limit | Schematic | Extracted | Model | Run |
+| --- | --- | --- | --- | --- | --- |
+| 512-clock mean error at +0.25 FS, tt alone (% FS) | at most 1.5 | not run | not run | not run | not run |
+| 512-clock mean error at +0.25 FS (% FS) | at most 1.5 | not run | 0 | not run | A |
+| Mean error after full-scale overload (% FS) | at most 1.5 | not run | 0 | not run | A |
+| Largest npn13G2 Vce in overload (V) | at most 1.5 | not run | 1.289 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
+| Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | not run | not run | not run |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 16.96 | not run | A |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 16.96 | not run | A |
+| First integrator input offset before trim (mV) | at most 2 | not run | not run | not run | not run |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | +0.68 | not run | A |
+| SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.7 | A |
+| SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.7 | A |
+| Model against transistors, 512-clock mean at +0.25 FS (% FS) | at most 1 | not run | not run | 0 | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 1.105 | not run | A |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8939 | not run | A |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.883 | not run | A |
+| Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | not run | not run | not run |
+| Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | not run | not run | not run |
+| SNDR at tt from the bench without the transistor run (dB) (project's row) | at least 64 | not run | not run | not run | not run |
+| Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 16.96 | not run | B |
+
+These rows are judged at the corners named and are not run at fast_hot: `dc_typical` (tt), `power` (tt), `offset` (tt), `leak_beta_mismatch` (tt), `trim_margin_mismatch` (tt), `sndr_typical` (tt).
+<!-- end of generated results_fast_hot -->
+
+## Trim
+
+The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by design. The bank gives C(code) = C_span (0.75 + code/30), which spans plus and minus 25 % of its centre in 16 equal steps, and one code sets both integrators. The procedure is run at 27 C with the part at its own process and supply:
+
+1. Raise TRIM_EN. The replica's ramp is held at VREFN while TRIM_START is low, and the trim bench allows it 2 us to settle.
+2. Start TCLK and release TRST_N.
+3. With TRIM_SWAP low, raise TRIM_START. The ramp charges through the replica resistor from VREFN toward VREFP, and the comparator trips at two thirds of the reference (tau ln 3, about 8.2 us or 672 counts at tt). Wait for DONE and read COUNT[9:0] as count_low.
+4. Lower TRIM_START, which discharges the ramp, set TRIM_SWAP high and repeat step 3 for count_high.
+5. Average the two counts. The comparator offset moves the two trips in opposite directions, so it cancels to first order in the mean. A count of 1023 means the replica did not trip, and the part fails.
+6. For every code, predict f_u as (672 / count) times C_design / (C(code) + C_wiring), where 672 is the averaged count of the design RC at tt and C_wiring is the wiring capacitance on x1 of the netlist in use. It counts the capacitance between x1p and x1n in full and a quarter of each node's capacitance to other nets, and it is zero on the schematic. The trim bench reads it from the extracted netlist of its run (the x1 wiring column below). Pick the code whose prediction lies nearest 60.0 kHz. Nearest in 1/C differs from nearest in C at the low codes, where one step is the larger share of C.
+7. Set TRIM[3:0] to that code and lower TRIM_EN.
+
+The trim bench runs steps 3 to 6 on the transistors of the replica and then measures f_u of the first integrator by an AC run at the picked code, at code 7 (untrimmed) and at -40 and 85 C with the 27 C code (drift). The prediction error is the simulated f_u against the procedure's prediction at the picked code. The worst residual is the f_u error of a part that lies half a step toward the worse neighbour, with that prediction error added, so it bounds what the code step and the procedure leave.
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: trim -->
+| Corner | Count | x1 wiring (pF) | Code | Untrimmed (%) | Trimmed (%) | Prediction error (%) | Worst residual (%) | At -40 C (%) | At 85 C (%) | Run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 672 | 0.795 | 7 | -1.61 | -1.61 | -0.41 | 2.13 | -0.34 | -2.95 | A |
+| slow_cold | 812.5 | 0.795 | 2 | -18.76 | -2.42 | -0.91 | 2.99 | -0.89 | -3.98 | A |
+| fast_hot | 545.5 | 0.795 | 13 | +21.16 | +0.68 | -0.36 | 1.79 | +1.82 | -0.55 | A |
+
+The bench prints the count, the code and each f_u. Where it prints no prediction error or worst residual, both are computed here from its figures by `prediction_error_pct` and `worst_residual_pct` of `measure/trim.py`, as the trim margin bench computes them.
+
+The trim margin bench over mismatch samples was not run.
+<!-- end of generated trim -->
+
+The untrimmed spread is set by rppd and cap_cmim at the RC corners. The drift over temperature with the 27 C code is not trimmed, and it is reported rather than held to a limit.
+
+## Time to the first valid code
+
+The first valid code is the first clock after which the 32-clock moving mean of the codes stays within 0.2 FS of the input, in the `dc` bench at +0.25 FS with the clock started from rest. It is measured on every corner of the transistor run.
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: first_valid -->
+| Corner | First valid code after the clock starts (us) | Run |
+| --- | --- | --- |
+| tt | 7.81 | A |
+| slow_cold | 18.8 | A |
+| fast_hot | 5.47 | A |
+<!-- end of generated first_valid -->
+
+## Plots
+
+The plots are made by `benches/datasheet/plots.py` from the record of the same run. Each names its run and view at its foot.
+
+The model's output spectrum at the worst corner of the model's SNDR, rerun from the parameters that the run recorded. The script checks that the rerun gives the SNDR that the run printed.
+
+![Model spectrum at the worst corner](plots/datasheet_spectrum.png)
+
+SNDR against input amplitude at the same corner (model). Below about -55 dBFS every code of the record is zero, because a small tone never takes the second integrator's output past the quantizer's trips (`doc/sweeps.md`).
+
+![SNDR against input amplitude](plots/datasheet_sndr_amplitude.png)
+
+The DC transfer error of the model at tt and the four transistor DC points at tt on the extracted first integrator, which `make sweeps` recorded in `doc/sweeps.md` (a separate run from the signoff run above).
+
+![DC transfer error](plots/datasheet_dc_transfer.png)
+
+f_u of the first integrator at each corner, untrimmed, trimmed at 27 C, and at -40 and 85 C with the 27 C code (trim bench, transistors).
+
+![First integrator f_u and trim](plots/datasheet_trim.png)
+
+The input-referred noise density of the first integrator with its input and DAC resistors, from .noise at each corner. The record of the loop configuration and that of the extracted integrator alone are both drawn where the run made both.
+
+![Input-referred noise density](plots/datasheet_noise.png)
+
+The drawn first integrator (`layout/sp_int1.py`, `doc/layout_int1.md`):
+
+![First integrator layout](plots/sp_int1_layout.png)
+
+## Not run
+
+<!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: not_run -->
+- Bench `trim_margin` of `signoff/sinter_pair.toml`: no folder spec/trim_margin in the run.
+- Bench `logic` of `signoff/sinter_pair.toml`: no folder spec/logic in the run.
+- Row `logic_bench` of `signoff/sinter_pair.toml` has no value at tt.
+- Row `logic_reset` of `signoff/sinter_pair.toml` has no value at tt.
+- Row `flow_clean` of `signoff/sinter_pair.toml` has no value at tt.
+- Row `flow_setup` of `signoff/sinter_pair.toml` has no value at tt.
+- Row `flow_hold` of `signoff/sinter_pair.toml` has no value at tt.
+- Row `trim_margin_mismatch` of `signoff/sinter_pair.toml` has no value at tt.
+<!-- end of generated not_run -->
+
+The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. No configuration simulates the whole loop on schematics alone once the first integrator is drawn, so the schematic column holds a figure only when a run of that kind is recorded.
