@@ -1,9 +1,12 @@
 import argparse
 import json
+import math
 import re
 import statistics
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -50,24 +53,24 @@ LABELS = {
 }
 CONFIG_LABELS = {"sinter_pair_int1": "Input-referred noise of the extracted first integrator alone (uV rms)"}
 
-# Key parameters: label, bench, figure, scale, unit
+# Key parameters: label, bench, figure, scale, unit, view where it is not the run's own
 KEY_PARAMETERS = (
-    ("Supply power at 3.3 V, with IBIAS and VREF", "power", "total_mw", 1, "mW"),
-    ("First integrator tail current", "startup", "tail_int1_ua", 1, "uA"),
-    ("Second integrator tail current", "startup", "tail_int2_ua", 1, "uA"),
-    ("First integrator DC gain", "stability", "gain1_dc", 1, ""),
-    ("First integrator leak pole", "stability", "leak1_hz", 1, "Hz"),
-    ("Second integrator leak pole", "stability", "leak2_hz", 1, "Hz"),
-    ("Input-referred noise, 100 Hz to 20 kHz", "noise", "input_uv", 1, "uV rms"),
-    ("Input-referred noise density at 1 kHz", "model", "noise_density_1k_nv_rthz", 1, "nV/rtHz"),
-    ("First integrator f_u at code 7, against 60.0 kHz", "trim", "untrimmed_error_signed_pct", 1, "%"),
-    ("First integrator f_u after trim, against 60.0 kHz", "trim", "ugf_error_signed_pct", 1, "%"),
-    ("Quantizer decision delay", "model", "quantizer_delay_s", 1e9, "ns"),
-    ("DAC reference, differential", "model", "dac_vref_v", 1, "V"),
-    ("SNDR, 1953 Hz at -3 dBFS", "model", "sndr_db", 1, "dB"),
-    ("512-clock mean error at +0.25 FS", "dc", "mean_error_pct", 1, "% FS"),
-    ("Time to the first valid code", "dc", "first_valid_us", 1, "us"),
+    ("Supply power at 3.3 V, with IBIAS and VREF", "power", "total_mw", 1, "mW", None),
+    ("First integrator tail current", "startup", "tail_int1_ua", 1, "uA", None),
+    ("Second integrator tail current", "startup", "tail_int2_ua", 1, "uA", None),
+    ("First integrator DC gain", "stability", "gain1_dc", 1, "V/V", None),
+    ("First integrator leak pole", "stability", "leak1_hz", 1, "Hz", None),
+    ("Second integrator leak pole", "stability", "leak2_hz", 1, "Hz", None),
+    ("Input-referred noise, 100 Hz to 20 kHz", "noise", "input_uv", 1, "uV rms", None),
+    ("First integrator f_u at code 7, against 60.0 kHz", "trim", "untrimmed_error_signed_pct", 1, "%", None),
+    ("First integrator f_u after trim, against 60.0 kHz", "trim", "ugf_error_signed_pct", 1, "%", None),
+    ("Quantizer decision delay", "model", "quantizer_delay_s", 1e9, "ns", "schematic block deck"),
+    ("DAC reference, differential", "model", "dac_vref_v", 1, "V", "schematic block deck"),
+    ("SNDR, 1953 Hz at -3 dBFS", "model", "sndr_db", 1, "dB", "model"),
+    ("512-clock mean error at +0.25 FS", "dc", "mean_error_signed_pct", 1, "% FS", None),
+    ("Time to the first valid code", "dc", "first_valid_us", 1, "us", None),
 )
+NOISE_SPOT_HZ = 1e3
 
 
 class TableError(Exception):
@@ -292,17 +295,33 @@ def first_valid_lines(record):
     return table(("Corner", "First valid code after the clock starts (us)", "Run"), rows)
 
 
+def density_at(run, corner, frequency_hz):
+    density = run["noise_density"].get(corner)
+    if not density:
+        return None
+    logs = [math.log(value) for value in density["freq_hz"]]
+    if not logs[0] <= math.log(frequency_hz) <= logs[-1]:
+        return None
+    return 1e9 * float(np.interp(math.log(frequency_hz), logs, density["input_v_rthz"]))
+
+
 def key_parameter_lines(record):
     run = record["runs"][MAIN]
     rows = []
-    for label, bench, name, scale, unit in KEY_PARAMETERS:
-        values = {corner: figure(run, bench, name, corner) for corner in CORNERS}
-        present = [value * scale for value in values.values() if value is not None]
-        typical = values["tt"] * scale if values["tt"] is not None else None
+    def add(label, values, unit, source):
+        present = [value for value in values.values() if value is not None]
         spread = len(present) == len(CORNERS)
-        view = "model" if bench in MODEL_BENCHES else run_view(run)
-        rows.append([label, number(min(present)) if spread else NOT_RUN, number(typical),
-                     number(max(present)) if spread else NOT_RUN, unit, f"`{bench}`, {view}"])
+        rows.append([label, number(min(present)) if spread else NOT_RUN, number(values["tt"]),
+                     number(max(present)) if spread else NOT_RUN, unit, source])
+
+    for label, bench, name, scale, unit, view in KEY_PARAMETERS:
+        values = {corner: figure(run, bench, name, corner) for corner in CORNERS}
+        values = {corner: None if value is None else value * scale for corner, value in values.items()}
+        add(label, values, unit, f"`{bench}`, {view or run_view(run)}")
+        if name == "input_uv":
+            add(f"Input-referred noise density at {NOISE_SPOT_HZ / 1e3:g} kHz",
+                {corner: density_at(run, corner, NOISE_SPOT_HZ) for corner in CORNERS}, "nV/rtHz",
+                f"`noise`, {run_view(run)}")
     sigma = next((entry["value"] for entry in run["values"] if entry["row"] == "offset"
                   and entry["where"].startswith("tt, sigma")), None)
     samples = run["samples"].get("offset", {}).get("tt", {})

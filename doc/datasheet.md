@@ -4,9 +4,9 @@ Sinter-pair is a hard macro in IHP SG13G2 that converts one I or Q channel of a 
 
 ## Operation
 
-The loop filter has no op-amp. Each integrator is an rppd and cap_cmim summing node followed by a degenerated npn13G2 pair with an sg13_hv cascode and rppd loads, so its gain is a ratio of resistors. The finite gain of each pair is folded into the loop coefficients. A resistor Rpos from each stage's level-shifted output back to its own node cancels most of the node conductance (leak compensation), and Rres closes a resonator around both integrators that places the noise-transfer zeros near 11.5 kHz. The input also feeds the second node through Rb2 = Rd2, so the first integrator's output carries no DC.
+The loop filter has no op-amp. Each integrator is an rppd and cap_cmim summing node followed by a degenerated npn13G2 pair with an sg13_hv cascode and rppd loads, and its gain is set by a ratio of resistors. The finite gain of each pair is folded into the loop coefficients. A resistor Rpos from each stage's level-shifted output back to its own node cancels most of the node conductance (leak compensation), and Rres closes a resonator around both integrators that places the noise-transfer zeros near 11.5 kHz. The input also feeds the second node through Rb2 = Rd2, which keeps DC off the first integrator's output.
 
-Two StrongARM comparators at plus and minus 40 mV on the second integrator's output are clocked by CLK. The decode drives UP, DN and the switches of both three-level resistor DACs, whose zero state draws no current. VREFP less VREFN (1.0 V) sets full scale. The integrator tails are Delta-Vbe mirrors from IBIAS, so the tail current follows the emitter resistors and the pair gain holds over process and temperature.
+Two StrongARM comparators at plus and minus 40 mV on the second integrator's output are clocked by CLK. The decode drives UP, DN and the switches of both three-level resistor DACs, whose zero state draws no current. VREFP less VREFN (1.0 V) sets full scale. The integrator tails are Delta-Vbe mirrors from IBIAS. Their current follows the emitter resistors, which holds the pair gain over process and temperature.
 
 ```
 INP/INN --Rin1--+                            y1' --Rin2--+
@@ -16,14 +16,15 @@ y2'     --Rres--+ (crossed)                   y2' --Rpos2--+                    
                                                                                     decode, DAC switches
 DAC1, DAC2 <--------------------------------------- UP / DN / ZERO <-------------------------------+
 
-                       sp_macro (VDDA)                                      VDDD
- INP, INN, VREFP, VREFN, IBIAS, CLK, TRIM[3:0] -> sp_modulator -> UP, DN
- TRIM_EN, TRIM_SWAP, TRIM_START --------------> sp_replica -> TRIM_TRIP
- TRIM_START, TRIM_TRIP -> sp_lshift_down (VDDA to VDDD) ------------> sp_trim_timer -> COUNT[9:0], DONE
-                                                                TCLK, TRST_N ->
+ sp_macro, VDDA                                                          VDDD
+ INP, INN, VREFP, VREFN, IBIAS, --> sp_modulator --> UP, DN
+ CLK, TRIM[3:0]
+ TRIM_EN, TRIM_SWAP, TRIM_START --> sp_replica ---> TRIM_TRIP --> sp_lshift_down --+
+ TRIM_START ---------------------------------------------------> sp_lshift_down --+--> sp_trim_timer --> COUNT[9:0], DONE
+                                                                    TCLK, TRST_N --+
 ```
 
-The trim replica (`sp_replica`) copies two Rin1 segments and two C1 units of the first integrator, so its RC follows the same rppd and cap_cmim corners. While TRIM_EN is low its comparator bias is cut, the ramp is disconnected from VREFN and it is held at VSSA. The trim timer (`rtl/sp_trim_timer.sv`) sits on VDDD and counts whole TCLK periods from a rising TRIM_START to a rising TRIM_TRIP. Both edges pass through the same two-stage synchroniser, so their latencies cancel. A START restarts the count at any time, and a count that reaches 1023 stops with DONE set, which marks a replica that never tripped. The two down-shifters (`spice/sp_lshift_down.spice`) carry TRIM_START and TRIM_TRIP from VDDA to the timer's VDDD domain.
+The trim replica (`sp_replica`) copies two Rin1 segments and two C1 units of the first integrator, and its RC follows the same rppd and cap_cmim corners. While TRIM_EN is low its comparator bias is cut, the ramp is disconnected from VREFN and it is held at VSSA. The trim timer (`rtl/sp_trim_timer.sv`) sits on VDDD and counts whole TCLK periods from a rising TRIM_START to a rising TRIM_TRIP. Both edges pass through the same two-stage synchroniser and carry the same latency. A START restarts the count at any time, and a count that reaches 1023 stops with DONE set, which marks a replica that never tripped. The two down-shifters (`spice/sp_lshift_down.spice`) carry TRIM_START and TRIM_TRIP from VDDA to the timer's VDDD domain.
 
 ## Views
 
@@ -68,17 +69,17 @@ Min and max are taken over the three corners (tt, slow_cold and fast_hot), and t
 | Supply power at 3.3 V, with IBIAS and VREF | not run | 0.8185 | not run | mW | `power`, extracted |
 | First integrator tail current | 62.26 | 80.75 | 97.2 | uA | `startup`, extracted |
 | Second integrator tail current | 31.12 | 40.36 | 48.58 | uA | `startup`, extracted |
-| First integrator DC gain | 22.63 | 22.63 | 25.56 |  | `stability`, extracted |
+| First integrator DC gain | 22.63 | 22.63 | 25.56 | V/V | `stability`, extracted |
 | First integrator leak pole | 2169 | 2630 | 2834 | Hz | `stability`, extracted |
 | Second integrator leak pole | 1797 | 2200 | 2200 | Hz | `stability`, extracted |
 | Input-referred noise, 100 Hz to 20 kHz | 15.17 | 16.64 | 16.96 | uV rms | `noise`, extracted |
-| Input-referred noise density at 1 kHz | 116.7 | 131.2 | 131.2 | nV/rtHz | `model`, model |
+| Input-referred noise density at 1 kHz | 116.7 | 131.2 | 131.2 | nV/rtHz | `noise`, extracted |
 | First integrator f_u at code 7, against 60.0 kHz | -18.76 | -1.614 | 21.16 | % | `trim`, extracted |
 | First integrator f_u after trim, against 60.0 kHz | -2.418 | -1.614 | 0.68 | % | `trim`, extracted |
-| Quantizer decision delay | 8 | 8.976 | 10.11 | ns | `model`, model |
-| DAC reference, differential | 0.9996 | 0.9996 | 0.9997 | V | `model`, model |
+| Quantizer decision delay | 8 | 8.976 | 10.11 | ns | `model`, schematic block deck |
+| DAC reference, differential | 0.9996 | 0.9996 | 0.9997 | V | `model`, schematic block deck |
 | SNDR, 1953 Hz at -3 dBFS | 66.07 | 66.49 | 66.7 | dB | `model`, model |
-| 512-clock mean error at +0.25 FS | 0 | 0.1953 | 0.1953 | % FS | `dc`, extracted |
+| 512-clock mean error at +0.25 FS | -0.1953 | -0.1953 | 0 | % FS | `dc`, extracted |
 | Time to the first valid code | 5.469 | 7.812 | 18.75 | us | `dc`, extracted |
 | First integrator input offset, sigma at tt | not run | 1.207 | not run | mV | `offset`, extracted, 30 samples |
 <!-- end of generated key_parameters -->
@@ -193,7 +194,7 @@ These rows are judged at the corners named and are not run at fast_hot: `dc_typi
 
 ## Trim
 
-The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by design. The bank gives C(code) = C_span (0.75 + code/30), which spans plus and minus 25 % of its centre in 16 equal steps, and one code sets both integrators. The procedure is run at 27 C with the part at its own process and supply:
+The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by design. The bank gives C(code) = C_span (0.75 + code/30), which spans plus and minus 25 % of its centre in 16 equal steps, and one code sets both integrators. We run the procedure at 27 C, with the part at its own process and supply:
 
 1. Raise TRIM_EN. The replica's ramp is held at VREFN while TRIM_START is low, and the trim bench allows it 2 us to settle.
 2. Start TCLK and release TRST_N.
@@ -235,27 +236,27 @@ The first valid code is the first clock after which the 32-clock moving mean of 
 
 The plots are made by `benches/datasheet/plots.py` from the record of the same run. Each names its run and view at its foot.
 
-The model's output spectrum at the worst corner of the model's SNDR, rerun from the parameters that the run recorded. The script checks that the rerun gives the SNDR that the run printed.
+The first plot is the model's output spectrum at the corner of the lowest model SNDR. The model is rerun from the parameters that the run recorded, and the script stops unless the rerun gives the SNDR that the run printed.
 
 ![Model spectrum at the worst corner](plots/datasheet_spectrum.png)
 
-SNDR against input amplitude at the same corner (model). Below about -55 dBFS every code of the record is zero, because a small tone never takes the second integrator's output past the quantizer's trips (`doc/sweeps.md`).
+SNDR against input amplitude is taken on the model at the same corner. Below about -55 dBFS every code of the record is zero, because a small tone never takes the second integrator's output past the quantizer's trips (`doc/sweeps.md`).
 
 ![SNDR against input amplitude](plots/datasheet_sndr_amplitude.png)
 
-The DC transfer error of the model at tt and the four transistor DC points at tt on the extracted first integrator, which `make sweeps` recorded in `doc/sweeps.md` (a separate run from the signoff run above).
+The DC transfer error is shown for the model at tt and for the four transistor DC points at tt on the extracted first integrator. The transistor points come from `make sweeps` and are recorded in `doc/sweeps.md`, which is a separate run from the signoff run above.
 
 ![DC transfer error](plots/datasheet_dc_transfer.png)
 
-f_u of the first integrator at each corner, untrimmed, trimmed at 27 C, and at -40 and 85 C with the 27 C code (trim bench, transistors).
+The trim plot gives f_u of the first integrator at each corner, untrimmed, trimmed at 27 C, and at -40 and 85 C with the 27 C code, from the trim bench on transistors.
 
 ![First integrator f_u and trim](plots/datasheet_trim.png)
 
-The input-referred noise density of the first integrator with its input and DAC resistors, from .noise at each corner. The record of the loop configuration and that of the extracted integrator alone are both drawn where the run made both.
+The input-referred noise density of the first integrator with its input and DAC resistors comes from .noise at each corner. Where both configurations ran the noise bench, the loop configuration and the extracted integrator alone are both drawn.
 
 ![Input-referred noise density](plots/datasheet_noise.png)
 
-The drawn first integrator (`layout/sp_int1.py`, `doc/layout_int1.md`):
+The drawn first integrator is described in `doc/layout_int1.md`.
 
 ![First integrator layout](plots/sp_int1_layout.png)
 
@@ -272,4 +273,4 @@ The drawn first integrator (`layout/sp_int1.py`, `doc/layout_int1.md`):
 - Row `trim_margin_mismatch` of `signoff/sinter_pair.toml` has no value at tt.
 <!-- end of generated not_run -->
 
-The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. No configuration simulates the whole loop on schematics alone once the first integrator is drawn, so the schematic column holds a figure only when a run of that kind is recorded.
+The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. Since the first integrator was drawn, no configuration simulates the whole loop on schematics alone. The schematic column holds a figure only where a run of that kind is recorded.
