@@ -90,7 +90,10 @@ def number(value, digits=4):
 
 
 def signed(value, digits=2):
-    return NOT_RUN if value is None else f"{value:+.{digits}f}"
+    if value is None:
+        return NOT_RUN
+    text = f"{value:+.{digits}f}"
+    return text[1:] if float(text) == 0 else text
 
 
 def limit_text(row):

@@ -1,0 +1,89 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "datasheet_run" / "sinter_pair"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "datasheet" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+collect = load("collect")
+tables = load("tables")
+
+
+@pytest.fixture
+def record():
+    return collect.collect([CASE], "1353390")
+
+
+def spec_row(run, name):
+    return next(row for row in run["spec"] if row["name"] == name)
+
+
+# VALUES
+def test_signed_twin_of_a_judged_magnitude(record):
+    run = record["runs"]["sinter_pair"]
+    run["benches"]["dc"]["figures"]["tt"]["mean_error_signed_pct"] = -0.1953
+    value, note = tables.row_value(run, spec_row(run, "dc"), "tt")
+    assert tables.number(value) == "-0.1953" and note == ""
+
+
+def test_twin_that_disagrees_is_ignored(record):
+    run = record["runs"]["sinter_pair"]
+    run["benches"]["dc"]["figures"]["tt"]["mean_error_signed_pct"] = 0.5
+    assert tables.number(tables.row_value(run, spec_row(run, "dc"), "tt")[0]) == "0.1953"
+
+
+def test_statistic_row_keeps_its_note(record):
+    run = record["runs"]["sinter_pair"]
+    assert tables.row_value(run, spec_row(run, "offset"), "tt") == (0.25, "sigma of 2 samples")
+
+
+@pytest.mark.parametrize("bound, worst", [("max", 0.9), ("min", 0.7)])
+def test_sample_rows_give_the_worst_sample(record, bound, worst):
+    run = record["runs"]["sinter_pair"]
+    run["values"] += [{"row": "beta", "where": f"tt sample {number}", "value": value, "unit": "", "netlist": ""}
+                      for number, value in ((1, 0.8), (2, 0.9), (3, 0.7))]
+    row = {"name": "beta", "figure": "stability.beta_max", bound: 0.85}
+    assert tables.row_value(run, row, "tt") == (worst, "worst of 3 samples")
+
+
+def test_missing_value_is_not_run(record):
+    run = record["runs"]["sinter_pair"]
+    assert tables.row_value(run, spec_row(run, "dc"), "fast_hot") == (None, "")
+    lines = tables.results_lines(record, "fast_hot")
+    dc = next(line for line in lines if line.startswith("| 512-clock mean error at +0.25 FS (% FS)"))
+    assert dc.count("not run") == 4
+
+
+# TABLES
+def test_trim_without_a_bench_run(record):
+    assert tables.trim_lines(record) == ["The trim bench was not run."]
+
+
+def test_trim_prediction_is_derived_from_the_printed_figures(record):
+    run = record["runs"]["sinter_pair"]
+    run["benches"]["trim"] = {"kind": "command", "cells": [], "figures": {"tt": {
+        "count": 672, "x1_wiring_pf": 0.0, "code": 7, "ugf_hz": 60000.0, "ugf_error_signed_pct": 0.0,
+        "untrimmed_error_signed_pct": 0.0, "ugf_m40_error_pct": 1.0, "ugf_85_error_pct": -1.0}}}
+    rows, derived = tables.trim_rows(record)
+    assert derived
+    tt = rows[0]
+    assert tt[:4] == ["tt", "672", "0", "7"]
+    assert tt[6] == "0.00"                     # the design count at code 7 predicts 60.0 kHz exactly
+    assert [row[1] for row in rows[1:]] == ["not run", "not run"]
+
+
+def test_markers(tmp_path):
+    text = f"a\n{tables.begin_marker('x')}\nold\n{tables.end_marker('x')}\nb\n"
+    assert tables.replace_section(text, "x", ["new"], "f") == \
+        f"a\n{tables.begin_marker('x')}\nnew\n{tables.end_marker('x')}\nb\n"
+    with pytest.raises(tables.TableError, match="one pair of markers for y"):
+        tables.replace_section(text, "y", ["new"], "f")
