@@ -369,7 +369,8 @@ def readme_lines(record):
             body.append(["Time to the first valid code after the clock starts (us)", "no limit"] + values +
                         [run_view(run), "`dc`", f"`{config}`"])
     lines = [f"From the signoff runs of commit {commit} (`doc/data/ci_record.json`). \"not run\" marks a value "
-             "that the run did not make, such as a row judged at tt alone.", ""]
+             "that the run did not make, such as a row judged at tt alone. The per-corner tables with the "
+             "schematic, extracted and model columns, the trim and the plots are in `doc/datasheet.md`.", ""]
     return lines + table(("Row", "Limit", "tt", "slow_cold", "fast_hot", "Source", "Bench", "Configuration"), body)
 
 
