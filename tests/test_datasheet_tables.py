@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 from pathlib import Path
 
 import pytest
@@ -87,3 +88,20 @@ def test_markers(tmp_path):
         f"a\n{tables.begin_marker('x')}\nnew\n{tables.end_marker('x')}\nb\n"
     with pytest.raises(tables.TableError, match="one pair of markers for y"):
         tables.replace_section(text, "y", ["new"], "f")
+
+
+def test_schematic_and_extracted_runs_share_a_line(tmp_path):
+    schematic = tmp_path / "schematic" / "sinter_pair"
+    shutil.copytree(CASE, schematic)
+    (schematic / "netlists" / "sp_int1.spice").rename(schematic / "netlists" / "sp_int1.schematic.spice")
+    values = schematic / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("dc,tt,0.1953", "dc,tt,0.3906"))
+    both = collect.collect([CASE, schematic], "1353390")
+    assert list(both["runs"]) == ["sinter_pair", "sinter_pair-schematic"]
+    line = next(line for line in tables.results_lines(both, "tt")
+                if line.startswith("| 512-clock mean error at +0.25 FS (% FS)"))
+    assert line == "| 512-clock mean error at +0.25 FS (% FS) | at most 1.5 | 0.3906 | 0.1953 | not run | A, B |"
+    again = tmp_path / "again" / "sinter_pair"
+    shutil.copytree(schematic, again)
+    with pytest.raises(collect.CollectError, match="schematic run of signoff/sinter_pair.toml is given twice"):
+        collect.collect([CASE, schematic, again], "1353390")

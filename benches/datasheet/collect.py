@@ -238,7 +238,11 @@ def collect(run_dirs, commit):
         if reported != name:
             raise CollectError(f"{run_dir}: report.json names {reported!r}, not {name!r}")
         run["config"] = CONFIGS[name]
-        runs[name] = run
+        view = "extracted" if run["views"]["extracted"] else "schematic"
+        key = name if name not in runs else f"{name}-{view}"
+        if key in runs:
+            raise CollectError(f"{run_dir}: a {view} run of {CONFIGS[name]} is given twice")
+        runs[key] = run
     if MAIN_CONFIG not in runs:
         raise CollectError(f"no run of {CONFIGS[MAIN_CONFIG]} given")
     return {

@@ -172,11 +172,12 @@ def rows_of(record):
             yield name, run, row
 
 
-def label_of(config, row):
-    if config in CONFIG_LABELS:
-        return CONFIG_LABELS[config]
+def label_of(run, row):
+    name = Path(run["config"]).stem
+    if name in CONFIG_LABELS:
+        return CONFIG_LABELS[name]
     label = LABELS.get(row["name"], row.get("about", row["name"]).split(". ")[0])
-    return label + (" (project's row)" if row.get("file", "").endswith(f"{config}.toml") else "")
+    return label + (" (project's row)" if row.get("file") == run["config"] else "")
 
 
 # TABLES
@@ -199,23 +200,31 @@ def sources_lines(record):
 
 
 def results_lines(record, corner):
-    body, logic = [], []
-    for config, run, row in rows_of(record):
+    """One line per row of each configuration, with a column for each view that a run made it on."""
+    merged, logic = {}, []
+    for key, run, row in rows_of(record):
         value, note = row_value(run, row, corner)
         cell = NOT_RUN if value is None else number(value) + (f" ({note})" if note else "")
         column = column_of(run, row)
-        source = run_key(record, config) if value is not None else NOT_RUN
         if column == "logic":
             if corner == "tt":
-                logic.append([label_of(config, row), limit_text(row), cell, source])
+                logic.append([label_of(run, row), limit_text(row), cell,
+                              run_key(record, key) if value is not None else NOT_RUN])
             continue
-        cells = {name: NOT_RUN for name in ("schematic", "extracted", "model")}
-        cells[column] = cell
-        body.append([label_of(config, row), limit_text(row), cells["schematic"], cells["extracted"],
-                     cells["model"], source])
+        line = merged.setdefault((run["config"], row["name"]), {
+            "label": label_of(run, row), "limit": limit_text(row), "runs": [],
+            "schematic": NOT_RUN, "extracted": NOT_RUN, "model": NOT_RUN})
+        if value is not None:
+            line[column] = cell if line[column] == NOT_RUN else f"{line[column]}; {cell}"
+            line["runs"].append(run_key(record, key))
+    body = [[line["label"], line["limit"], line["schematic"], line["extracted"], line["model"],
+             ", ".join(line["runs"]) or NOT_RUN] for line in merged.values()]
     lines = table(("Row", "Limit", "Schematic", "Extracted", "Model", "Run"), body)
-    alone = [f"`{row['name']}` ({', '.join(row['corners'])})" for _, run, row in rows_of(record)
-             if corner not in row.get("corners", CORNERS) and column_of(run, row) != "logic"]
+    alone = []
+    for key, run, row in rows_of(record):
+        text = f"`{row['name']}` ({', '.join(row.get('corners', CORNERS))})"
+        if corner not in row.get("corners", CORNERS) and column_of(run, row) != "logic" and text not in alone:
+            alone.append(text)
     if alone:
         lines += ["", f"These rows are judged at the corners named and are not run at {corner}: "
                   f"{', '.join(alone)}."]
@@ -350,8 +359,13 @@ def not_run_lines(record):
 
 def readme_lines(record):
     commit = record["commit"]
+    chosen = {}
+    for key, run in record["runs"].items():
+        if run["config"] not in chosen or (run_view(run) == "extracted"
+                                           and run_view(chosen[run["config"]][1]) != "extracted"):
+            chosen[run["config"]] = (key, run)
     body = []
-    for config, run, row in rows_of(record):
+    for config, run, row in ((key, run, row) for key, run in chosen.values() for row in run["spec"]):
         if row.get("stretch"):
             continue
         cells = []
@@ -363,7 +377,7 @@ def readme_lines(record):
         source = {"logic": "RTL", "flow": "trim timer layout flow"}.get(bench, column)
         if row["name"] == "agreement":
             source = "model and " + run_view(run)
-        body.append([label_of(config, row), limit_text(row)] + cells + [source, f"`{bench}`", f"`{config}`"])
+        body.append([label_of(run, row), limit_text(row)] + cells + [source, f"`{bench}`", f"`{config}`"])
         if row["name"] == "dc":
             values = [number(figure(run, "dc", "first_valid_us", corner), 3) for corner in CORNERS]
             body.append(["Time to the first valid code after the clock starts (us)", "no limit"] + values +
