@@ -188,9 +188,9 @@ def plot_trim(record, path):
             if corner not in figures:
                 continue
             x = index + (number - (len(runs) - 1) / 2) * width
-            for key, label, marker in series:
+            for colour, (key, label, marker) in enumerate(series):
                 if key in figures[corner]:
-                    axis.plot(x, figures[corner][key], marker, ms=5, color=f"C{series.index((key, label, marker))}",
+                    axis.plot(x, figures[corner][key], marker, ms=5, color=f"C{colour}",
                               mfc="none" if run_view(run) == "schematic" else None,
                               label=f"{label}, {run_label(name, run)}" if index == 0 else None)
     axis.axhspan(-TRIM_LIMIT_PCT, TRIM_LIMIT_PCT, color="gray", alpha=0.15, lw=0)

@@ -273,4 +273,4 @@ The drawn first integrator is described in `doc/layout_int1.md`.
 - Row `trim_margin_mismatch` of `signoff/sinter_pair.toml` has no value at tt.
 <!-- end of generated not_run -->
 
-The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. Since the first integrator was drawn, no configuration simulates the whole loop on schematics alone. The schematic column holds a figure only where a run of that kind is recorded.
+The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. Since the first integrator was drawn, no configuration simulates the whole loop on schematics alone. The schematic column holds a figure only where such a run is given to `benches/datasheet/collect.py` beside the CI run (`make datasheet RUN="build/signoff <schematic run folder>"`).
