@@ -19,8 +19,10 @@ def test_meas_echo_and_print_lines():
             "vdd_v = 3.3000000000e+00\n"
             "x1_cm_v             =  1.543529e+00 from=  5.000000e-05 to=  4.500010e-04\n"
             "y1_peak_v           =  2.705237e-01 at=  1.640921e-04\n"
+            "delay_s             =  8.976487e-09 targ=  1.100898e-06 trig=  1.091921e-06\n"
             "Model SNDR record: SNDR 66.49 dB\n")
-    assert collect.parse_figures(text) == {"vdd_v": 3.3, "x1_cm_v": 1.543529, "y1_peak_v": 0.2705237}
+    assert collect.parse_figures(text) == {"vdd_v": 3.3, "x1_cm_v": 1.543529, "y1_peak_v": 0.2705237,
+                                           "delay_s": 8.976487e-09}
 
 
 def test_noise_contributions_are_left_out():

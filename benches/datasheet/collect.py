@@ -18,7 +18,7 @@ MAIN_CONFIG = "sinter_pair"
 NOISE_POINTS = 26
 SPEC_KEYS = ("file", "figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch", "cell")
 
-FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+(?:from|at)=.*)?$")
+FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+[A-Za-z_]\w*=.*)?$")
 LOOKS_LIKE_FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=")
 SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 
