@@ -16,7 +16,8 @@ RECORD = ROOT / "doc" / "data" / "ci_record.json"
 CONFIGS = {"sinter_pair": "signoff/sinter_pair.toml", "sinter_pair_int1": "signoff/sinter_pair_int1.toml"}
 MAIN_CONFIG = "sinter_pair"
 NOISE_POINTS = 26
-SPEC_KEYS = ("file", "figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch", "cell")
+SPEC_KEYS = ("file", "figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch",
+             "cell")
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+[A-Za-z_]\w*=.*)?$")
 LOOKS_LIKE_FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=")
