@@ -286,6 +286,17 @@ integrator was read by two reviewers who had no part in it (cases P1 to P6).
        to VSSA is the cap_cmim plates themselves (``doc/layout_int1.md``).
      - ``trim``, and its tests of an extracted netlist in
        ``tests/test_trim.py``.
+   * - P4
+     - TRIM_START reaches the VDDD counter without a shifter or a
+       synchroniser, while TRIP carries a shifter's delay, so the count gains
+       an offset that moves with VDDD and temperature.
+     - blocks the trim timer
+     - The same down-shifter (``spice/sp_lshift_down.spice``) and the same
+       two-stage synchroniser and edge detector (``rtl/sp_trim_timer.sv``) on
+       START and on TRIP.
+     - ``logic`` (cases with START and with TRIP on a TCLK edge, against the
+       reference model), and ``trim``, which counts through both shifters and
+       the RTL in d_cosim at every corner.
    * - P5
      - A fixed part of 45 half-LSB units cannot split into two equal
        orientations.
@@ -313,8 +324,8 @@ Review of the drawn integrator and of the stage-3 plan
 
 The stage-2 landing was read again and rerun on the extracted first integrator
 (cases T1 to T8), and one reviewer who had no part in the stage-3 plan worked
-its CPU time and its model fault by hand (Q1 to Q3). T7, Q3 and P4 belong to
-the trim timer and are not covered yet (``signoff/pending``).
+its CPU time and its model fault by hand (Q1 to Q3). L1 is the planted fault
+of the trim timer.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +388,22 @@ the trim timer and are not covered yet (``signoff/pending``).
      - docs
      - One set of columns, from one CI run.
      - ``README.md``.
+   * - T7
+     - After trim the extracted integrator lay at -1.61, -2.42 and +0.68 %.
+       Half a step at code 2 is 2.10 % and the procedure's prediction error at
+       slow_cold was -0.90 %, so a slow part between codes lands near 3.0 %.
+       Mismatch between the replica and the integrator was not run.
+     - costs trim margin
+     - ``trim`` prints the signed prediction error and the worst residual at
+       the picked code (``measure/trim.py``). The project's rows
+       ``trim_margin`` (every corner) and ``trim_margin_mismatch`` (30
+       samples at tt, replica and integrator in one deck) hold it to 3.0 %.
+     - ``trim`` and ``trim_margin``. Over 30 samples the worst residual is
+       5.145 %, because the single npn13G2 of the tail reference moves the
+       pair gain by 1.5 % (sigma), which no replica of R and C can track. Three
+       attempts on the reference are in
+       ``doc/failures/trim_margin_tail_reference.md``, and the row is listed
+       unmet in ``signoff/pending``.
    * - T8
      - A long tone run at slow_cold stopped at 1.84 ms, and the extracted
        integrator carried the kit's self-heating while the schematics did not.
@@ -410,6 +437,23 @@ the trim timer and are not covered yet (``signoff/pending``).
      - The fault must fail ``spec:sndr_typical``. On a patched copy, ``signoff
        sim ... sndr --corner tt`` ran through and printed beta2 = -0.885 and
        ``sndr_db`` = 59.26.
+   * - Q3
+     - A bound of 1 % on the prediction error passes a part at code 2 that
+       lands at 3.1 %, and samples at tt never leave code 7.
+     - check that cannot fail
+     - The rows hold the worst residual (half a step toward the worse
+       neighbour, nearest in 1/C, with the signed prediction error) at every
+       corner and in every sample.
+     - As T7.
+   * - L1
+     - A counter that wraps past 1023 hands the procedure a small count for a
+       replica that never tripped, and the part is trimmed to a wrong code.
+     - planted fault
+     - The timer stops at 1023 and raises DONE, and the procedure rejects a
+       count of 1023.
+     - ``logic``. The planted fault ``tests/faults/timer_count_wraps.patch``
+       must fail ``spec:logic_bench``. On a patched copy ``logic.py`` printed
+       ``failures = 41`` of 337 cases.
 
 Not checked
 -----------
