@@ -35,8 +35,10 @@ VT2 t2 0 {vdd}
 VT3 t3 0 0
 VTEN ten 0 0
 
-* MACRO WITH 50 fF ON UP AND DN
-XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip vdda 0 vddd 0 sp_macro
+* MACRO WITH 50 fF ON UP AND DN AND 5 fF TIMER INPUTS
+XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip start_d trip_d vdda 0 vddd 0 sp_macro
+CSTD start_d 0 5f
+CTRD trip_d 0 5f
 CUP up 0 50f
 CDN dn 0 50f
 
