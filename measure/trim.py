@@ -88,6 +88,33 @@ def count_from_time(trip_s):
     return min(int(math.floor(trip_s * TCLK_HZ)), COUNT_LIMIT)
 
 
+COUNT_BITS = 10
+
+
+def count_from_levels(levels_v, vddd_v):
+    """COUNT[9:0] from its pin voltages at DONE, LSB first.
+
+    A level must lie within a fifth of VDDD of a rail. The bridges put an
+    unknown bit at half of VDDD, and that must never read as a 0 or a 1.
+    """
+    if not (isinstance(vddd_v, (int, float, np.floating)) and math.isfinite(vddd_v) and vddd_v > 0):
+        raise ValueError(f"bad VDDD {vddd_v!r}")
+    levels_v = list(levels_v)
+    if len(levels_v) != COUNT_BITS:
+        raise ValueError(f"{len(levels_v)} COUNT levels, expected {COUNT_BITS}")
+    count = 0
+    for bit, level in enumerate(levels_v):
+        if not (isinstance(level, (int, float, np.floating)) and math.isfinite(level)):
+            raise ValueError(f"COUNT[{bit}] level {level!r} is not a number")
+        if abs(level) <= 0.2 * vddd_v:
+            continue
+        if abs(level - vddd_v) <= 0.2 * vddd_v:
+            count |= 1 << bit
+            continue
+        raise ValueError(f"COUNT[{bit}] at {level:.3f} V is neither 0 nor VDDD ({vddd_v:.3f} V)")
+    return count
+
+
 def _whole(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise ValueError(f"{what} {value!r} is not a number")

@@ -6,7 +6,7 @@ import pytest
 
 from measure.trim import (
     COUNT_LIMIT, TCLK_PERIOD_S, UNIT_PF, averaged_count, bank_ratio, capacitance_pf,
-    checked_count, count_from_time, error_pct, half_steps, pick_code, predicted_ugf_ratio,
+    checked_count, count_from_levels, count_from_time, error_pct, half_steps, pick_code, predicted_ugf_ratio,
     prediction_error_pct, worst_residual_pct, x1_wiring_pf)
 
 DESIGN_COUNT = 672.0
@@ -251,3 +251,46 @@ def test_prediction_error_sign():
     count = 700.0
     predicted = 1e5 * predicted_ugf_ratio(count, 7)
     assert prediction_error_pct(predicted * 0.99, count, 7, 1e5) == pytest.approx(-1.0)
+
+
+# COUNT FROM THE TIMER PINS
+def _levels(count, vddd_v=1.2):
+    return [vddd_v if (count >> bit) & 1 else 0.0 for bit in range(10)]
+
+
+@pytest.mark.parametrize("count", [0, 1, 2, 512, 675, 670, 1023])
+def test_count_from_levels_known_values(count):
+    assert count_from_levels(_levels(count), 1.2) == count
+
+
+def test_count_from_levels_is_lsb_first():
+    levels = [1.2] + [0.0] * 9
+    assert count_from_levels(levels, 1.2) == 1
+    assert count_from_levels(levels[::-1], 1.2) == 512
+
+
+def test_count_from_levels_takes_levels_near_the_rails():
+    levels = _levels(675, 1.08)
+    levels[0] -= 0.2                       # 0.88 V on a 1.08 V high
+    levels[1] = 0.2                        # a slow low still within a fifth
+    assert count_from_levels(levels, 1.08) == 675 - 2
+
+
+@pytest.mark.parametrize("level", [0.6, 0.3, 0.9, 1.5, -0.3, math.nan, None, "1.2"])
+def test_count_from_levels_refuses_a_bad_level(level):
+    levels = _levels(675)
+    levels[3] = level
+    with pytest.raises(ValueError):
+        count_from_levels(levels, 1.2)
+
+
+@pytest.mark.parametrize("levels", [[], _levels(675)[:9], _levels(675) + [0.0]])
+def test_count_from_levels_wants_ten_bits(levels):
+    with pytest.raises(ValueError):
+        count_from_levels(levels, 1.2)
+
+
+@pytest.mark.parametrize("vddd_v", [0.0, -1.2, math.nan, None])
+def test_count_from_levels_refuses_a_bad_supply(vddd_v):
+    with pytest.raises(ValueError):
+        count_from_levels(_levels(5), vddd_v)

@@ -12,13 +12,15 @@ sys.path.insert(0, str(ROOT))
 
 from measure.spice_io import read_figures, read_wrdata  # noqa: E402
 from measure.trim import (  # noqa: E402
-    REPLICA_DESIGN_COUNT, averaged_count, count_from_time, error_pct, pick_code,
-    predicted_ugf_ratio, x1_wiring_pf)
+    COUNT_BITS, REPLICA_DESIGN_COUNT, averaged_count, count_from_levels, error_pct, pick_code,
+    predicted_ugf_ratio, prediction_error_pct, worst_residual_pct, x1_wiring_pf)
 from measure.ugf import unity_gain_hz  # noqa: E402
 from model.loop import INT1_UGF_HZ, TRIM_DESIGN_CODE  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FIXTURE = ROOT / "benches" / "int1" / "ac_fixture.sp"
+TIMER_RTL = ROOT / "rtl" / "sp_trim_timer.sv"
+TIMER_VVP = "sp_trim_timer.vvp"
 TEMP_C = 27
 DRIFT_TEMPS_C = (-40, 85)
 
@@ -74,7 +76,8 @@ def run_deck(run_dir, name, text):
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
     hazards = ["timestep too small", "simulation(s) aborted", "singular matrix",
-               "no such vector", "could not find"]
+               "no such vector", "could not find",
+               "unable to open input file", "mismatched xspice/co-simulator"]
     # The first Newton step of the operating point can meet a singular matrix at the
     # inner nodes of the extracted resistor chains and the npn13G2 substrate nodes, and
     # ngspice recovers by gmin stepping. Only a completed recovery is let pass.
@@ -86,19 +89,50 @@ def run_deck(run_dir, name, text):
     return result.stdout
 
 
-# REPLICA COUNT
+# TIMER LOGIC
+def compile_timer(run_dir):
+    """Compile the trim timer for d_cosim into the run folder."""
+    if not TIMER_RTL.is_file():
+        raise BenchError(f"{TIMER_RTL} is missing")
+    # The RTL carries no `timescale, and Icarus would default to 1 s steps
+    commands = run_dir / "sp_trim_timer.cf"
+    commands.write_text(f"+timescale+1ns/1ps\n{TIMER_RTL}\n")
+    vvp = run_dir / TIMER_VVP
+    vvp.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-c", str(commands)],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog not found") from None
+    if result.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"iverilog failed on {TIMER_RTL}:\n{result.stdout}")
+
+
+# REPLICA COUNT THROUGH THE TIMER
+def logic_count(log):
+    """COUNT as the timer holds it once DONE is high, from the count deck's log."""
+    names = ["vddd_v", "done_v"] + [f"count_bit{bit}_v" for bit in range(COUNT_BITS)]
+    figures = read_figures(log, names)
+    vddd_v = figures["vddd_v"]
+    if abs(figures["done_v"] - vddd_v) > 0.2 * vddd_v:
+        raise ValueError(f"DONE at {figures['done_v']:.3f} V, not high, when COUNT was read")
+    return count_from_levels([figures[f"count_bit{bit}_v"] for bit in range(COUNT_BITS)], vddd_v)
+
+
 def replica_count(run_dir, header, netlist, swap):
-    text = (HERE / "replica.sp").read_text()
+    """Trip time and the timer's count of one run with the given swap."""
+    compile_timer(run_dir)
+    text = (HERE / "count.sp").read_text()
     text = text.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist))
     text = text.replace("@SWAP@", str(swap))
-    log = run_deck(run_dir, f"replica_swap{swap}", text)
+    log = run_deck(run_dir, f"count_swap{swap}", text)
 
     read_figures(log, ["start_s"])
     try:
         trip_s = read_figures(log, ["trip_s"])["trip_s"]
     except ValueError:
-        trip_s = math.inf                       # no trip before the counter ran out
-    return trip_s, count_from_time(trip_s)
+        trip_s = math.inf                       # the replica never tripped
+    return trip_s, logic_count(log)
 
 
 # INT1 UNITY-GAIN FREQUENCY
@@ -208,6 +242,12 @@ def main(argv=None):
         print(f"ugf_error_pct = {abs(signed):.3f}")
         print(f"untrimmed_error_signed_pct = {error_pct(untrimmed_hz, INT1_UGF_HZ):.3f}")
         print(f"design_count = {REPLICA_DESIGN_COUNT:g}")
+
+        # MARGIN AT THE PICKED CODE
+        prediction = prediction_error_pct(ugf_hz, count, code, INT1_UGF_HZ, wiring_pf=wiring_pf)
+        print(f"prediction_error_signed_pct = {prediction:.3f}")
+        print(f"prediction_error_pct = {abs(prediction):.3f}")
+        print(f"worst_residual_pct = {worst_residual_pct(code, prediction, wiring_pf):.3f}")
 
         # DRIFT WITH THE CODE PICKED AT 27 C
         for temp_c in DRIFT_TEMPS_C:

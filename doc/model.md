@@ -119,7 +119,7 @@ ngspice reports no error for it and the AC figures at such a point are wrong.
 
 | Parameter | Deck | Measurement |
 | --- | --- | --- |
-| `trim.code` | `benches/trim/` replica, through `benches/trim/trim.py` | count of the replica at 27 C with both swap phases, code picked with the extracted x1 wiring capacitance |
+| `trim.code` | `benches/trim/count.sp` (replica, down-shifters and timer), through `benches/trim/trim.py` | timer count of the replica at 27 C with both swap phases, code picked with the extracted x1 wiring capacitance |
 | `intN.gain_a` (A) | `benches/model/intN.sp`, AC | \|y' / x\| at 1 kHz |
 | `intN.node_ratio` (r) | same, copy with Rpos open | gain at 10 Hz with the leak compensation open, over A |
 | `intN.beta` | same | 1 less the open gain over the closed gain at 10 Hz |

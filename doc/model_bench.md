@@ -11,7 +11,7 @@ In signoff the first integrator is simulated as its extracted layout (`build/gds
 
 | Deck | Run | Parameters |
 | --- | --- | --- |
-| `benches/trim/replica.sp` | two transients, swap 0 and 1, at 27 C | replica count and trim code |
+| `benches/trim/count.sp` | two transients of the replica, the down-shifters and the timer logic (d_cosim), swap 0 and 1, at 27 C | replica count and trim code |
 | `benches/model/int1.sp` | op, ac, three 1 kHz ac points, dc sweep | int1 gain A, output pole, beta, node ratio, f_u, DAC and resonator weights, tanh limit and offset |
 | `benches/model/int2.sp` | the same for int2 | int2 gain, pole, beta, node ratio, f_u, input and DAC weights, limit and offset |
 | `benches/model/quantizer.sp` | 35 us transient of both comparators, decode and DACs | trips, hysteresis, decision delay, preamp lag, DAC far-end rise and fall |
