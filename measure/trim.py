@@ -10,8 +10,9 @@ TCLK_HZ = 81.92e6
 TCLK_PERIOD_S = 1.0 / TCLK_HZ
 COUNT_LIMIT = 1023                      # 10-bit counter stops here
 
-# Averaged replica count at tt, 27 C, taken as the design RC
-REPLICA_DESIGN_COUNT = 672.0
+# Design RC as a count: the mean of the timer's counts with swap low and high (675 and
+# 670) in the trim bench at tt and 27 C, which the extracted first integrator does not enter
+REPLICA_DESIGN_COUNT = 672.5
 
 # C(CODE) OF THE FIRST INTEGRATOR
 # The replica does not see the wiring on x1, so the table adds the extracted wiring of

@@ -19,14 +19,16 @@ Vswap swap_src 0 {@SWAP@*vdd}
 Rswap swap_src swap 50
 
 * TEST CLOCK AND RESET AT VDDD, 300 ps EDGES THROUGH 50 OHM
+* TRST_N starts high and falls at 0.2 us. A reset held low from time zero gives the
+* timer's asynchronous reset no edge in simulation, which leaves it unknown until the
+* clock has flushed the synchronisers.
+Vtrst trst_src 0 pwl(0 {vddd} 0.2u {vddd} 0.2003u 0 0.5u 0 0.5003u {vddd})
+Rtrst trst_src trst_n 50
+
 * TCLK (81.92 MHz) starts 100 ns before START, since earlier edges would only cost
-* time steps while the timer idles. It must start before START, because with d_cosim
-* a START that rose before the first clock edge was never counted (ngspice 45, Icarus 13).
-* START then lands 2.3 ns after a rising edge.
+* time steps while the timer idles. START lands 2.3 ns after a rising edge.
 Vtclk tclk_src 0 pulse(0 {vddd} 2.9u 0.3n 0.3n 5.8035n 12.207031n)
 Rtclk tclk_src tclk 50
-Vtrst trst_src 0 pulse(0 {vddd} 0.5u 0.3n 0.3n 100u 200u)
-Rtrst trst_src trst_n 50
 
 * REPLICA AND DOWN-SHIFTERS
 Xreplica en start swap trip vrefp vrefn vdda 0 sp_replica
