@@ -81,3 +81,28 @@ def test_timer_compiles_for_cosim(tmp_path):
     trim_bench.compile_timer(tmp_path)
     vvp = (tmp_path / trim_bench.TIMER_VVP).read_text()
     assert ".timescale -9 -12" in vvp                     # ns units, ps precision
+
+
+# D_COSIM TIME REVERSALS
+def test_short_reversals_pass():
+    log = (CASES / "trim_count_tt_reversal.log").read_text()
+    assert trim_bench.time_reversal_s(log) == pytest.approx(7.63e-12, rel=1e-3)
+    clean = "".join(line for line in log.splitlines(keepends=True) if "reversal" not in line)
+    assert trim_bench.time_reversal_s(clean) == 0.0
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (2e-06->1.9998e-06) in Icarus Shim VPI!",      # 200 ps
+    "Error: time reversal (1.123759e-05->1.1236e-05) in Icarus Shim VPI!",
+])
+@pytest.mark.parametrize("first", [True, False])
+def test_long_reversal_fails(line, first):
+    log = (CASES / "trim_count_tt_reversal.log").read_text()
+    log = line + "\n" + log if first else log + line + "\n"
+    with pytest.raises(ValueError, match="time reversal"):
+        trim_bench.time_reversal_s(log)
+
+
+def test_garbled_reversal_fails():
+    with pytest.raises(ValueError, match="not understood"):
+        trim_bench.time_reversal_s("Error: time reversal (x->y) in Icarus Shim VPI!\n")

@@ -119,6 +119,34 @@ def logic_count(log):
     return count_from_levels([figures[f"count_bit{bit}_v"] for bit in range(COUNT_BITS)], vddd_v)
 
 
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT_S = 100e-12
+
+
+def time_reversal_s(log):
+    """Largest step back of the analog time behind Icarus in a d_cosim log, in s.
+
+    ivlng reports it when the analog solver rejects a step after Icarus has
+    advanced, and Icarus keeps its later time. A step back far shorter than the
+    gap between a clock edge and a data edge cannot reorder them, so a longer
+    one fails the run.
+    """
+    worst = 0.0
+    for line in log.splitlines():
+        if "time reversal" not in line:
+            continue
+        match = REVERSAL.search(line)
+        if not match:
+            raise ValueError(f"time reversal line not understood: {line.strip()!r}")
+        logic_s, analog_s = (float(value) for value in match.groups())
+        if not (math.isfinite(logic_s) and math.isfinite(analog_s)):
+            raise ValueError(f"time reversal line not understood: {line.strip()!r}")
+        worst = max(worst, logic_s - analog_s)
+    if worst > REVERSAL_LIMIT_S:
+        raise ValueError(f"d_cosim time reversal of {worst * 1e12:.1f} ps, over {REVERSAL_LIMIT_S * 1e12:.0f} ps")
+    return worst
+
+
 def replica_count(run_dir, header, netlist, swap):
     """Trip time and the timer's count of one run with the given swap."""
     compile_timer(run_dir)
@@ -132,6 +160,7 @@ def replica_count(run_dir, header, netlist, swap):
         trip_s = read_figures(log, ["trip_s"])["trip_s"]
     except ValueError:
         trip_s = math.inf                       # the replica never tripped
+    time_reversal_s(log)
     return trip_s, logic_count(log)
 
 
