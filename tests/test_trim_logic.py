@@ -106,3 +106,22 @@ def test_long_reversal_fails(line, first):
 def test_garbled_reversal_fails():
     with pytest.raises(ValueError, match="not understood"):
         trim_bench.time_reversal_s("Error: time reversal (x->y) in Icarus Shim VPI!\n")
+
+
+# PAUSE AT DONE
+def test_pause_at_done_passes():
+    log = (CASES / "trim_count_tt_swap0.log").read_text()
+    assert "without convergence" in log
+    trim_bench.check_convergence(log)
+
+
+def test_convergence_failure_elsewhere_fails():
+    log = (CASES / "trim_count_tt_swap0.log").read_text()
+    with pytest.raises(ValueError, match="converge"):
+        trim_bench.check_convergence("doAnalyses: Too many iterations without convergence\n" + log)
+
+
+def test_convergence_failure_without_the_pause_fails():
+    log = (CASES / "trim_count_tt_swap0.log").read_text()
+    with pytest.raises(ValueError, match="converge"):
+        trim_bench.check_convergence(log.replace("condition met: stop  when v(done) > 0.5", "condition met"))

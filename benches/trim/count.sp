@@ -58,6 +58,11 @@ Aout [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done_l] [count9 count8 count7 count6 count5 
 
 .control
 set num_threads=1
+
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is
+* present. xtrtol keeps the default that the replica has always run with, which at tt
+* moved the trip times by 10 ps, left the counts alone and took a third less CPU.
+set xtrtol=7
 option temp=27
 option method=gear reltol=1e-4
 save v(vddd) v(start) v(trip) v(done) v(count0) v(count1) v(count2) v(count3) v(count4)

@@ -119,6 +119,21 @@ def logic_count(log):
     return count_from_levels([figures[f"count_bit{bit}_v"] for bit in range(COUNT_BITS)], vddd_v)
 
 
+PAUSE_AT_DONE = re.compile(r"condition met: stop +when v\(done\) > 0\.5\n"
+                           r"doanalyses: too many iterations without convergence\n")
+
+
+def check_convergence(log):
+    """Refuse a count run that failed to converge anywhere but at its pause.
+
+    ngspice 45 reports the count deck's pause at DONE as a convergence failure.
+    The same deck run through without the pause gives the same DONE time and
+    count, so only the report that directly follows that pause is let pass.
+    """
+    if "without convergence" in PAUSE_AT_DONE.sub("", log.lower()):
+        raise ValueError("count run did not converge")
+
+
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 REVERSAL_LIMIT_S = 100e-12
 
@@ -160,6 +175,7 @@ def replica_count(run_dir, header, netlist, swap):
         trip_s = read_figures(log, ["trip_s"])["trip_s"]
     except ValueError:
         trip_s = math.inf                       # the replica never tripped
+    check_convergence(log)
     time_reversal_s(log)
     return trip_s, logic_count(log)
 
