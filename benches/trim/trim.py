@@ -142,9 +142,10 @@ def time_reversal_s(log):
     """Largest step back of the analog time behind Icarus in a d_cosim log, in s.
 
     ivlng reports it when the analog solver rejects a step after Icarus has
-    advanced, and Icarus keeps its later time. A step back far shorter than the
-    gap between a clock edge and a data edge cannot reorder them, so a longer
-    one fails the run.
+    advanced, and Icarus keeps its later time. An input edge inside that window
+    reaches the timer late and can pass at most one clock edge, which moves the
+    count by one, as a synchroniser can. Over 100 ps (0.8 % of a TCLK period) the
+    run fails, so that such a slip stays rare.
     """
     worst = 0.0
     for line in log.splitlines():
