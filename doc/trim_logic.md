@@ -52,6 +52,8 @@ The macro decks (`dc`, `startup`, `overload`, `power`, `bias_absent`) load each 
 
 `signoff sim signoff/sinter_pair.toml power --corner tt` (extracted first integrator) gave `total_mw` = 0.8184683 before (commit 61f58e9) and 0.8184675 after (commit 53d5a34). VDDD power rose from 1.4 pW to 0.16 nW, which is the leakage of the two shifters. The runs took 264 and 241 CPU s.
 
+After the change, `startup` and `bias_absent` at tt (`signoff sim ... --corner tt -j 1`, commit 0ee36f0, extracted first integrator) gave the figures recorded before it: settle_us = 0 with tail currents of 80.75 and 40.36 uA, and a largest Vce of 0.9905 V. They took 159 and 296 CPU s.
+
 ## Trim testbench with the timer
 
 `benches/trim/count.sp` holds the replica, the two down-shifters and the timer, and never the converter loop. The timer is the RTL itself, compiled by `benches/trim/trim.py` with `iverilog -g2012` into the run folder and simulated by Icarus through d_cosim (`simulation="ivlng"`). The RTL has no `timescale`, so the compile sets 1 ns units with 1 ps precision.
@@ -65,6 +67,8 @@ The macro decks (`dc`, `startup`, `overload`, `power`, `bias_absent`) load each 
 | `count[9:0]`, `done` | d_cosim, 10 ps | dac_bridge to 0 and VDDD, 100 ps edges |
 
 The replica is enabled at 1 us and started at 3 us, as before. The run pauses where DONE crosses 0.5 V and goes on for 5 ns, so that the COUNT bits that switch on the same clock edge have settled, and the deck then prints each COUNT pin and DONE. The procedure reads COUNT from those levels and refuses a bit that is not within a fifth of VDDD of a rail, a DONE that is not high, and a d_cosim time reversal longer than 100 ps. It runs the deck with swap low and high, averages the two counts, and fails on a saturated count (1023). The code is then picked as before, and int1's unity-gain frequency is measured on `benches/int1/ac_fixture.sp` at 27 C and at -40 and 85 C with the same code.
+
+The model benches take their trim code from the same function, so `model` and `sndr` now run the count decks too. `signoff sim signoff/sinter_pair.toml sndr --corner tt -j 1` at commit 0ee36f0 read a count of 672.5 and gave 66.49 dB in 211 CPU s.
 
 Three simulator details matter:
 
