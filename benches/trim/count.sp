@@ -20,8 +20,7 @@ Rswap swap_src swap 50
 
 * TEST CLOCK AND RESET AT VDDD, 300 ps EDGES THROUGH 50 OHM
 * TRST_N starts high and falls at 0.2 us. A reset held low from time zero gives the
-* timer's asynchronous reset no edge in simulation, which leaves it unknown until the
-* clock has flushed the synchronisers.
+* timer's asynchronous reset no edge in simulation and leaves its registers unknown.
 Vtrst trst_src 0 pwl(0 {vddd} 0.2u {vddd} 0.2003u 0 0.5u 0 0.5003u {vddd})
 Rtrst trst_src trst_n 50
 
@@ -37,8 +36,7 @@ Xshift_trip trip trip_d vddd 0 sp_lshift_down
 Ctrip trip 0 10f                                ; wire to the shifter, estimate
 
 * TIMER INPUTS
-* Every digital input has a bench pin or a shifter behind it, so the thresholds sit at half
-* of VDDD and the bridge delays are equal.
+* Every bridge and the timer get 10 ps delays, since the XSPICE default is 1 ns.
 Ain [tclk trst_n start_d trip_d] [tclk_l trst_l start_l trip_l] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 Ctclk tclk 0 5f                                 ; timer clock pin and wire, estimate
