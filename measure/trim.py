@@ -10,8 +10,9 @@ TCLK_HZ = 81.92e6
 TCLK_PERIOD_S = 1.0 / TCLK_HZ
 COUNT_LIMIT = 1023                      # 10-bit counter stops here
 
-# Averaged replica count at tt, 27 C, taken as the design RC
-REPLICA_DESIGN_COUNT = 672.0
+# Design RC as a count: the mean of the timer's counts with swap low and high (675 and
+# 670) in the trim bench at tt and 27 C, which the extracted first integrator does not enter
+REPLICA_DESIGN_COUNT = 672.5
 
 # C(CODE) OF THE FIRST INTEGRATOR
 # The replica does not see the wiring on x1, so the table adds the extracted wiring of
@@ -86,6 +87,33 @@ def count_from_time(trip_s):
     if trip_s >= (COUNT_LIMIT + 1) * TCLK_PERIOD_S:
         return COUNT_LIMIT
     return min(int(math.floor(trip_s * TCLK_HZ)), COUNT_LIMIT)
+
+
+COUNT_BITS = 10
+
+
+def count_from_levels(levels_v, vddd_v):
+    """COUNT[9:0] from its pin voltages at DONE, LSB first.
+
+    A level must lie within a fifth of VDDD of a rail. The bridges put an
+    unknown bit at half of VDDD, and that must never read as a 0 or a 1.
+    """
+    if not (isinstance(vddd_v, (int, float, np.floating)) and math.isfinite(vddd_v) and vddd_v > 0):
+        raise ValueError(f"bad VDDD {vddd_v!r}")
+    levels_v = list(levels_v)
+    if len(levels_v) != COUNT_BITS:
+        raise ValueError(f"{len(levels_v)} COUNT levels, expected {COUNT_BITS}")
+    count = 0
+    for bit, level in enumerate(levels_v):
+        if not (isinstance(level, (int, float, np.floating)) and math.isfinite(level)):
+            raise ValueError(f"COUNT[{bit}] level {level!r} is not a number")
+        if abs(level) <= 0.2 * vddd_v:
+            continue
+        if abs(level - vddd_v) <= 0.2 * vddd_v:
+            count |= 1 << bit
+            continue
+        raise ValueError(f"COUNT[{bit}] at {level:.3f} V is neither 0 nor VDDD ({vddd_v:.3f} V)")
+    return count
 
 
 def _whole(value, what):
