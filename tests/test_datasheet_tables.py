@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from measure.trim import REPLICA_DESIGN_COUNT
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "datasheet_run" / "sinter_pair"
 
@@ -72,12 +74,12 @@ def test_trim_without_a_bench_run(record):
 def test_trim_prediction_is_derived_from_the_printed_figures(record):
     run = record["runs"]["sinter_pair"]
     run["benches"]["trim"] = {"kind": "command", "cells": [], "figures": {"tt": {
-        "count": 672, "x1_wiring_pf": 0.0, "code": 7, "ugf_hz": 60000.0, "ugf_error_signed_pct": 0.0,
+        "count": REPLICA_DESIGN_COUNT, "x1_wiring_pf": 0.0, "code": 7, "ugf_hz": 60000.0, "ugf_error_signed_pct": 0.0,
         "untrimmed_error_signed_pct": 0.0, "ugf_m40_error_pct": 1.0, "ugf_85_error_pct": -1.0}}}
     rows, derived = tables.trim_rows(record)
     assert derived
     tt = rows[0]
-    assert tt[:4] == ["tt", "672", "0", "7"]
+    assert tt[:4] == ["tt", f"{REPLICA_DESIGN_COUNT:g}", "0", "7"]
     assert tt[6] == "0.00"                     # the design count at code 7 predicts 60.0 kHz exactly
     assert [row[1] for row in rows[1:]] == ["not run", "not run"]
 

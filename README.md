@@ -83,7 +83,7 @@ The project needs these tools, which the machine provides:
 
 | Folder | Contents |
 | --- | --- |
-| `spice/` | One subcircuit per block, the converter loop `sp_modulator` and the macro `sp_macro` (loop and trim replica), which the decks include |
+| `spice/` | One subcircuit per block, the converter loop `sp_modulator` and the macro `sp_macro` (loop, trim replica and its two down-shifters), which the decks include |
 | `benches/` | One folder per bench: plain ngspice decks, their post scripts and the command benches |
 | `measure/` | Measurements the benches use, each with tests in `tests/` |
 | `model/` | Behavioural model of the modulator's errors and noise (`doc/model.md`), and the loop design from the target NTF (`model/loop_design.py`) |
