@@ -398,8 +398,9 @@ of the trim timer.
        the picked code (``measure/trim.py``). The project's rows
        ``trim_margin`` (every corner) and ``trim_margin_mismatch`` (30
        samples at tt, replica and integrator in one deck) hold it to 3.0 %.
-     - ``trim`` and ``trim_margin``. Over 30 samples the worst residual is
-       5.145 %, because the single npn13G2 of the tail reference moves the
+     - ``trim`` and ``trim_margin``. In the CI run of commit 78bee34 the
+       worst residual was 2.132, 2.999 and 1.863 % at tt, slow_cold and fast_hot,
+       and 5.067 % over 30 samples at tt, because the single npn13G2 of the tail reference moves the
        pair gain by 1.5 % (sigma), which no replica of R and C can track. Three
        attempts on the reference are in
        ``doc/failures/trim_margin_tail_reference.md``, and the row is listed

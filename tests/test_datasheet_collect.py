@@ -136,3 +136,23 @@ def test_folder_of_runs_and_sibling(tmp_path):
     assert collect.run_folders([tmp_path]) == [main, int1]
     assert collect.run_folders([main]) == [main, int1]
     assert collect.run_folders([main, int1]) == [main, int1]
+
+
+# SIGNOFF SIM FOLDERS
+def test_sim_folder_is_a_run_without_verdict(tmp_path):
+    run = tmp_path / "sinter_pair"
+    shutil.copytree(CASE, run)
+    (run / "report.json").unlink()
+    (run / ".signoff").write_text("")
+    record = collect.collect([run], "1353390")
+    found = record["runs"]["sinter_pair"]
+    assert found["command"] == "signoff sim"
+    assert found["verdict"] == "none (not a sign-off)"
+
+
+def test_folder_without_report_or_sim_mark_fails(tmp_path):
+    run = tmp_path / "sinter_pair"
+    shutil.copytree(CASE, run)
+    (run / "report.json").unlink()
+    with pytest.raises(collect.CollectError, match="report.json: missing"):
+        collect.collect([run], "1353390")

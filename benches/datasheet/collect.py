@@ -154,15 +154,22 @@ def read_parameters(path):
 
 
 def collect_run(run_dir, config):
+    # A `signoff sim` folder has no report.json. It counts as a run of its bench
+    # figures only, with no verdict, and only when its values.csv is there.
     report_path = run_dir / "report.json"
-    if not report_path.is_file():
+    if report_path.is_file():
+        report = json.loads(report_path.read_text())
+        command = "signoff run"
+    elif (run_dir / ".signoff").exists() and (run_dir / "spec" / "values.csv").is_file():
+        report = {"name": run_dir.name, "verdict": "none (not a sign-off)"}
+        command = "signoff sim"
+    else:
         raise CollectError(f"{report_path}: missing")
-    report = json.loads(report_path.read_text())
     spec_dir = run_dir / "spec"
     if not spec_dir.is_dir():
         raise CollectError(f"{spec_dir}: folder missing")
 
-    run = {"verdict": report.get("verdict"), "views": netlist_views(run_dir),
+    run = {"verdict": report.get("verdict"), "command": command, "views": netlist_views(run_dir),
            "corners": [{key: corner[key] for key in ("name", "process", "vdd", "temp") if key in corner}
                        for corner in config["corner"]],
            "spec": spec_rows(config), "values": read_values(run_dir),

@@ -37,6 +37,7 @@ LABELS = {
     "noise_stretch": "Input-referred noise, stretch row (uV rms)",
     "offset": "First integrator input offset before trim (mV)",
     "trim": "f_u error after trim at 27 C, against 60.0 kHz (%)",
+    "trim_margin": "Worst f_u residual after trim at 27 C, half a step and the prediction error (%)",
     "trim_margin_mismatch": "Worst f_u residual after trim over the mismatch samples (%)",
     "leak_beta": "Largest leak-compensation loop gain beta",
     "leak_beta_low": "Smallest leak-compensation loop gain beta",
@@ -195,7 +196,8 @@ def sources_lines(record):
     lines = [f"Every figure below comes from the signoff runs of commit {commit} recorded in "
              f"`doc/data/ci_record.json`:", ""]
     for name, run in record["runs"].items():
-        lines.append(f"- Run {run_key(record, name)}: `signoff run {run['config']}`, {view_text(run)}, "
+        command = run.get("command", "signoff run")
+        lines.append(f"- Run {run_key(record, name)}: `{command} {run['config']}`, {view_text(run)}, "
                      f"verdict {run['verdict']}.")
     lines += ["", "The model column holds the behavioural model with its parameters from block decks that the "
               "same run simulated at the corner."]
@@ -210,7 +212,8 @@ def results_lines(record, corner):
         cell = NOT_RUN if value is None else number(value) + (f" ({note})" if note else "")
         column = column_of(run, row)
         if column == "logic":
-            if corner == "tt":
+            # A run that did not run the timer's benches (a schematic run) adds no line
+            if corner == "tt" and value is not None:
                 logic.append([label_of(run, row), limit_text(row), cell,
                               run_key(record, key) if value is not None else NOT_RUN])
             continue
@@ -351,12 +354,14 @@ def not_run_lines(record):
     lines = []
     for config, run in record["runs"].items():
         for missing in run["not_run"]:
-            lines.append(f"- Bench `{missing['bench']}` of `{run['config']}`: {missing['reason']}.")
+            lines.append(f"- Run {run_key(record, config)}, bench `{missing['bench']}` of `{run['config']}`: "
+                         f"{missing['reason']}.")
         for row in run["spec"]:
             wanted = row.get("corners", CORNERS)
             absent = [corner for corner in wanted if row_value(run, row, corner)[0] is None]
             if absent:
-                lines.append(f"- Row `{row['name']}` of `{run['config']}` has no value at {', '.join(absent)}.")
+                lines.append(f"- Run {run_key(record, config)}, row `{row['name']}` of `{run['config']}` has no value "
+                             f"at {', '.join(absent)}.")
     return lines or ["Every bench and row of the configurations ran."]
 
 

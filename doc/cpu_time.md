@@ -104,6 +104,8 @@ One `.ci/run` on a clean clone of commit dd4af30 with an empty HOME took 60.8 mi
 
 One `.ci/run` on a clean clone of commit 1353390 with an empty HOME took 58.2 minutes of wall time and 255 CPU minutes (15,221 s user and 55 s system, from `/usr/bin/time`), with both configurations running at the same time and, for its first 20 minutes, one transistor DC run of `make sweeps` beside it. The spec group took 42.6 minutes (2554 s) and the three faults 15.1 minutes (904 s). It ended SIGNOFF OPEN for `signoff/sinter_pair.toml` (open only the logic and flow rows of the trim timer) and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`, with the same worst figures as the run of dd4af30. Neither aim is met. In that run the model bench at fast_hot was the last spec bench to finish, with its transistor `dc` run started after its block decks; running those two side by side inside the bench is a wall-time lever not yet tried.
 
+One `.ci/run` on a clean clone of commit 78bee34 with an empty HOME took 59.6 minutes of wall time and 272 CPU minutes (16,233 s user and 86 s system, from `/usr/bin/time`), with both configurations running at the same time and, for its first 17 minutes, a `signoff sim --schematic` run of seven short benches beside it on two cores. The spec group took 44.9 minutes (2694 s) and the four faults 14.2 minutes (851 s). It ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for `trim_margin_mismatch`, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. Against commit 1353390 it adds the trim through d_cosim, the trim margin samples, the logic bench, the flow and the logic fault, about 17 CPU minutes together (below). Neither aim is met.
+
 Three attempts were made against the 200 CPU-minute aim at stage 3:
 
 - The idle replica out of the converter decks. The replica is now cut from VREFN while disabled, and the loop alone costs 1.13 to 1.34 times less CPU, but two `overload` figures moved without it (below), so the decks keep it.
@@ -167,3 +169,19 @@ With the replica in the decks, `dc` costs 1.31, 1.34 and 1.27 times the CPU of t
 | `sp_macro`, 1 ns grid, 4 ns limit (kept) | 0.9905, 183 | 1.1046, 194 | 1.1054, 182 |
 
 The 1 ns grid alone moved no figure and saved nothing that the load on the machine does not hide. The 4 ns limit with it cut the CPU by 20 to 35 % and moved the figure by at most 0.1 mV, 0.39 V inside the 1.5 V row, so the deck now has both. The replica moves this figure by 1.6 mV at tt and 1.3 mV at slow_cold.
+
+## Trim timer and trim margin
+
+These benches came with the trim timer. CPU is user plus system time from `/usr/bin/time -v` or the bench's own rusage, with other simulations running on the 8 cores.
+
+| Bench | Runs in CI | CPU per run (s) | CPU min in CI | Run |
+| --- | --- | --- | --- | --- |
+| `trim`, replica, down-shifters and timer RTL in d_cosim | 3 | 62.7, 68.1, 46.4 (tt, slow_cold, fast_hot) | 3.0 | `signoff sim ... trim --corner C -j 1`, commit e84657c |
+| `trim` before, count from the trip time in Python | 3 | 18.2, 17.4, 15.6 | 0.9 | the same, commit 61f58e9 |
+| `trim_margin`, 30 samples at tt | 1 | 436 (all samples) | 7.3 | `signoff sim ... trim_margin --corner tt -j 4`, commit 78bee34 |
+| `logic` | 1, and once for its fault | 0.7 | under 0.1 | `python3 benches/logic/logic.py` |
+| `flow` | 1 | 82 | 1.4 | `python3 benches/flow/flow.py`, commit a5ee4f2 |
+
+Each count deck of `trim` costs about 22 CPU s against 2.5 s for the replica deck without the logic, because every TCLK edge (12.2 ns) sets a breakpoint for the whole deck. The `model` and `sndr` benches run the same trim procedure, so each pays about 45 CPU s more per corner. A trim margin sample runs the replica and the first integrator's fixture in one netlist, so that one mismatch draw covers both, and the integrator's extracted netlist then rides both replica transients: 7 of the 15 CPU s of a sample. Its transient takes a 20 ns step limit in place of the trim deck's 5 ns, which moved the trip times by 20 ps in a run at tt, and the first integrator is simulated at the picked code alone, in a second run of the same netlist.
+
+The down-shifters added to `sp_macro` moved neither the time points nor the iterations of 40 us of the `dc` deck at tt (`make cpu`, 170.5 time points and 724.5 iterations a clock before and after). The CPU of those runs, 1.94 and 1.65 CPU s/us alone and 1.68 and 1.82 side by side, moved with the load of the machine rather than with the circuit.

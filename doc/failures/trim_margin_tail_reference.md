@@ -1,7 +1,7 @@
 # Trim margin lost to the tail reference's mismatch
 
 ## Symptom
-The trim margin bench (`benches/trim_margin/margin.py`, `signoff sim signoff/sinter_pair.toml trim_margin --corner tt -j 2`, extracted first integrator, 30 fixed-seed samples) picks code 7 in every sample, and the replica's averaged count stays within 672 to 673.5. f_u at that code still spreads from -4.28 % to +2.08 % of design (sigma 1.58 %), so the prediction error spreads from -2.89 % to +3.41 % and the worst residual reaches 5.145 % (sample 14). 13 of the 30 samples are over the 3.0 % row.
+The trim margin bench (`benches/trim_margin/margin.py`, `signoff sim signoff/sinter_pair.toml trim_margin --corner tt -j 2`, extracted first integrator, 30 fixed-seed samples) picks code 7 in every sample, and the replica's averaged count stays within 672 to 673.5. f_u at that code still spreads from -4.28 % to +2.08 % of design (sigma 1.58 %), so the prediction error spreads from -2.89 % to +3.41 % and the worst residual reaches 5.145 % (sample 14). 13 of the 30 samples are over the 3.0 % row. With the design count moved to 672.5, the timer's own count at tt, the CI run of commit 78bee34 gave 5.067 % in the same sample and 15 samples over.
 
 ## Cause
 The pair gain A of the first integrator moves with its tail current through re, which is about 45 % of the emitter branch. The tail current is a Delta-Vbe copy of one npn13G2 Nx=1 (`XQRT` in `sp_bias`), and the kit draws the area of every npn13G2 instance with a sigma of 10 %, whatever its Nx. One device sets both integrators' tails, so its 2.6 mV sigma of Vbe against 54 mV of Delta-Vbe gives about 5 % of tail current and 1.5 % of A. The replica measures R and C only and cannot see it.
@@ -9,7 +9,7 @@ The pair gain A of the first integrator moves with its tail current through re, 
 Diagnostic runs of int1's fixture over 10 seeds (AC at code 7, mismatch of one device family at a time) gave a sigma of f_u of 1.63 % with all mismatch, 1.25 % from the npn13G2 alone, 0.20 % from the resistors and 0.09 % from the MOS. With the mismatch of `XQRT` alone switched off (mm_ok=0) it fell to 0.55 %, and with the eight int1 tail units off as well to 0.39 %.
 
 ## Attempts
-Each attempt ran the same bench over the same 30 seeds in a scratch copy of the tree, with `spice/sp_bias.spice` changed and nothing else.
+Each attempt ran the same bench over the same 30 seeds in a scratch copy of the tree, with the design count of 672, with `spice/sp_bias.spice` changed and nothing else.
 
 | Attempt | Tail reference | Extra VDDA current | Prediction error sigma | Worst residual | Samples over 3.0 % |
 | --- | --- | --- | --- | --- | --- |
