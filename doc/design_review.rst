@@ -402,7 +402,7 @@ of the trim timer.
        worst residual was 2.132, 2.999 and 1.863 % at tt, slow_cold and fast_hot,
        and 5.067 % over 30 samples at tt, because the single npn13G2 of the tail reference moves the
        pair gain by 1.5 % (sigma), which no replica of R and C can track. Three
-       attempts on the reference are in
+       attempts on the reference and the tail units are in
        ``doc/failures/trim_margin_tail_reference.md``, and the row is listed
        unmet in ``signoff/pending``.
    * - T8
