@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -75,6 +76,16 @@ def margin_deck(header, netlist, analysis):
     return text
 
 
+def corner_vdd(corner_file):
+    """VDDA of a hand-run corner, from its '.param vdd=' line."""
+    if not corner_file.is_file():
+        raise BenchError(f"no corner file {corner_file}")
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", corner_file.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{corner_file}: expected one '.param vdd=' line")
+    return float(found[0])
+
+
 # COUNT
 def phase_averaged_count(trip_s):
     """Count of the trim timer for a trip time, nearest whole period.
@@ -98,8 +109,10 @@ def main(argv=None):
         if args.hand:
             run_dir = (args.dir or Path(f"/tmp/sinter_margin_{args.hand}")).resolve()
             header, netlist = hand_setup(args.hand, run_dir)
-            vdd = {"tt": 3.3, "slow_cold": 3.0, "fast_hot": 3.6}[args.hand]
+            vdd = corner_vdd(ROOT / "benches" / "corners" / f"{args.hand}.inc")
         else:
+            if args.dir:
+                raise BenchError("--dir goes with --hand")
             header, netlist, run_dir = signoff_setup()
             vdd = float(os.environ["SIGNOFF_VDD"])
 

@@ -198,14 +198,14 @@ These rows are judged at the corners named and are not run at fast_hot: `dc_typi
 
 ## Trim
 
-The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by design. The bank gives C(code) = C_span (0.75 + code/30), which spans plus and minus 25 % of its centre in 16 equal steps, and one code sets both integrators. We run the procedure at 27 C, with the part at its own process and supply:
+The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by design. The bank gives C(code) = C_span (44/60 + code/30), which spans plus and minus 25.4 % of its centre in 16 equal steps, and one code sets both integrators. We run the procedure at 27 C, with the part at its own process and supply:
 
 1. Raise TRIM_EN. The replica's ramp is held at VREFN while TRIM_START is low, and the trim bench allows it 2 us to settle.
 2. Start TCLK and release TRST_N.
-3. With TRIM_SWAP low, raise TRIM_START. The ramp charges through the replica resistor from VREFN toward VREFP, and the comparator trips at two thirds of the reference (tau ln 3, about 8.2 us or 672.5 counts at tt, averaged over both swaps). Wait for DONE and read COUNT[9:0] as count_low.
+3. With TRIM_SWAP low, raise TRIM_START. The ramp charges through the replica resistor from VREFN toward VREFP, and the comparator trips at two thirds of the reference (tau ln 3, 8.19 to 8.24 us or 670 to 675 counts at tt in the trim bench of run A on the extracted first integrator, 672.5 averaged over both swaps). Wait for DONE and read COUNT[9:0] as count_low.
 4. Lower TRIM_START, which discharges the ramp, set TRIM_SWAP high and repeat step 3 for count_high.
 5. Average the two counts. The comparator offset moves the two trips in opposite directions, so it cancels to first order in the mean. A count of 1023 means the replica did not trip, and the part fails.
-6. For every code, predict f_u as (672.5 / count) times C_design / (C(code) + C_wiring), where 672.5 is the averaged count of the design RC at tt through the timer, C_design is C(7) of the schematic and C_wiring is the wiring capacitance on x1 of the netlist in use. It counts the capacitance between x1p and x1n in full and a quarter of each node's capacitance to other nets, and it is zero on the schematic. The trim bench reads it from the extracted netlist of its run (the x1 wiring column below). Pick the code whose prediction lies nearest 60.0 kHz. Nearest in 1/C differs from nearest in C at the low codes, where one step is the larger share of C.
+6. For every code, predict f_u as (672.5 / count) times C_design / (C(code) + C_wiring), where 672.5 is the averaged count of the design RC at tt through the timer (`REPLICA_DESIGN_COUNT` in `measure/trim.py`, from the trim bench at tt), C_design is C(7) of the schematic and C_wiring is the wiring capacitance on x1 of the netlist in use. It counts the capacitance between x1p and x1n in full and a quarter of each node's capacitance to other nets, and it is zero on the schematic. The trim bench reads it from the extracted netlist of its run (the x1 wiring column below). Pick the code whose prediction lies nearest 60.0 kHz. Nearest in 1/C differs from nearest in C at the low codes, where one step is the larger share of C.
 7. Set TRIM[3:0] to that code and lower TRIM_EN.
 
 The trim bench runs steps 3 to 6 at each corner with the replica as transistors, and then it measures f_u of the first integrator by an AC run at the picked code, at code 7 (untrimmed) and at -40 and 85 C with the 27 C code (drift). The prediction error is the simulated f_u against the procedure's prediction at the picked code. The worst residual is the f_u error of a part that lies half a step toward the worse neighbour, with that prediction error added, so it bounds what the code step and the procedure leave.
