@@ -1,3 +1,4 @@
+import math
 import importlib.util
 import subprocess
 from pathlib import Path
@@ -125,3 +126,21 @@ def test_convergence_failure_without_the_pause_fails():
     log = (CASES / "trim_count_tt_swap0.log").read_text()
     with pytest.raises(ValueError, match="converge"):
         trim_bench.check_convergence(log.replace("condition met: stop  when v(done) > 0.5", "condition met"))
+
+
+# COUNT AGAINST THE TRIP TIME
+def test_count_against_trip_at_tt():
+    # Run A at tt: swap low tripped after 8.2369 us and the timer held 675
+    assert trim_bench.count_against_trip(675, 8.2369e-6) == pytest.approx(0.23, abs=0.01)
+
+
+def test_count_delayed_at_one_end_is_refused():
+    # A shifter that delays TRIP alone by 50 ns adds four counts
+    with pytest.raises(ValueError, match="periods from the trip time"):
+        trim_bench.count_against_trip(679, 8.2369e-6)
+
+
+def test_count_without_a_trip():
+    assert trim_bench.count_against_trip(1023, math.inf) == 0.0
+    with pytest.raises(ValueError, match="never tripped"):
+        trim_bench.count_against_trip(700, math.inf)

@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.spice_io import read_figures, read_wrdata  # noqa: E402
 from measure.trim import (  # noqa: E402
-    COUNT_BITS, REPLICA_DESIGN_COUNT, averaged_count, count_from_levels, error_pct, pick_code,
-    predicted_ugf_ratio, prediction_error_pct, worst_residual_pct, x1_wiring_pf)
+    COUNT_BITS, COUNT_LIMIT, REPLICA_DESIGN_COUNT, TCLK_HZ, averaged_count, count_from_levels,
+    error_pct, pick_code, predicted_ugf_ratio, prediction_error_pct, worst_residual_pct, x1_wiring_pf)
 from measure.ugf import unity_gain_hz  # noqa: E402
 from model.loop import INT1_UGF_HZ, TRIM_DESIGN_CODE  # noqa: E402
 
@@ -181,6 +181,24 @@ def replica_count(run_dir, header, netlist, swap):
     return trip_s, logic_count(log)
 
 
+# Both ends of the count pass the same shifter and synchroniser, so the timer's count
+# lies within a period of the replica's trip time at the pins. More than two counts
+# apart means that one end is delayed alone (a shifter or synchroniser fault).
+COUNT_AGAINST_TRIP_LIMIT = 2.0
+
+
+def count_against_trip(count, trip_s):
+    """Timer count less the trip time in TCLK periods; refuses a gap over the limit."""
+    if not math.isfinite(trip_s):
+        if count != COUNT_LIMIT:
+            raise ValueError(f"count {count} from a replica that never tripped")
+        return 0.0
+    gap = count - trip_s * TCLK_HZ
+    if abs(gap) > COUNT_AGAINST_TRIP_LIMIT:
+        raise ValueError(f"count {count} is {gap:+.2f} periods from the trip time {trip_s * 1e6:.4f} us")
+    return gap
+
+
 # INT1 UNITY-GAIN FREQUENCY
 def ac_deck(fixture_text, header, netlist, code, table, temp_c=TEMP_C):
     lines = fixture_text.splitlines()
@@ -268,6 +286,8 @@ def main(argv=None):
                 print(f"{name} = {trip_s * 1e6:.4f}")
         print(f"count_low = {count_low}")
         print(f"count_high = {count_high}")
+        for name, trip_s, logic in (("low", trip_low_s, count_low), ("high", trip_high_s, count_high)):
+            print(f"count_{name}_against_trip = {count_against_trip(logic, trip_s):+.2f}")
         count = averaged_count(count_low, count_high)
         print(f"count = {count:g}")
 
