@@ -67,7 +67,7 @@ Two commands do all set-up on a fresh machine of this project's kind, from the r
 
 ```
 make main     # transistor modulator at tt on the schematic: 128-clock mean and build/main/dc_tt.png (about 4 min)
-make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (60 min and 272 CPU minutes on 8 cores, commit 78bee34)
+make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (58 min and 281 CPU minutes on 8 cores, commit 54a5fff)
 ```
 
 `make main` writes only under `build/`. It took 3.8 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from the full `dc` deck, `make cpu CORNER=tt` measures the transient's cost (on the extracted first integrator with `NETLIST=build/extracted/sp_int1.spice`, written by `signoff extract signoff/sinter_pair_int1.toml sp_int1`), `make layout` draws the first integrator, `make datasheet RUN=<signoff run folder> COMMIT=<hash>` remakes the datasheet's tables and plots and the results table above from a recorded run, `make crossings` runs the block decks at the crossings and `make sweeps` runs the model and transistor sweeps of `doc/sweeps.md` (both outside CI; the transistor tone runs of `make sweeps` take about two CPU hours each).

@@ -106,6 +106,8 @@ One `.ci/run` on a clean clone of commit 1353390 with an empty HOME took 58.2 mi
 
 One `.ci/run` on a clean clone of commit 78bee34 with an empty HOME took 59.6 minutes of wall time and 272 CPU minutes (16,233 s user and 86 s system, from `/usr/bin/time`), with both configurations running at the same time and, for its first 17 minutes, a `signoff sim --schematic` run of seven short benches beside it on two cores. The spec group took 44.9 minutes (2694 s) and the four faults 14.2 minutes (851 s). It ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for `trim_margin_mismatch`, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. Against commit 1353390 it adds the trim through d_cosim, the trim margin samples, the logic bench, the flow and the logic fault, about 17 CPU minutes together (below). Neither aim is met.
 
+The whole `.ci/run` was repeated on a clean clone of commit 54a5fff, after the trim bench gained its check of the count against the trip time, with nothing else running beside it. It took 57.8 minutes and 281 CPU minutes (16,784 s user and 88 s system). The spec group took 42.4 minutes (2544 s) and the faults 14.8 minutes (887 s). Every row gave the same figure as in the run of 78bee34, with the same verdicts.
+
 Three attempts were made against the 200 CPU-minute aim at stage 3:
 
 - The idle replica out of the converter decks. The replica is now cut from VREFN while disabled, and the loop alone costs 1.13 to 1.34 times less CPU, but two `overload` figures moved without it (below), so the decks keep it.
