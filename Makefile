@@ -8,8 +8,9 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # TRANSISTOR MODULATOR AT TT
-# The main job is 32 + 128 clocks, so that it stays under 5 minutes. The 512-clock
-# figure of the specification is the dc bench's, in signoff and in `make plots`.
+# The main job is 32 + 128 clocks of the dc deck, so that it stays under 5 minutes.
+# The 512-clock figure of the specification is the converter bench's, in signoff and
+# in `make plots`.
 MAIN_CLOCKS := 160
 main: setup
 	@mkdir -p build/main
@@ -18,11 +19,11 @@ main: setup
 	$(PYTHON) benches/dc/mean.py --settle 32 --count 128 --input 0.25 --dir build/main/run
 	$(PYTHON) benches/dc/plot.py build/main/run build/main/dc_tt.png --clocks $(MAIN_CLOCKS) --settle 32
 
-# COMMITTED PLOT, FROM THE FULL dc DECK AT TT
-plots: setup
-	benches/hand_run benches/dc/dc.sp tt build/plots/dc_tt
-	$(PYTHON) benches/dc/mean.py --settle 64 --count 512 --input 0.25 --dir build/plots/dc_tt
-	$(PYTHON) benches/dc/plot.py build/plots/dc_tt doc/plots/dc_tt.png
+# COMMITTED PLOT, FROM THE CONVERTER RUN AT TT ON THE EXTRACTED FIRST INTEGRATOR
+plots: setup layout
+	signoff extract signoff/sinter_pair_int1.toml sp_int1
+	$(PYTHON) benches/converter/converter.py --hand tt --extracted build/extracted/sp_int1.spice --dir build/plots/converter_tt
+	$(PYTHON) benches/converter/plot.py build/plots/converter_tt doc/plots/converter_tt.png
 
 # WHAT CI RUNS
 test: setup pytest signoff

@@ -46,7 +46,7 @@ SPREAD_WINDOWS = 32
 
 SAVE_MARK = "* SAVE EVERY NPN13G2"
 VCE_MARK = "* VCE OF EVERY NPN13G2"
-START_LINE = re.compile(r"(?m)^\.ic v\(xmod\.hi\)=0 v\(xmod\.lo\)=0$")
+START_LINE = re.compile(r"(?m)^\.ic v\(xmod\.hib\)=0 v\(xmod\.lob\)=0$")
 
 
 # DECK
@@ -68,17 +68,14 @@ def vce_blocks(pairs):
         measure.append(f"let vce_{label}_avg_v = vce_{label}_avg")
         measure.append(f"print vce_{label}_max_v vce_{label}_avg_v")
         names.append(label)
-    measure.append("compose vce_all values " + " ".join(f"$&vce_{label}_max" for label in names))
-    measure.append("let vce_max_v = vecmax(vce_all)")
-    measure.append("print vce_max_v")
     return "\n".join(save), "\n".join(measure)
 
 
-def converter_deck(header, netlist, code, start="dn", macro=False):
+def converter_deck(header, netlist, code, start="up", macro=False):
     """The converter deck at a trim code, with a Vce probe on every npn13G2 that it holds."""
     text = model_bench.deck_text(DECK, header, netlist, code)
-    if start == "up":
-        text, found = START_LINE.subn(".ic v(xmod.hib)=0 v(xmod.lob)=0", text)
+    if start == "dn":
+        text, found = START_LINE.subn(".ic v(xmod.hi)=0 v(xmod.lo)=0", text)
         if found != 1:
             raise BenchError("converter.sp: expected one .ic line for the quantizer start")
     if macro:
@@ -119,7 +116,7 @@ def with_macro(text, netlist):
 # FIGURES
 def converter_figures(run_dir, log, pairs):
     """Mean error, recovery and Vce of the converter run, and the state at the window's first clock."""
-    figures = read_figures(log, ["vdd_v", "hi_start_v", "lo_start_v", "vce_max_v"]
+    figures = read_figures(log, ["vdd_v", "hi_start_v", "lo_start_v"]
                            + [f"vce_{label}_max_v" for label, *_ in pairs])
     vdd = figures["vdd_v"]
     record = codes_from_run(run_dir / "codes.txt", FIRST_EDGE_S, PERIOD_S, CLOCKS, vdd)
@@ -131,8 +128,6 @@ def converter_figures(run_dir, log, pairs):
     recovery = first_valid_clock(record[OVERLOAD_CLOCKS:], INPUT_FS)
 
     worst = max(pairs, key=lambda pair: figures[f"vce_{pair[0]}_max_v"])
-    if abs(figures[f"vce_{worst[0]}_max_v"] - figures["vce_max_v"]) > 1e-9:
-        raise BenchError("vce_max_v differs from the largest Vce of its pairs")
 
     instant = FIRST_EDGE_S + WINDOW_FROM * PERIOD_S
     y1, y2 = state_at(run_dir / "integrators.txt", instant)
@@ -142,7 +137,7 @@ def converter_figures(run_dir, log, pairs):
         "start_code": start_code,
         "overload_mean": float(overload.mean()),
         "recovery": recovery,
-        "vce_max_v": figures["vce_max_v"],
+        "vce_max_v": figures[f"vce_{worst[0]}_max_v"],
         "vce_worst": worst,
         "state": (y1, y2, int(record[WINDOW_FROM - 1])),
     }
@@ -220,7 +215,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, help="run folder for --hand (default /tmp/sinter_converter_CORNER)")
     parser.add_argument("--extracted", action="append", default=[], metavar="FILE",
                         help="with --hand, an extracted netlist in place of its cell's schematic")
-    parser.add_argument("--start", choices=("dn", "up"), default="dn",
+    parser.add_argument("--start", choices=("up", "dn"), default="up",
                         help="with --hand, the state in which both comparator latches start")
     parser.add_argument("--macro", action="store_true",
                         help="with --hand, run the loop inside sp_macro with the trim replica disabled")
@@ -232,7 +227,7 @@ def main(argv=None):
             header, netlist = hand_setup(args.hand, run_dir, args.extracted)
             corner = args.hand
         else:
-            if args.dir or args.extracted or args.start != "dn" or args.macro:
+            if args.dir or args.extracted or args.start != "up" or args.macro:
                 raise BenchError("--dir, --extracted, --start and --macro go with --hand")
             header, netlist, run_dir = trim.signoff_setup()
             corner = os.environ.get("SIGNOFF_CORNER", "unnamed")

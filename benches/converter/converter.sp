@@ -40,10 +40,11 @@ CDN dn 0 50f
 
 * QUANTIZER START
 * Both SR latches are bistable while CLK is low, and the operating point otherwise
-* leaves them in whichever state the solver reaches first. They start in DN, the code
-* that the overload asks for. The first decision overwrites it, so the part itself needs
-* no reset.
-.ic v(xmod.hi)=0 v(xmod.lo)=0
+* leaves them in whichever state the solver reaches first. They start in UP, against
+* the overload, because a part whose clock starts late holds that state with both
+* integrators driven to the far rail, and of the two states it gives the larger Vce.
+* The first decision overwrites it, so the part itself needs no reset.
+.ic v(xmod.hib)=0 v(xmod.lob)=0
 
 * KLU factors this matrix several times faster than the default solver at slow_cold.
 * The 1 Tohm shunts give a DC path to the nodes that have none at the first Newton

@@ -39,8 +39,7 @@ CUP up 0 50f
 CDN dn 0 50f
 
 * QUANTIZER START
-* Both SR latches start in DN, as in the converter deck, so that the operating point
-* does not pick their state.
+* Both SR latches start in DN, so that the operating point does not pick their state.
 .ic v(xmod.hi)=0 v(xmod.lo)=0
 
 * KLU factors this matrix several times faster than the default solver at slow_cold.

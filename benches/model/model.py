@@ -13,8 +13,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure.agreement import agreement_pct, state_at  # noqa: E402
-from measure.bitstream import mean_error_from_run  # noqa: E402
 from measure.noise import integrated_rms_uv  # noqa: E402
 from measure.pair import pair_transfer  # noqa: E402
 from measure.quantizer import crossing, half_time, hysteresis, ramp_trips, sample, transition_time  # noqa: E402
@@ -30,17 +28,10 @@ def load_module(name, path):
 
 
 trim = load_module("trim_bench", ROOT / "benches" / "trim" / "trim.py")
-dc_mean = load_module("dc_mean", ROOT / "benches" / "dc" / "mean.py")
 BenchError = trim.BenchError
 
 HERE = Path(__file__).resolve().parent
-DC_DECK = ROOT / "benches" / "dc" / "dc.sp"
 NOISE_DECK = ROOT / "benches" / "noise" / "noise.sp"
-
-# TRANSISTOR DC RUN
-DC_INPUT_FS = 0.25
-SETTLE_CLOCKS = 64
-WINDOW_CLOCKS = 512
 
 # QUANTIZER DECK STIMULUS, AS IN quantizer.sp
 PERIOD_S = 781.25e-9
@@ -274,18 +265,6 @@ def noise(runs, code):
     return {"freq_hz": [float(f) for f in frequency], "input_v_rthz": [float(d) for d in density]}
 
 
-# TRANSISTOR DC RUN
-def transistor_dc(runs, code):
-    for name in ("codes.txt", "integrators.txt"):
-        (runs.run_dir / name).unlink(missing_ok=True)
-    log = runs.deck("dc", DC_DECK, code, operating_point=False)
-    vdd = read_figures(log, ["vdd_v"])["vdd_v"]
-    codes, _ = mean_error_from_run(runs.run_dir / "codes.txt", dc_mean.FIRST_EDGE_S, dc_mean.PERIOD_S,
-                                   SETTLE_CLOCKS, WINDOW_CLOCKS, DC_INPUT_FS, vdd)
-    start = state_at(runs.run_dir / "integrators.txt", dc_mean.FIRST_EDGE_S)
-    return codes, start
-
-
 # PARAMETER FILE
 def print_parameters(params):
     for block in ("int1", "int2"):
@@ -330,11 +309,10 @@ def block_parameters(runs, corner):
 
 
 # MODEL
-def model_figures(path, start=None, transistor_codes=None):
+def model_figures(path):
     from model.figures import sndr_by_error, tone_figure
     from model.modulator import Modulator
     from model.parameters import load_parameters
-    from model.spectrum import window_statistics
 
     params = load_parameters(path)
     modulator = Modulator(params, seed=1)
@@ -348,28 +326,9 @@ def model_figures(path, start=None, transistor_codes=None):
         for name, value in sndr_by_error(params, seed=1).items():
             print(f"sndr_without_{name}_db = {value:.2f}")
 
-    if transistor_codes is None:
-        return
-    u = DC_INPUT_FS * params["input"]["full_scale_v"]
-    codes, _ = Modulator(params, seed=1).run(u, SETTLE_CLOCKS + WINDOW_CLOCKS, start=start)
-    window = codes[SETTLE_CLOCKS:SETTLE_CLOCKS + WINDOW_CLOCKS]
-    signed = agreement_pct(window, transistor_codes)
-    print(f"transistor_mean = {np.mean(transistor_codes):.5f}")
-    print(f"model_mean = {np.mean(window):.5f}")
-    print(f"dc_agree_pct = {abs(signed):.4f}")
-    print(f"dc_agree_signed_pct = {signed:.4f}")
-
-    record, _ = Modulator(params, seed=1).run(u, SETTLE_CLOCKS + 32 * WINDOW_CLOCKS, start=start)
-    windows = window_statistics(record, u, params["input"]["full_scale_v"], SETTLE_CLOCKS, WINDOW_CLOCKS, 32)
-    print(f"model_windows_mean_error_pct = {windows['mean_pct']:.4f}")
-    print(f"model_windows_spread_pct = {windows['spread_pct']:.4f}")
-    print(f"model_windows_min_error_pct = {windows['min_pct']:.4f}")
-    print(f"model_windows_max_error_pct = {windows['max_pct']:.4f}")
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model parameters from block decks at one corner, and the model's figures.")
-    parser.add_argument("--no-dc", action="store_true", help="leave out the transistor dc run and the agreement")
     parser.add_argument("--hand", metavar="CORNER",
                         help="run outside signoff with benches/corners/CORNER.inc and spice/*.spice")
     parser.add_argument("--dir", type=Path, help="run folder for --hand (default /tmp/sinter_model_CORNER)")
@@ -393,21 +352,14 @@ def main(argv=None):
         print_parameters(params)
         print(f"Model parameters of corner {corner} written to {path}.")
 
-        transistor_codes = start = None
-        if not args.no_dc:
-            transistor_codes, start = transistor_dc(runs, params["trim"]["code"])
-            print(f"start_y1_v = {start[0]:.6g}")
-            print(f"start_y2_v = {start[1]:.6g}")
-
         python_before = resource.getrusage(resource.RUSAGE_SELF)
-        model_figures(path, start, transistor_codes)
+        model_figures(path)
         python_after = resource.getrusage(resource.RUSAGE_SELF)
 
         # CPU
         for name, seconds in runs.cpu_s.items():
             print(f"cpu_{name}_s = {seconds:.1f}")
-        blocks = sum(seconds for name, seconds in runs.cpu_s.items() if name != "dc")
-        print(f"cpu_block_decks_s = {blocks:.1f}")
+        print(f"cpu_block_decks_s = {sum(runs.cpu_s.values()):.1f}")
         print(f"cpu_model_s = {(python_after.ru_utime - python_before.ru_utime):.1f}")
         print(f"cpu_python_s = {python_after.ru_utime + python_after.ru_stime:.1f}")
     except (BenchError, ValueError, OSError) as error:

@@ -1,10 +1,8 @@
-bias start-up with VDDA and IBIAS ramping together
+bias start-up with VDDA and IBIAS ramping together, then 104 clocks at +0.25 FS
 .include spice/sp_modulator.spice
-.include spice/sp_macro.spice
 
 * SUPPLIES
 VDDA vdda 0 pwl(0 0 10u {vdd})
-VDDD vddd 0 {vddd}
 IBIAS 0 ibias pwl(0 0 10u 10u)
 
 * INPUT, +0.25 FS DIFFERENTIAL ABOUT 1.5 V, 500 OHM A SIDE
@@ -28,29 +26,32 @@ VCLK clk_s 0 pwl(0 0 10n 0 12n {vdd}
 + 400.625n {vdd} 402.625n 0 403.625n 0 404.625n 0 781.25n 0) r=0 td=10u
 RCLK clk_s clk 50
 
-* CODE 7, TRIM REPLICA OFF
+* CODE 7
 VT0 t0 0 pwl(0 0 10u {vdd})
 VT1 t1 0 pwl(0 0 10u {vdd})
 VT2 t2 0 pwl(0 0 10u {vdd})
 VT3 t3 0 0
-VTEN ten 0 0
 
-* MACRO WITH 50 fF ON UP AND DN AND 5 fF TIMER INPUTS
-XTOP inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn ten ten ten trip start_d trip_d vdda 0 vddd 0 sp_macro
-CSTD start_d 0 5f
-CTRD trip_d 0 5f
+* LOOP WITH 50 fF ON UP AND DN
+XMOD inp inn vrefp vrefn ibias clk t0 t1 t2 t3 up dn vdda 0 sp_modulator
 CUP up 0 50f
 CDN dn 0 50f
+
+* QUANTIZER START
+* No .ic on the SR latches, unlike the dc deck. The operating point is taken with VDDA
+* at 0 V, where both latches sit at 0 V whatever the solver does, and the first decision
+* at 10 us overwrites the state that the ramp leaves.
 
 * Solver settings of the dc deck
 .options method=gear klu rshunt=1e12 gmin=1e-11
 .control
 set num_threads=1
-save v(vdda) v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
-tran 20n 60u
+save v(vdda) v(up) v(dn) v(xmod.xint1.et1) v(xmod.xint2.et1)
+tran 20n 91.261u
 let vdd_v = v(vdda)[length(v(vdda)) - 1]
 print vdd_v
-wrdata tails.txt v(xtop.xmod.xint1.et1) v(xtop.xmod.xint2.et1)
+wrdata tails.txt v(xmod.xint1.et1) v(xmod.xint2.et1)
+wrdata codes.txt v(up) v(dn)
 rusage totcpu
 .endc
 .end
