@@ -7,7 +7,11 @@ below was recomputed before the plan took its fix. A second reading of the plan
 added the cases R12 to R14. No limit of the specification was eased for any of them.
 
 The last column names what covers each case in this tree, and says what has not
-been run yet. Figures come from schematic runs unless a row says otherwise.
+been run yet. Figures come from schematic runs unless a row says otherwise. From
+stage 4a the ``dc``, ``overload`` and ``sndr`` benches are no longer in CI: the
+``converter`` bench covers what the earlier rows give to ``dc`` and ``overload``,
+and the ``model`` bench what they give to ``sndr``. The rows name the benches of
+their own stage.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +28,10 @@ been run yet. Figures come from schematic runs unless a row says otherwise.
      - blocks dc
      - In UP, x1p's Rd goes to VREFN and x1n's to VREFP, in both DACs
        (``sp_dac``).
-     - ``dc`` at tt. Planted fault ``tests/faults/dac1_polarity.patch`` must fail
-       ``spec:dc_typical``. In a 60 us hand run at tt the faulty loop settled to a
-       mean near 0.4 for a 0.25 FS input.
+     - ``converter`` at every corner. Planted fault
+       ``tests/faults/dac1_polarity.patch`` must fail ``spec:loop_follow`` of the
+       ``startup`` deck (V2). In a 60 us hand run at tt the faulty loop settled to
+       a mean near 0.4 for a 0.25 FS input.
    * - R2
      - With DAC2 on x2, y1' must hold a DC term and int1's finite gain leaves
        0.5 to 1.1 % FS of error at 0.25 FS.
@@ -435,9 +440,10 @@ of the trim timer.
      - The model fault takes int2's Rpos2 to the opposite summing node
        (``tests/faults/rpos2_opposite_node.patch``), in a leaf that the block
        decks simulate.
-     - The fault must fail ``spec:sndr_typical``. On a patched copy, ``signoff
-       sim ... sndr --corner tt`` ran through and printed beta2 = -0.885 and
-       ``sndr_db`` = 59.26.
+     - The fault must fail ``spec:sndr`` of the ``model`` bench, which runs no
+       whole-loop transient. On a patched copy, ``signoff sim ... model``
+       ran through and printed ``sndr_db`` = 59.26, 58.96 and 59.46 at tt,
+       slow_cold and fast_hot.
    * - Q3
      - A bound of 1 % on the prediction error passes a part at code 2 that
        lands at 3.1 %, and samples at tt never leave code 7.
@@ -455,6 +461,130 @@ of the trim timer.
      - ``logic``. The planted fault ``tests/faults/timer_count_wraps.patch``
        must fail ``spec:logic_bench``. On a patched copy ``logic.py`` printed
        ``failures = 41`` of 337 cases.
+
+Review of stage 3 and of the stage-4 plan
+-----------------------------------------
+
+The stage-3 landing (model, trim timer, datasheet) was read again and rerun: the
+whole CI on a clean clone, the ``dc`` deck at tt at small inputs, the
+``stability`` deck at two temperature crossings, the model at small DC inputs and
+the trim timer in Icarus with two new sequences (U1 to U7). One reviewer who had
+no part in the stage-4 plan worked its cases from the netlists (V1 to V5). Stage
+4a mends U1, U3 and V2. The other cases belong to stages 4b and 4c, and their
+rows stay open in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The whole CI took 281 CPU minutes (58 min on 8 cores), about 140
+       minutes on 2 cores against CI's 120. Three whole-loop transients per
+       corner (``dc``, ``overload`` and the model bench's own dc run, 1,920
+       clocks) cost about 200 of them.
+     - blocks landing
+     - One ``converter`` command bench per corner (768 clocks) serves the
+       ``dc``, ``stability``, ``vce`` and ``agreement`` rows. ``model`` keeps
+       the block decks and the model. The replica leaves the converter,
+       ``startup`` and ``bias_absent`` decks. Every circuit fault fails a row
+       of a short bench.
+     - ``doc/cpu_time.md`` (per bench and the whole CI), ``ci_budget`` in
+       ``signoff/pending`` while it is missed.
+   * - U2
+     - The converter gives only zero codes below about -55 dBFS on the model,
+       and runs of up to 66 zero codes at +0.001 FS on transistors, while zero
+       input idles at fs/4 on transistors and at all zeros on the model.
+     - costs dynamic range
+     - Stage 4c: a dither mode gated by the code activity, the model with
+       int1's random offset.
+     - Not built. Stage 4c.
+   * - U3
+     - At +1.0 FS the DAC's +1 balances the input, so the overload run did not
+       saturate int1 at two corners, and the largest Vce at fast_hot read 1.03
+       or 1.29 V with the latch state that the operating point picked.
+     - check that cannot fail
+     - The converter run is -1.25 FS for 128 clocks, then +0.25 FS. Both SR
+       latches start from a ``.ic`` in the deck (UP, against the overload).
+       The first decision overwrites the start, so the part needs no reset.
+     - ``converter`` at every corner. The two start states give the same
+       512-clock mean within one code at every corner, but the largest Vce
+       differs by up to 0.32 V, because it is set at the operating point,
+       where the start state holds the DAC against the input
+       (``doc/failures/converter_start_state_vce.md``), so the deck starts in
+       the worse state. int1's output reached -0.90, -0.70 and -1.07 V during
+       the overload at tt, slow_cold and fast_hot.
+   * - U4
+     - beta2 = 0.954 at ff MOS, bcs HBT and passives, -40 C and 3.6 V, and
+       beta 0.798 and 0.718 with a 3.8 kHz mean leak pole at ss, wcs, 85 C and
+       3.0 V.
+     - blocks stability at the crossings
+     - Stage 4b: a leak compensation whose beta does not follow the HBT
+       current gain.
+     - Not built. ``crossing_leak_beta`` in ``signoff/pending``.
+   * - U5
+     - With INP = INN = 0 V, IBIAS on and VDDA at 3.6 V the pair's Vce reaches
+       about 1.7 V, and about 1.53 V with VREFP = VREFN = 0 V in the +1 and -1
+       codes.
+     - blocks vce in an SoC
+     - Stage 4b: Vce bounded by construction, and ``bias_absent`` with the
+       input and the reference absent.
+     - Not built. Stage 4b.
+   * - U6
+     - The trim timer keeps DONE and the old COUNT for two TCLK edges after
+       START rises again, and a START high at reset never starts a count.
+     - blocks the trim procedure
+     - Stage 4c: DONE and COUNT clear while START is low, and a START high at
+       reset sets an error output.
+     - Not built. Stage 4c.
+   * - U7
+     - re is about 45 % of int1's emitter branch, so the tail reference's one
+       npn13G2 moves f_u with a sigma of 1.6 % that the replica cannot see.
+     - blocks trim over mismatch
+     - Stage 4b: a replica with a copy of the degenerated stage on the same
+       tail reference.
+     - Not built. ``trim_margin_mismatch`` in ``signoff/pending``.
+   * - V1
+     - On each side Ic Rc = A_p Vt / s, so re at 15 % of the branch needs 1.9 V
+       on the load at 27 C and 2.3 V at 85 C, which 3.0 V cannot give.
+     - blocks 4b as first written
+     - A sizing sheet first, and the replica that measures Rin C / A.
+     - Not built. Stage 4b.
+   * - V2
+     - The DAC polarity slip swaps XDAC1's outputs in ``sp_modulator``, which
+       no block deck holds, while the short decks that hold the loop judge
+       tails, Vce and power.
+     - check that cannot fail
+     - The project row ``loop_follow``: the ``startup`` deck runs 104 clocks and
+       is judged on the mean of its last 32 codes, at most 20 % FS from +0.25
+       FS.
+     - ``startup`` at every corner. The planted fault
+       ``tests/faults/dac1_polarity.patch`` must fail ``spec:loop_follow``.
+       On patched copies ``signoff sim ... startup`` printed
+       ``follow_error_pct`` = 75.0 at all three corners, in 130 to 140 CPU s
+       each.
+   * - V3
+     - A white dither large enough to break the dead zone costs about 5 dB at
+       -3 dBFS.
+     - blocks 4c's SNDR budget
+     - Stage 4c: the dither gated by the code activity.
+     - Not built. Stage 4c.
+   * - V4
+     - A START that rose before TRST_N was released gives a count about 10 %
+       short with DONE high.
+     - untrue result
+     - Stage 4c: count only from a rising edge seen after reset.
+     - Not built. Stage 4c.
+   * - V5
+     - A park keyed on the tails can hold them off after the input returns.
+     - mode change
+     - Stage 4b: ``bias_absent`` restores the input and the reference, and a
+       row holds both tails within 2 % of final within 20 us of each return.
+     - Not built. Stage 4b.
 
 Not checked
 -----------

@@ -43,17 +43,21 @@ def read_wrdata(path, pairs=None):
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                     r"(?:\s+(?:at|from|to|targ|trig)\s*=\s*\S+)*\s*$")
 
 
-def read_figures(text, names):
+def read_figures(text, names, measures=False):
     """Pick the 'name = value' lines for the given names out of an ngspice log.
 
     Each name must appear exactly once, since a failed meas leaves no line
-    and a repeated one is ambiguous.
+    and a repeated one is ambiguous. With measures, a meas line's at=, from=
+    and to= fields may follow the value.
     """
+    pattern = MEASURE if measures else FIGURE
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if not match or match.group(1) not in names:
             continue
         name, value = match.group(1), float(match.group(2))

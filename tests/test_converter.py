@@ -76,6 +76,8 @@ def write_run(run_dir, codes, y_at_window=(0.1, -0.2)):
 def log_text(vce, hi=0.0, lo=0.0):
     lines = [f"vdd_v = {VDD}", f"hi_start_v = {hi}", f"lo_start_v = {lo}"]
     lines += [f"vce_{label}_max_v = {value}" for (label, *_), value in zip(PAIRS, vce)]
+    lines += [f"vce_{label}_avg_v = {value - 0.2}" for (label, *_), value in zip(PAIRS, vce)]
+    lines += [f"{name}            =  1.5e+00 from=  2.000000e-04 to=  6.000010e-04" for name in bench.OPERATING_POINT]
     return "\n".join(lines) + "\n"
 
 
@@ -94,6 +96,7 @@ def test_figures_of_a_known_record(tmp_path):
     assert result["vce_max_v"] == 1.2 and result["vce_worst"][0] == "int1_cp_ep"
     assert result["start_code"] == -1
     assert result["state"] == pytest.approx((0.1, -0.2, 0))
+    assert result["deck"]["x1_cm_v"] == 1.5 and result["deck"]["vce_int1_cp_ep_avg_v"] == pytest.approx(1.0)
 
 
 def test_a_negative_record_gives_a_negative_error(tmp_path):

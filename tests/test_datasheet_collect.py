@@ -57,9 +57,14 @@ def test_run_folder(tmp_path):
     assert "collect.py" in record["generated"] and "1353390" in record["generated"]
     run = record["runs"]["sinter_pair"]
     assert run["views"] == {"schematic": ["sp_int2"], "extracted": ["sp_int1"]}
-    assert run["benches"]["dc"]["figures"]["tt"] == {
-        "vdd_v": 3.3, "x1_cm_v": 1.543529, "y1_peak_v": 0.2705237,
-        "mean_error_pct": 0.1953, "mean_code": 0.24805, "first_valid_us": 7.812}
+    converter = run["benches"]["converter"]
+    assert converter["kind"] == "command" and "sp_int1" in converter["cells"]
+    assert sorted(converter["figures"]) == ["slow_cold", "tt"]
+    tt = converter["figures"]["tt"]
+    assert (tt["mean_error_signed_pct"], tt["recover_clocks"], tt["vce_max_v"], tt["trim_code"]) == \
+        (-0.1953, 18, 1.2637, 7)
+    assert (tt["dc_agree_signed_pct"], tt["model_windows_spread_pct"]) == (0.1953, 0.0975)
+    assert converter["figures"]["slow_cold"]["recover_clocks"] == 15
     assert run["samples"]["offset"]["tt"] == {"1": {"input_mv": 1.25, "gain_dc": 20.8},
                                             "2": {"input_mv": -0.75, "gain_dc": 20.9}}
     assert run["benches"]["noise"]["figures"]["tt"] == {"input_to_31k_uv": 21.834827274,
@@ -70,6 +75,9 @@ def test_run_folder(tmp_path):
     assert {"row": "dc", "where": "tt", "value": 0.1953, "unit": "% FS", "netlist": "schematic"} in run["values"]
     assert {"bench": "trim", "reason": "no folder spec/trim in the run"} in run["not_run"]
     assert any(row["name"] == "dc_typical" and row["max"] == 1.5 for row in run["spec"])
+    assert {row["name"]: row["figure"] for row in run["spec"] if row["name"] in ("dc", "vce", "agreement")} == {
+        "dc": "converter.mean_error_pct", "vce": "converter.vce_max_v", "agreement": "converter.dc_agree_pct"}
+    assert not {"dc", "overload", "sndr"} & set(run["benches"])
 
 
 def copy_case(tmp_path):
@@ -80,9 +88,31 @@ def copy_case(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     run = copy_case(tmp_path)
-    (run / "spec" / "dc" / "tt" / "post.log").unlink()
-    with pytest.raises(collect.CollectError, match="post.log: log missing"):
+    (run / "spec" / "noise" / "tt" / "post.log").unlink()
+    with pytest.raises(collect.CollectError, match="noise/tt/post.log: log missing"):
         collect.collect([run], "1353390")
+    run = copy_case(tmp_path / "again")
+    (run / "spec" / "converter" / "slow_cold" / "command.log").unlink()
+    with pytest.raises(collect.CollectError, match="converter/slow_cold/command.log: log missing"):
+        collect.collect([run], "1353390")
+
+
+@pytest.mark.parametrize("name", ["recover_clocks", "model_windows_spread_pct", "mean_code"])
+def test_missing_converter_figure_fails(tmp_path, name):
+    run = copy_case(tmp_path)
+    log = run / "spec" / "converter" / "tt" / "command.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith(f"{name} =")))
+    with pytest.raises(collect.CollectError, match=f"converter/tt: converter printed no {name}"):
+        collect.collect([run], "1353390")
+
+
+def test_missing_bench_is_listed_as_not_run(tmp_path):
+    run = copy_case(tmp_path)
+    shutil.rmtree(run / "spec" / "converter")
+    record = collect.collect([run], "1353390")
+    assert {"bench": "converter", "reason": "no folder spec/converter in the run"} in \
+        record["runs"]["sinter_pair"]["not_run"]
 
 
 def test_missing_noise_density_fails(tmp_path):

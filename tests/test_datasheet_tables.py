@@ -33,14 +33,15 @@ def spec_row(run, name):
 # VALUES
 def test_signed_twin_of_a_judged_magnitude(record):
     run = record["runs"]["sinter_pair"]
-    run["benches"]["dc"]["figures"]["tt"]["mean_error_signed_pct"] = -0.1953
     value, note = tables.row_value(run, spec_row(run, "dc"), "tt")
     assert tables.number(value) == "-0.1953" and note == ""
+    run["benches"]["converter"]["figures"]["tt"]["mean_error_signed_pct"] = 0.1953
+    assert tables.number(tables.row_value(run, spec_row(run, "dc"), "tt")[0]) == "+0.1953"
 
 
 def test_twin_that_disagrees_is_ignored(record):
     run = record["runs"]["sinter_pair"]
-    run["benches"]["dc"]["figures"]["tt"]["mean_error_signed_pct"] = 0.5
+    run["benches"]["converter"]["figures"]["tt"]["mean_error_signed_pct"] = 0.5
     assert tables.number(tables.row_value(run, spec_row(run, "dc"), "tt")[0]) == "0.1953"
 
 
@@ -62,8 +63,64 @@ def test_missing_value_is_not_run(record):
     run = record["runs"]["sinter_pair"]
     assert tables.row_value(run, spec_row(run, "dc"), "fast_hot") == (None, "")
     lines = tables.results_lines(record, "fast_hot")
-    dc = next(line for line in lines if line.startswith("| 512-clock mean error at +0.25 FS (% FS)"))
+    dc = next(line for line in lines if line.startswith(f"| {tables.LABELS['dc']} |"))
     assert dc.count("not run") == 4
+
+
+def test_agreement_is_in_the_model_column(record):
+    line = next(line for line in tables.results_lines(record, "tt")
+                if line.startswith(f"| {tables.LABELS['agreement']} |"))
+    assert line.split(" | ")[2:] == ["not run", "not run", "+0.1953", "A |"]
+
+
+# CONVERTER
+def test_converter_table(record):
+    lines = tables.converter_lines(record)
+    assert lines[0].startswith("| Corner | Code | Overload mean code | Recovery (clocks) |")
+    assert lines[2] == "| tt | 7 | -1.00000 | 18 | 0.24805 | -0.195 | 0.25000 | +0.195 | 0.098 | 1.264 | A |"
+    assert lines[3] == "| slow_cold | 2 | -1.00000 | 15 | 0.25000 | 0.000 | 0.25000 | 0.000 | 0.111 | 1.168 | A |"
+    assert lines[4] == "| fast_hot |" + " not run |" * 9 + " A |"
+
+
+def test_recovery_that_never_comes(record):
+    figures = record["runs"]["sinter_pair"]["benches"]["converter"]["figures"]
+    figures["tt"]["recover_clocks"] = 1000
+    assert tables.converter_lines(record)[2].split(" | ")[3] == "never"
+    assert tables.recovery_text(999) == "999" and tables.recovery_text(None) == "not run"
+
+
+def test_converter_not_run(record):
+    del record["runs"]["sinter_pair"]["benches"]["converter"]
+    assert tables.converter_lines(record) == ["The converter bench was not run."]
+
+
+def test_readme_recovery_follows_the_overload_row(record):
+    lines = tables.readme_lines(record)
+    stability = next(number for number, line in enumerate(lines)
+                     if line.startswith(f"| {tables.LABELS['stability']}"))
+    assert lines[stability + 1] == ("| Clocks from the end of the overload until the code follows +0.25 FS | no limit "
+                                    "| 18 | 15 | not run | extracted | `converter` | `sinter_pair` |")
+    assert not any("first valid" in line or "`dc`" in line or "`sndr`" in line for line in lines)
+
+
+@pytest.mark.parametrize("errors, low, high", [((0.1, -0.3, 0.2), "-0.3", "0.2"),
+                                               ((0.1, 0.2, -0.3), "-0.3", "0.2")])
+def test_key_parameters_take_min_and_max_over_corners(record, errors, low, high):
+    figures = record["runs"]["sinter_pair"]["benches"]["converter"]["figures"]
+    figures["fast_hot"] = dict(figures["slow_cold"])
+    for corner, error in zip(("tt", "slow_cold", "fast_hot"), errors):
+        figures[corner]["mean_error_signed_pct"] = error
+    figures["fast_hot"]["recover_clocks"] = 1000
+    rows = {line.split(" | ")[0][2:]: line.split(" | ")[1:] for line in tables.key_parameter_lines(record)[2:]}
+    assert rows["512-clock mean error at +0.25 FS after the overload"][:3] == [low, "0.1", high]
+    assert rows["Recovery from the overload"][:4] == ["15", "18", "never", "clocks"]
+
+
+def test_datasheet_has_one_marker_pair_for_every_section(record):
+    text = tables.DATASHEET.read_text()
+    for name, lines in tables.sections(record).items():
+        text = tables.replace_section(text, name, lines, tables.DATASHEET)
+    assert "first_valid" not in text
 
 
 # TABLES
@@ -100,9 +157,9 @@ def test_schematic_and_extracted_runs_share_a_line(tmp_path):
     values.write_text(values.read_text().replace("dc,tt,0.1953", "dc,tt,0.3906"))
     both = collect.collect([CASE, schematic], "1353390")
     assert list(both["runs"]) == ["sinter_pair", "sinter_pair-schematic"]
-    line = next(line for line in tables.results_lines(both, "tt")
-                if line.startswith("| 512-clock mean error at +0.25 FS (% FS)"))
-    assert line == "| 512-clock mean error at +0.25 FS (% FS) | at most 1.5 | 0.3906 | 0.1953 | not run | A, B |"
+    label = tables.LABELS["dc"]
+    line = next(line for line in tables.results_lines(both, "tt") if line.startswith(f"| {label} |"))
+    assert line == f"| {label} | at most 1.5 | 0.3906 | -0.1953 | not run | A, B |"
     again = tmp_path / "again" / "sinter_pair"
     shutil.copytree(schematic, again)
     with pytest.raises(collect.CollectError, match="schematic run of signoff/sinter_pair.toml is given twice"):

@@ -44,21 +44,24 @@ WINDOW_FROM = OVERLOAD_CLOCKS + RECOVER_CLOCKS
 CLOCKS = WINDOW_FROM + WINDOW_CLOCKS
 SPREAD_WINDOWS = 32
 
+OPERATING_POINT = ("x1_cm_v", "x2_cm_v", "y1_cm_v", "y2_cm_v", "y1_peak_v", "y2_peak_v",
+                   "y1_overload_low_v", "y2_overload_low_v")
+
 SAVE_MARK = "* SAVE EVERY NPN13G2"
 VCE_MARK = "* VCE OF EVERY NPN13G2"
 START_LINE = re.compile(r"(?m)^\.ic v\(xmod\.hib\)=0 v\(xmod\.lob\)=0$")
 
 
 # DECK
-def probe(net, prefix=""):
-    return "0" if net == "0" else f"v({prefix}{net})"
+def probe(net):
+    return "0" if net == "0" else f"v({net})"
 
 
 def vce_blocks(pairs):
     """save lines for the nets, and meas lines for the largest and mean Vce of each pair."""
     nets = sorted({net for _, collector, emitter, _ in pairs for net in (collector, emitter) if net != "0"})
     save = [f"save {' '.join(probe(net) for net in nets[k:k + 8])}" for k in range(0, len(nets), 8)]
-    measure, names = [], []
+    measure = []
     for label, collector, emitter, _ in pairs:
         wave = f"vce_{label}_w"
         measure.append(f"let {wave} = {probe(collector)} - {probe(emitter)}")
@@ -67,7 +70,6 @@ def vce_blocks(pairs):
         measure.append(f"let vce_{label}_max_v = vce_{label}_max")
         measure.append(f"let vce_{label}_avg_v = vce_{label}_avg")
         measure.append(f"print vce_{label}_max_v vce_{label}_avg_v")
-        names.append(label)
     return "\n".join(save), "\n".join(measure)
 
 
@@ -116,8 +118,9 @@ def with_macro(text, netlist):
 # FIGURES
 def converter_figures(run_dir, log, pairs):
     """Mean error, recovery and Vce of the converter run, and the state at the window's first clock."""
-    figures = read_figures(log, ["vdd_v", "hi_start_v", "lo_start_v"]
-                           + [f"vce_{label}_max_v" for label, *_ in pairs])
+    vce_names = [f"vce_{label}_{kind}_v" for label, *_ in pairs for kind in ("max", "avg")]
+    figures = read_figures(log, ["vdd_v", "hi_start_v", "lo_start_v"] + vce_names)
+    deck = read_figures(log, OPERATING_POINT, measures=True)
     vdd = figures["vdd_v"]
     record = codes_from_run(run_dir / "codes.txt", FIRST_EDGE_S, PERIOD_S, CLOCKS, vdd)
     window = record[WINDOW_FROM:]
@@ -140,6 +143,7 @@ def converter_figures(run_dir, log, pairs):
         "vce_max_v": figures[f"vce_{worst[0]}_max_v"],
         "vce_worst": worst,
         "state": (y1, y2, int(record[WINDOW_FROM - 1])),
+        "deck": {**deck, **{name: figures[name] for name in vce_names}},
     }
 
 
@@ -158,6 +162,8 @@ def print_converter(result, pairs):
     print(f"vce_max_v = {result['vce_max_v']:.4f}")
     print(f"Largest Vce on {label} ({count} npn13G2, {collector} to {emitter}).")
     print(f"vce_devices = {sum(pair[3] for pair in pairs)}")
+    for name, value in result["deck"].items():
+        print(f"{name} = {value:.6g}")
     y1, y2, code = result["state"]
     print(f"start_y1_v = {y1:.6g}")
     print(f"start_y2_v = {y2:.6g}")
@@ -239,7 +245,6 @@ def main(argv=None):
         path.write_text(json.dumps(params, indent=1) + "\n")
         model_bench.print_parameters(params)
         code = params["trim"]["code"]
-        print(f"trim_code = {code}")
 
         # CONVERTER RUN
         text, pairs = converter_deck(header, netlist, code, args.start, args.macro)

@@ -46,8 +46,8 @@ axes[2].set_xlabel("time (us)")
 for axis in axes:
     axis.axvline(clock_us[OVERLOAD_CLOCKS], color="gray", lw=0.5)
     axis.axvline(clock_us[WINDOW_FROM], color="gray", lw=0.5)
-axes[0].set_title("Transistor converter at %s: -1.25 FS, then +0.25 FS, mean of clocks %d to %d = %.4f"
-                  % (args.corner, WINDOW_FROM, CLOCKS - 1, codes[WINDOW_FROM:].mean()), fontsize=9)
+axes[0].set_title("Converter at %s, extracted first integrator: -1.25 FS, then +0.25 FS, mean of clocks %d to %d = %.4f"
+                  % (args.corner, WINDOW_FROM, CLOCKS - 1, codes[WINDOW_FROM:].mean()), fontsize=8)
 figure.tight_layout()
 args.image.parent.mkdir(parents=True, exist_ok=True)
 figure.savefig(args.image, dpi=90)

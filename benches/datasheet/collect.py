@@ -27,6 +27,12 @@ SAMPLE = re.compile(r"^(\w+?)_sample_(\d+)$")
 # a run. Only the totals are kept, so that the record stays small.
 CONTRIBUTION_PREFIXES = ("inoise_total_", "onoise_total_")
 
+# Figures that the datasheet's tables and plots read beside the judged rows
+REQUIRED_FIGURES = {"converter": ("trim_code", "mean_code", "mean_error_pct", "mean_error_signed_pct",
+                                  "overload_mean_code", "recover_clocks", "vce_max_v", "transistor_mean",
+                                  "model_mean", "dc_agree_pct", "dc_agree_signed_pct",
+                                  "model_windows_spread_pct")}
+
 
 class CollectError(Exception):
     pass
@@ -92,6 +98,12 @@ def bench_logs(bench):
     if "command" in bench:
         return ["command.log"]
     return ["run.log"] + (["post.log"] if "post" in bench else [])
+
+
+def required_figures(bench, place, values):
+    missing = [name for name in REQUIRED_FIGURES.get(bench, ()) if name not in values]
+    if missing:
+        raise CollectError(f"{place}: {bench} printed no {', '.join(missing)}")
 
 
 def spec_rows(config):
@@ -193,6 +205,7 @@ def collect_run(run_dir, config):
             for log in bench_logs(bench):
                 values.update(read_log(place / log))
             sample = SAMPLE.match(place.name)
+            required_figures(name, place, values)
             if sample:
                 samples.setdefault(sample.group(1), {})[sample.group(2)] = values
             else:

@@ -43,6 +43,8 @@ TRANSFER_WINDOW = 4096
 SNDR_LIMIT_DB = 64.0
 TRIM_LIMIT_PCT = 3.0
 SNDR_MATCH_DB = 0.01
+CONVERTER_INPUT_FS = 0.25     # as in converter.sp
+CONVERTER_OFFSETS_FS = {"tt": 0.0, "slow_cold": -0.02, "fast_hot": 0.02}
 
 
 class PlotError(Exception):
@@ -92,6 +94,16 @@ def transistor_dc_points(text):
         points.append((float(cells[0]), float(cells[2])))
     if not points:
         raise PlotError(f"{SWEEPS}: the DC transfer table on transistors has no rows")
+    return points
+
+
+def converter_points(record):
+    """(corner, 512-clock mean code) of the converter bench of the main run."""
+    figures = main_run(record)["benches"].get("converter", {}).get("figures", {})
+    points = [(corner, figures[corner]["mean_code"]) for corner in CORNERS
+              if "mean_code" in figures.get(corner, {})]
+    if not points:
+        raise PlotError("the record holds no converter bench with its mean code")
     return points
 
 
@@ -156,19 +168,22 @@ def plot_amplitude(params, corner, commit, path):
     return rows
 
 
-def plot_transfer(params, points, commit, path):
+def plot_transfer(params, points, converter, view, commit, path):
     rows = dc_transfer(params, TRANSFER_FS, TRANSFER_SETTLE, TRANSFER_WINDOW)
     figure, axis = plt.subplots(figsize=(6, 3.4))
     axis.plot([level for level, _ in rows], [100 * (mean - level) for level, mean in rows], "o-", ms=2, lw=0.8,
               label=f"model at tt, {TRANSFER_WINDOW} clocks")
     axis.plot([level for level, _ in points], [100 * (mean - level) for level, mean in points], "s", ms=4,
               mfc="none", label="transistors at tt, extracted sp_int1, 512 clocks (doc/sweeps.md)")
+    for corner, mean in converter:
+        axis.plot(CONVERTER_INPUT_FS + CONVERTER_OFFSETS_FS[corner], 100 * (mean - CONVERTER_INPUT_FS), "D", ms=4,
+                  color=COLOURS[corner], label=f"converter bench at {corner}, {view}, after the overload")
     axis.set_xlabel("DC input (FS)")
     axis.set_ylabel("mean code less input (% FS)")
-    axis.set_title("DC transfer error", fontsize=8)
+    axis.set_title("DC transfer error (converter points drawn 0.02 FS apart at +0.25 FS)", fontsize=8)
     axis.legend(fontsize=6)
     axis.grid(lw=0.3)
-    footer(figure, commit, "model parameters of tt; transistor points from make sweeps")
+    footer(figure, commit, "model at tt; transistors from make sweeps and the converter bench")
     save(figure, path)
 
 
@@ -246,8 +261,8 @@ def main(argv=None):
         tt = main_run(record)["model_parameters"].get("model", {}).get("tt")
         if tt is None:
             raise PlotError("the record holds no model parameters at tt")
-        plot_transfer(validate(tt), transistor_dc_points(SWEEPS.read_text()), record["commit"],
-                      args.plots / TRANSFER_PNG)
+        plot_transfer(validate(tt), transistor_dc_points(SWEEPS.read_text()), converter_points(record),
+                      run_view(main_run(record)), record["commit"], args.plots / TRANSFER_PNG)
         plot_trim(record, args.plots / TRIM_PNG)
         plot_noise(record, args.plots / NOISE_PNG)
     except (PlotError, OSError, KeyError, ValueError) as error:

@@ -21,17 +21,21 @@ SCRIPT = "benches/datasheet/tables.py"
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 MAIN = "sinter_pair"
-MODEL_BENCHES = ("model", "sndr")
+MODEL_BENCHES = ("model",)
+MODEL_FIGURES = ("converter.dc_agree_pct",)
+CONVERTER = "converter"
+NEVER_CLOCKS = 1000           # recover_clocks when the code never follows
 LOGIC_BENCHES = ("logic", "flow")
 NOT_RUN = "not run"
 
 LABELS = {
-    "dc_typical": "512-clock mean error at +0.25 FS, tt alone (% FS)",
-    "dc": "512-clock mean error at +0.25 FS (% FS)",
-    "stability": "Mean error after full-scale overload (% FS)",
-    "vce": "Largest npn13G2 Vce in overload (V)",
+    "dc_typical": "512-clock mean error at +0.25 FS after the overload, tt alone (% FS)",
+    "dc": "512-clock mean error at +0.25 FS after the overload (% FS)",
+    "stability": "Mean error at +0.25 FS after 128 clocks at -1.25 FS (% FS)",
+    "vce": "Largest npn13G2 Vce over the converter run, overload included (V)",
     "vce_bias_absent": "Largest npn13G2 Vce with IBIAS absent, late, removed (V)",
     "startup": "Bias start-up after the ramp (us)",
+    "loop_follow": "Error of the mean of the last 32 start-up codes at +0.25 FS (% FS)",
     "power": "Supply power including IBIAS and VREF (mW)",
     "noise": "Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms)",
     "noise_stretch": "Input-referred noise, stretch row (uV rms)",
@@ -44,8 +48,7 @@ LABELS = {
     "leak_beta_mismatch": "Largest beta over the mismatch samples",
     "sndr": "SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB)",
     "sndr_stretch": "SNDR, stretch row (dB)",
-    "sndr_typical": "SNDR at tt from the bench without the transistor run (dB)",
-    "agreement": "Model against transistors, 512-clock mean at +0.25 FS (% FS)",
+    "agreement": "Model against transistors, 512-clock mean at +0.25 FS after the overload (% FS)",
     "logic_bench": "Trim timer bench failures against its model",
     "logic_reset": "Trim timer outputs unknown after reset",
     "flow_clean": "Routing and DRC violations of the trim timer flow",
@@ -68,8 +71,9 @@ KEY_PARAMETERS = (
     ("Quantizer decision delay", "model", "quantizer_delay_s", 1e9, "ns", "schematic block deck"),
     ("DAC reference, differential", "model", "dac_vref_v", 1, "V", "schematic block deck"),
     ("SNDR, 1953 Hz at -3 dBFS", "model", "sndr_db", 1, "dB", "model"),
-    ("512-clock mean error at +0.25 FS", "dc", "mean_error_signed_pct", 1, "% FS", None),
-    ("Time to the first valid code", "dc", "first_valid_us", 1, "us", None),
+    ("512-clock mean error at +0.25 FS after the overload", CONVERTER, "mean_error_signed_pct", 1, "% FS", None),
+    ("Recovery from the overload", CONVERTER, "recover_clocks", 1, "clocks", None),
+    ("Spread of the model's 512-clock means", CONVERTER, "model_windows_spread_pct", 1, "% FS", "model"),
 )
 NOISE_SPOT_HZ = 1e3
 
@@ -128,7 +132,7 @@ def view_text(run):
 
 def column_of(run, row):
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
+    if bench in MODEL_BENCHES or row["figure"] in MODEL_FIGURES:
         return "model"
     if bench in LOGIC_BENCHES:
         return "logic"
@@ -300,17 +304,36 @@ def trim_lines(record):
     return lines
 
 
-def first_valid_lines(record):
+def recovery_text(value):
+    if value is None:
+        return NOT_RUN
+    return "never" if value >= NEVER_CLOCKS else f"{value:g}"
+
+
+def converter_lines(record):
+    """One row per run and corner of the converter bench: the overload, the recovery and the window."""
     rows = []
     for config, run in record["runs"].items():
-        if "dc" not in run["benches"]:
+        if CONVERTER not in run["benches"]:
             continue
         for corner in CORNERS:
-            value = figure(run, "dc", "first_valid_us", corner)
-            rows.append([corner, number(value, 3), run_key(record, config)])
+            def value(name):
+                return figure(run, CONVERTER, name, corner)
+
+            def fixed(name, digits):
+                return NOT_RUN if value(name) is None else f"{value(name):.{digits}f}"
+
+            code = value("trim_code")
+            rows.append([corner, NOT_RUN if code is None else f"{code:g}", fixed("overload_mean_code", 5),
+                         recovery_text(value("recover_clocks")), fixed("transistor_mean", 5),
+                         signed(value("mean_error_signed_pct"), 3), fixed("model_mean", 5),
+                         signed(value("dc_agree_signed_pct"), 3), fixed("model_windows_spread_pct", 3),
+                         fixed("vce_max_v", 3), run_key(record, config)])
     if not rows:
-        return ["The dc bench was not run."]
-    return table(("Corner", "First valid code after the clock starts (us)", "Run"), rows)
+        return ["The converter bench was not run."]
+    return table(("Corner", "Code", "Overload mean code", "Recovery (clocks)", "Window mean code",
+                  "Mean error (% FS)", "Model mean code", "Model less transistors (% FS)",
+                  "Model window spread (% FS)", "Largest Vce (V)", "Run"), rows)
 
 
 def density_at(run, corner, frequency_hz):
@@ -326,16 +349,17 @@ def density_at(run, corner, frequency_hz):
 def key_parameter_lines(record):
     run = record["runs"][MAIN]
     rows = []
-    def add(label, values, unit, source):
+    def add(label, values, unit, source, text=number):
         present = [value for value in values.values() if value is not None]
         spread = len(present) == len(CORNERS)
-        rows.append([label, number(min(present)) if spread else NOT_RUN, number(values["tt"]),
-                     number(max(present)) if spread else NOT_RUN, unit, source])
+        rows.append([label, text(min(present)) if spread else NOT_RUN, text(values["tt"]),
+                     text(max(present)) if spread else NOT_RUN, unit, source])
 
     for label, bench, name, scale, unit, view in KEY_PARAMETERS:
         values = {corner: figure(run, bench, name, corner) for corner in CORNERS}
         values = {corner: None if value is None else value * scale for corner, value in values.items()}
-        add(label, values, unit, f"`{bench}`, {view or run_view(run)}")
+        add(label, values, unit, f"`{bench}`, {view or run_view(run)}",
+            recovery_text if name == "recover_clocks" else number)
         if name == "input_uv":
             add(f"Input-referred noise density at {NOISE_SPOT_HZ / 1e3:g} kHz",
                 {corner: density_at(run, corner, NOISE_SPOT_HZ) for corner in CORNERS}, "nV/rtHz",
@@ -396,10 +420,10 @@ def readme_lines(record):
         if row["name"] == "agreement":
             source = "model and " + run_view(run)
         body.append([label_of(run, row), limit_text(row)] + cells + [source, f"`{bench}`", f"`{config}`"])
-        if row["name"] == "dc":
-            values = [number(figure(run, "dc", "first_valid_us", corner), 3) for corner in CORNERS]
-            body.append(["Time to the first valid code after the clock starts (us)", "no limit"] + values +
-                        [run_view(run), "`dc`", f"`{config}`"])
+        if row["name"] == "stability":
+            values = [recovery_text(figure(run, CONVERTER, "recover_clocks", corner)) for corner in CORNERS]
+            body.append(["Clocks from the end of the overload until the code follows +0.25 FS", "no limit"] +
+                        values + [run_view(run), f"`{CONVERTER}`", f"`{config}`"])
     lines = [f"From the signoff runs of commit {commit} (`doc/data/ci_record.json`). \"not run\" marks a value "
              "that the run did not make, such as a row judged at tt alone. The per-corner tables with the "
              "schematic, extracted and model columns, the trim and the plots are in `doc/datasheet.md`.", ""]
@@ -431,7 +455,7 @@ def sections(record):
     for corner in CORNERS:
         result[f"results_{corner}"] = results_lines(record, corner)
     result["trim"] = trim_lines(record)
-    result["first_valid"] = first_valid_lines(record)
+    result["converter"] = converter_lines(record)
     result["not_run"] = not_run_lines(record)
     result["layout_plots"] = layout_plot_lines(DATASHEET.parent / "plots")
     return result

@@ -55,9 +55,9 @@ The design value of the first integrator's unity-gain frequency is 60.0 kHz at t
 
 The drawn first integrator, its floorplan and its extracted figures are described in `doc/layout_int1.md`. The crossings of the specification's ranges are recorded in `doc/crossings.md`, and the transient's CPU cost in `doc/cpu_time.md`.
 
-![Code and both integrator outputs at tt](doc/plots/dc_tt.png)
+![Code and both integrator outputs of the converter run at tt](doc/plots/converter_tt.png)
 
-The plot is made by `benches/dc/plot.py` (`make plots`) from the `dc` deck at tt on the schematic. It was made by the first transistor landing's decks and not remade since.
+The plot is made by `benches/converter/plot.py` (`make plots`) from the converter run at tt on the extracted first integrator: -1.25 FS for 128 clocks, +0.25 FS, 128 clocks to recover and the 512-clock window. It comes from a hand run of `benches/converter/converter.py --hand tt --extracted build/extracted/sp_int1.spice` on the deck of commit 1c552c0, the command that `make plots` runs.
 
 ![First integrator layout](doc/plots/sp_int1_layout.png)
 
@@ -70,7 +70,7 @@ make main     # transistor modulator at tt on the schematic: 128-clock mean and 
 make test     # what .ci/run calls: unit tests, the layout, then signoff run on both configurations (58 min and 281 CPU minutes on 8 cores, commit 54a5fff)
 ```
 
-`make main` writes only under `build/`. It took 3.8 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from the full `dc` deck, `make cpu CORNER=tt` measures the transient's cost (on the extracted first integrator with `NETLIST=build/extracted/sp_int1.spice`, written by `signoff extract signoff/sinter_pair_int1.toml sp_int1`), `make layout` draws the first integrator, `make datasheet RUN=<signoff run folder> COMMIT=<hash>` remakes the datasheet's tables and plots and the results table above from a recorded run, `make crossings` runs the block decks at the crossings and `make sweeps` runs the model and transistor sweeps of `doc/sweeps.md` (both outside CI; the transistor tone runs of `make sweeps` take about two CPU hours each).
+`make main` writes only under `build/`. It took 3.8 minutes on an 8-core machine that ran other simulations at the same time. `make plots` remakes the committed plot from a converter run at tt (about 20 CPU minutes), `make cpu CORNER=tt` measures the transient's cost (on the extracted first integrator with `NETLIST=build/extracted/sp_int1.spice`, written by `signoff extract signoff/sinter_pair_int1.toml sp_int1`), `make layout` draws the first integrator, `make datasheet RUN=<signoff run folder> COMMIT=<hash>` remakes the datasheet's tables and plots and the results table above from a recorded run, `make crossings` runs the block decks at the crossings and `make sweeps` runs the model and transistor sweeps of `doc/sweeps.md` (both outside CI; the transistor tone runs of `make sweeps` take about two CPU hours each).
 
 The project needs these tools, which the machine provides:
 
