@@ -32,21 +32,48 @@ def self_heating(folder):
     return "; ".join(f"{off}/{total}" for off, total in counts)
 
 
-def parameter_self_heating(names):
+def recorded(commit):
+    return f"record of commit {commit}"
+
+
+def deck_settings(folder):
+    """Cell, quantizer start, options and tran line of the deck a run was given, or None if it was not kept."""
+    path = Path(folder) / "deck.sp"
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+
+    def first(pattern):
+        found = [line.strip() for line in lines if re.match(pattern, line, re.IGNORECASE)]
+        return found[0] if found else "none"
+
+    cell = first(r"^x\S*\s")
+    run = Path(folder) / "run" / "run.sp"
+    seed = re.search(r"(?im)^\.option seed=(\S+)", run.read_text()) if run.is_file() else None
+    return {"cell": cell.split()[-1] if cell != "none" else "none", "ic": first(r"^\.ic\b"),
+            "options": first(r"^\.options?\b"), "tran": first(r"^tran\b"),
+            "seed": seed.group(1) if seed else "not recorded"}
+
+
+def heating_sentence(subject, state):
+    counts = re.match(r"(\d+)/(\d+)$", state)
+    if not counts:
+        return f"The self-heating of {subject} was not recorded."
+    off, total = int(counts.group(1)), int(counts.group(2))
+    if off == total:
+        return f"In {subject} all {total} npn13G2 of the schematics set selft=0."
+    if off == 0:
+        return (f"In {subject} none of the {total} npn13G2 of the schematics set selft, so all keep "
+                "the kit's default self-heating.")
+    return f"In {subject} {off} of the {total} npn13G2 of the schematics set selft=0."
+
+
+def parameter_self_heating(names, subject="every parameter run"):
     states = {name: self_heating(BUILD / "params" / name) for name in names}
     if len(set(states.values())) != 1:
         return "The parameter runs had these npn13G2 with selft=0: " + ", ".join(
             f"{name} {state}" for name, state in states.items()) + "."
-    counts = re.match(r"(\d+)/(\d+)$", next(iter(states.values())))
-    if not counts:
-        return "The self-heating of the parameter runs was not recorded."
-    off, total = int(counts.group(1)), int(counts.group(2))
-    if off == total:
-        return f"In every parameter run all {total} npn13G2 of the schematics set selft=0."
-    if off == 0:
-        return (f"In every parameter run none of the {total} npn13G2 of the schematics set selft, so all keep "
-                "the kit's default self-heating.")
-    return f"In every parameter run {off} of the {total} npn13G2 of the schematics set selft=0."
+    return heating_sentence(subject, next(iter(states.values())))
 
 
 # PLOTS
@@ -124,16 +151,17 @@ def part_a_lines(part_a):
     lines += ["", "The ideal blocks are `model.parameters.ideal_parameters()`, the design loop with no error.", ""]
     shown = [row for row in part_a["amplitude"] if row[1] is not None]
     peak = max(shown, key=lambda row: row[1])
-    lines.append(f"The peak is {number(peak[1])} dB at {peak[0]:g} dBFS.")
+    lines.append(f"The peak is {number(part_a.get('peak_db', peak[1]))} dB at {peak[0]:g} dBFS.")
     silent = [row[0] for row in part_a["amplitude"] if row[1] is None]
     if silent:
         lines.append(f"At {', '.join(f'{level:g}' for level in silent)} dBFS every code of the record at "
                      f"{part_a['worst']} is zero, so the record holds no tone and no SNDR is given.")
     transfer = part_a["transfer"]
     lines += ["", "| DC input (FS) | Mean code | Error (% FS) |", "| --- | --- | --- |"]
-    for level, mean in transfer:
+    for level, mean, *typed in transfer:
+        error = typed[0] if typed else 100 * (mean - level)
         if abs(round(level * 10) - level * 10) < 1e-9:
-            lines.append(f"| {level:+.2f} | {mean:+.4f} | {100 * (mean - level):+.3f} |")
+            lines.append(f"| {level:+.2f} | {mean:+.4f} | {error:+.3f} |")
     return lines
 
 
@@ -174,6 +202,11 @@ def part_c_lines(part_c):
     lines = ["| Input (FS) | Trim code | Transistors | Model | Model less transistors (% FS) | Run | selft=0 | CPU (s) |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in part_c:
+        if "commit" in row:
+            lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['transistor_mean']:+.5f} "
+                         f"| {row['model_mean']:+.5f} | {row['difference_pct']:+.3f} "
+                         f"| `{row['folder']}`, {recorded(row['commit'])} | {row['self_heating']} | {row['cpu_s']:.0f} |")
+            continue
         if "error" in row:
             lines.append(f"| {row['input_fs']:+.2f} | {row['code']} | {row['error']} | | | `{row['folder']}` "
                          f"| {self_heating(ROOT / row['folder'])} | |")
@@ -184,15 +217,56 @@ def part_c_lines(part_c):
     return lines
 
 
+def tone_row(row, run):
+    ours, model = row["transistor"], row["model"]
+    if "commit" in row:
+        heating, cpu_min = row["self_heating"], row["cpu_min"]
+    else:
+        heating, cpu_min = self_heating(ROOT / row["folder"]), row["cpu_s"] / 60
+    return (f"| {row['corner']} | {row['code']} | {run} | {number(ours['sndr_db'])} | {number(model['sndr_db'])} "
+            f"| {number(ours['hd2_dbc'], 1)} | {number(model['hd2_dbc'], 1)} | {number(ours['hd3_dbc'], 1)} "
+            f"| {number(model['hd3_dbc'], 1)} | {heating} | {cpu_min:.0f} |")
+
+
+TONE_HEADER = ["| Corner | Trim code | Run | SNDR transistors (dB) | SNDR model (dB) | HD2 transistors (dBc) "
+               "| HD2 model (dBc) | HD3 transistors (dBc) | HD3 model (dBc) | selft=0 | CPU (min) |",
+               "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+
+
+def deck_lines(part_d):
+    """Settings of the deck of each tone run made for this record."""
+    lines = []
+    for row in part_d:
+        if "commit" in row:
+            continue
+        deck = deck_settings(ROOT / row["folder"])
+        if deck is None:
+            lines.append(f"- `{row['folder']}`: the deck was not kept.")
+            continue
+        lines.append(f"- `{row['folder']}/deck.sp` instantiates `{deck['cell']}` and has `{deck['ic']}`, "
+                     f"`{deck['options']}` and `{deck['tran']}`. `benches/hand_run` set seed {deck['seed']}.")
+    return lines
+
+
+def replaced_lines(rows):
+    if not rows:
+        return []
+    lines = ["These earlier runs are replaced by the runs of the same corner above and are kept here for "
+             "comparison:", "", *TONE_HEADER]
+    for row in rows:
+        lines.append(tone_row(row, f"`{row['folder']}`, {recorded(row['commit'])}"))
+    return lines + [""]
+
+
 def part_d_lines(part_d):
-    lines = ["| Corner | Trim code | Run | SNDR transistors (dB) | SNDR model (dB) | HD2 transistors (dBc) | HD2 model (dBc) "
-             "| HD3 transistors (dBc) | HD3 model (dBc) | selft=0 | CPU (min) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = list(TONE_HEADER)
     gaps, failures = [], []
     for row in part_d:
         run = f"`{row['folder']}`"
         if row.get("options"):
             run += f" (with {row['options']})"
+        if "commit" in row:
+            run += f", {recorded(row['commit'])}"
         if "error" in row:
             cpu = f"{row['cpu_s'] / 60:.0f}" if "cpu_s" in row else ""
             lines.append(f"| {row['corner']} | {row.get('code', '')} | {run} | {row['error']} | | | | | "
@@ -203,9 +277,7 @@ def part_d_lines(part_d):
                                 + "; ".join(f"\"{line}\"" for line in row["log"]) + ".")
             continue
         ours, model = row["transistor"], row["model"]
-        lines.append(f"| {row['corner']} | {row['code']} | {run} | {number(ours['sndr_db'])} | {number(model['sndr_db'])} "
-                     f"| {number(ours['hd2_dbc'], 1)} | {number(model['hd2_dbc'], 1)} | {number(ours['hd3_dbc'], 1)} "
-                     f"| {number(model['hd3_dbc'], 1)} | {self_heating(ROOT / row['folder'])} | {row['cpu_s'] / 60:.0f} |")
+        lines.append(tone_row(row, run))
         if abs(ours["sndr_db"] - model["sndr_db"]) > SNDR_GAP_DB:
             gaps.append(f"- {row['corner']}: SNDR differs by {model['sndr_db'] - ours['sndr_db']:+.2f} dB "
                         "(model less transistors).")
@@ -233,11 +305,12 @@ def parameter_failure_lines(rows):
     lines = ["Block decks of the model bench that failed, and their second attempt:", ""]
     for row in rows:
         settings = f" with `.option {row['options']}` added" if row["options"] else " with the decks' own settings"
+        source = f" ({recorded(row['commit'])})" if "commit" in row else ""
         if row["result"] == "passed":
-            lines.append(f"- {row['corner']}: every deck ran{settings}, and its parameters are used above.")
+            lines.append(f"- {row['corner']}: every deck ran{settings}, and its parameters are used above{source}.")
         else:
             reason = f" (\"{row['reason']}\")" if row["reason"] else ""
-            lines.append(f"- {row['corner']}: `{row['deck']}` stopped{settings}{reason}.")
+            lines.append(f"- {row['corner']}: `{row['deck']}` stopped{settings}{reason}{source}.")
     return lines + [""]
 
 
@@ -250,21 +323,40 @@ def record_note(part_a):
 
 
 # DOCUMENT
-def write(results, params, out, plots):
-    image = plots / "sweeps_model.png"
-    plot_model(results, image)
+def write(results, params, out, plots, command=None):
+    records = results.get("records", {})
     part_a = results["a"]
+    plots.mkdir(parents=True, exist_ok=True)
+    image = plots / "sweeps_model.png"
+    if "a" not in records:
+        plot_model(results, image)
     part_d_table, gaps, failures = part_d_lines(results["d"])
     finished = [row for row in results["d"] if "codes" in row]
     tone_image = plots / "sweeps_tone.png"
     if finished:
         plot_tone(finished[0], tone_image)
-    lines = [
-        "# Sweeps",
-        "",
-        f"This file is generated by `make sweeps` (`{SCRIPT}`). Rerun the script rather than edit it.",
+
+    if command:
+        lines = ["# Sweeps", "",
+                 f"This file is generated by `{command}`. Rerun the script rather than edit it. `make sweeps`",
+                 "runs the same script without the option and makes every run."]
+    else:
+        lines = ["# Sweeps", "",
+                 f"This file is generated by `make sweeps` (`{SCRIPT}`). Rerun the script rather than edit it."]
+    lines += [
         "The section on model and transistor differences comes from `benches/sweeps/notes.md`.",
         "",
+    ]
+    fresh = [row["corner"] for row in results["d"] if "commit" not in row]
+    if records:
+        lines += [
+            f"Only the tone run at {', '.join(fresh)} and its parameter run were made for this record. Every other",
+            "figure is typed from an earlier record of the same script (`benches/sweeps/earlier.json`), each",
+            "table names the commit of that record, and those runs were not repeated. Their run folders are",
+            "not kept.",
+            "",
+        ]
+    lines += [
         "Every model figure comes from the behavioural model in `model/` with the parameters of one corner.",
         "The parameters are made by the model bench's own block decks and functions (`benches/model/`),",
         "run by hand with every block as its schematic, as `model.py --hand` runs them. The transistor",
@@ -274,13 +366,27 @@ def write(results, params, out, plots):
         "pick from the same replica count with the extracted integrator's x1 wiring capacitance, and the",
         "model beside each of them is moved to that code (`model.parameters.at_code`).",
         "",
-        parameter_self_heating(list(params)) + " The column selft=0 of each transistor run gives the npn13G2 with",
+    ]
+    if records:
+        earlier = records["parameters"]
+        heating = (parameter_self_heating(list(params), f"the parameter run of this record ({', '.join(params)})")
+                   + " " + heating_sentence(f"the parameter runs of the {recorded(earlier['commit'])}",
+                                            earlier["self_heating"]))
+    else:
+        heating = parameter_self_heating(list(params))
+    lines += [
+        heating + " The column selft=0 of each transistor run gives the npn13G2 with",
         "selft=0 among the schematics' and among the extracted integrator's, as the run found them when it",
-        "started. The project's choice is the kit's default self-heating everywhere",
-        "(`doc/failures/self_heating_schematic_and_layout.md`).",
+        "started. The project's choice is the kit's default self-heating in the first integrator and selft=0",
+        "in int2 and the bias (`doc/failures/self_heating_schematic_and_layout.md`).",
         "",
         "## Model at the worst corner",
         "",
+    ]
+    if "a" in records:
+        lines += [f"This section is the {recorded(records['a'])}, with the parameters of that record's own",
+                  "parameter runs. It was not rerun.", ""]
+    lines += [
         f"The SNDR record is a coherent tone of {part_a['tone_hz']:.1f} Hz at -3 dBFS, {part_a['settle']} clocks",
         f"of settle and {part_a['points']} clocks of record, Hann window, noise from bin 3 to 20 kHz.",
         record_note(part_a),
@@ -289,7 +395,13 @@ def write(results, params, out, plots):
         "",
         f"The DC transfer is the mean code of {part_a['transfer_window']} clocks after a settle of "
         f"{part_a['transfer_settle']} clocks, from rest, at each input.",
-        f"`doc/plots/{image.name}` shows both sweeps (model).",
+    ]
+    if "a" in records:
+        lines.append(f"`doc/plots/{image.name}` shows both sweeps (model) with the transistor DC points, as drawn "
+                     f"for the {recorded(records['model_plot'])}.")
+    else:
+        lines.append(f"`doc/plots/{image.name}` shows both sweeps (model).")
+    lines += [
         "",
         f"![Model sweeps](plots/{image.name})",
         "",
@@ -297,6 +409,10 @@ def write(results, params, out, plots):
         "",
         "The crossing corners are those of `benches/crossings/run.py` (`doc/crossings.md`). The record is",
         "the same as above.",
+    ]
+    if "b" in records:
+        lines.append(f"The table is the {recorded(records['b'])} and was not rerun.")
+    lines += [
         "",
         *part_b_lines(results["b"]),
         "",
@@ -321,6 +437,12 @@ def write(results, params, out, plots):
         *part_d_table,
         "",
     ]
+    decks = deck_lines(results["d"])
+    if decks:
+        lines += ["The tone runs made for this record had these deck settings:", "", *decks, ""]
+    if records.get("deck") and any("commit" in row for row in results["d"] + results["c"]):
+        lines += [records["deck"], ""]
+    lines += replaced_lines(results.get("replaced", []))
     if finished:
         lines += [f"`doc/plots/{tone_image.name}` shows the spectra of the {finished[0]['corner']} run "
                   f"(`{finished[0]['folder']}`, extracted) and of the model beside it.", "",
@@ -329,6 +451,9 @@ def write(results, params, out, plots):
         lines += ["Runs that stopped:", "", *failures, ""]
     if gaps:
         lines += ["Differences over 2 dB in SNDR or 6 dB in a harmonic:", "", *gaps, ""]
+    elif any("transistor" in row for row in results["d"]):
+        which = "tone run" if all("transistor" in row for row in results["d"]) else "finished tone run"
+        lines += [f"Every {which} in the table agrees with the model within 2 dB in SNDR and 6 dB in HD2 and HD3.", ""]
     if NOTES.is_file():
         lines += [NOTES.read_text().strip(), ""]
     out.write_text("\n".join(lines))

@@ -43,6 +43,9 @@ DC_INPUTS_FS = (-0.5, -0.25, 0.25, 0.5)
 TONE_ORDER = ("tt", "fast_hot", "slow_cold")
 RETRY_OPTIONS = "reltol=1e-4"
 
+# EARLIER RECORDS
+EARLIER = Path(__file__).resolve().parent / "earlier.json"
+
 
 def log(text):
     print(text, flush=True)
@@ -224,9 +227,9 @@ def model_part_c(params):
     return rows
 
 
-def model_part_d(params):
+def model_part_d(params, corners=TONE_ORDER):
     rows = []
-    for corner in TONE_ORDER:
+    for corner in corners:
         for retry in (False, True):
             folder = tone_folder(corner, retry)
             state = transistor.status(folder)
@@ -271,6 +274,40 @@ def gap(ours, model):
             or any(abs(ours[key] - model[key]) > HARMONIC_GAP_DB for key in ("hd2_dbc", "hd3_dbc")))
 
 
+# EARLIER RECORDS
+def earlier_results(path=EARLIER):
+    """Figures of the runs that a tone-only record does not repeat, each part with the commit that recorded it."""
+    earlier = json.loads(Path(path).read_text())
+    for key in ("source", "deck", "parameters", "a", "b", "c", "d", "replaced"):
+        if key not in earlier:
+            raise ValueError(f"{path}: no '{key}'")
+    part_a = dict(earlier["a"])
+    part_a["amplitude"] = [tuple(row) for row in part_a["amplitude"]]
+    part_a["amplitude_ideal"] = [tuple(row) for row in part_a["amplitude_ideal"]]
+    part_a["transfer"] = [tuple(row) for row in part_a["transfer"]]
+    records = {"source": earlier["source"], "a": part_a.pop("commit"), "model_plot": part_a.pop("plot_commit"),
+               "b": earlier["b"]["commit"], "parameters": earlier["parameters"], "deck": earlier["deck"]}
+    for row in earlier["c"] + earlier["d"] + earlier["replaced"]:
+        if "commit" not in row:
+            raise ValueError(f"{path}: a row of {row.get('corner', row.get('input_fs'))} names no commit")
+    failures = [dict(row, commit=records["b"]) for row in earlier["b"]["param_failures"]]
+    return {"a": part_a, "b": dict(earlier["b"]["crossings"]), "param_failures": failures,
+            "c": list(earlier["c"]), "d": list(earlier["d"]), "replaced": list(earlier["replaced"]),
+            "records": records}
+
+
+def tone_only(corner, params, earlier):
+    """Results of one fresh tone run, with every other part from the earlier records."""
+    fresh = model_part_d(params, (corner,))
+    rows = []
+    for name in TONE_ORDER:
+        rows += fresh if name == corner else [row for row in earlier["d"] if row["corner"] == name]
+    replaced = [row for row in earlier["replaced"] if row["corner"] == corner]
+    results = dict(earlier, d=rows, replaced=replaced)
+    results["param_failures"] = earlier["param_failures"] + parameter_failures((corner,))
+    return results
+
+
 def stop_lines(folder):
     text = (folder / "run" / "run.log").read_text(errors="replace").splitlines()
     keep = [line.strip() for line in text
@@ -286,12 +323,17 @@ def main(argv=None):
     parser.add_argument("--no-transistors", action="store_true", help="use only the transistor runs already made")
     parser.add_argument("--cached-model", action="store_true",
                         help="take the model's sweeps from the last run even when a newer part of them is missing")
+    parser.add_argument("--tone-only", choices=CORNERS, metavar="CORNER",
+                        help="make only the block decks and the tone run of CORNER, and take every other figure "
+                             "from the earlier records in benches/sweeps/earlier.json")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "sweeps.md")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 2:
         parser.error("--jobs must be 1 or 2")
     BUILD.mkdir(parents=True, exist_ok=True)
+    if args.tone_only:
+        return main_tone_only(args)
 
     params = parameters(CORNERS + CROSSINGS, args.jobs, args.fresh)
     missing = [name for name in CORNERS + CROSSINGS if name not in params]
@@ -323,6 +365,28 @@ def main(argv=None):
 
     import report
     report.write(results, params, args.out, args.plots)
+    log(f"sweeps: wrote {args.out}")
+    return 0
+
+
+def main_tone_only(args):
+    corner = args.tone_only
+    earlier = earlier_results()
+    params = parameters((corner,), 1, args.fresh)
+    if corner not in params:
+        log(f"sweeps: no parameters for {corner}")
+        return 1
+    if not args.no_transistors:
+        folder = tone_folder(corner)
+        jobs = [job for job in transistor_jobs(params) if job[2] == folder]
+        run_transistors(jobs, 1)
+        run_transistors(retry_job(params), 1)
+    results = tone_only(corner, params, earlier)
+    results["params"] = {corner: {"code": params[corner]["trim"]["code"]}}
+    (BUILD / f"results-{corner}.json").write_text(json.dumps(results, indent=1, default=float) + "\n")
+
+    import report
+    report.write(results, params, args.out, args.plots, command=f"{report.SCRIPT} --tone-only {corner}")
     log(f"sweeps: wrote {args.out}")
     return 0
 

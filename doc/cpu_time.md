@@ -1,8 +1,91 @@
 # CPU time of the benches
 
-Every ngspice run uses one thread. `make cpu CORNER=...` runs the first 40 us of the `dc` deck on the whole modulator and takes the CPU seconds of the finished ngspice process from rusage. It prints CPU seconds per simulated microsecond, accepted time points per clock and Newton iterations per point. The figures below come from that script on an 8-core machine that ran other simulations at the same time (load average 5 to 8), so they are higher than on an idle machine. They are schematic runs.
+Every ngspice run uses one thread. `make cpu CORNER=...` runs the first 40 us of the `dc` deck and takes the CPU seconds of the finished ngspice process from rusage. It prints CPU seconds per simulated microsecond, accepted time points per clock and Newton iterations per point. From stage 4a the `dc` deck holds the loop alone (`sp_modulator`), and the records of the earlier stages below were made on the decks of their own stage.
 
-## Whole-modulator transient
+## One converter run per corner
+
+From stage 4a one `converter` command bench per corner serves the `dc`, `stability`, `vce` and `agreement` rows. It runs the trim procedure and the model's block decks at the corner, then one transient of the loop alone (`sp_modulator`, 768 clocks, 600 us): -1.25 FS for 128 clocks, +0.25 FS, 128 clocks to recover and the 512-clock window. The model then starts from the transistors' state at the window's first clock. The `dc`, `overload` and `sndr` benches and the model bench's own transistor run have left CI, and `model` keeps the block decks and the model alone.
+
+The runs below are hand runs of `benches/converter/converter.py --hand CORNER --extracted build/extracted/sp_int1.spice`, or `signoff sim signoff/sinter_pair.toml converter` where a row says so, on the extracted first integrator. CPU is the bench's own rusage of its ngspice children (`cpu_*_s`), with 6 to 13 simulations running on the 8 cores.
+
+| Part of the bench | tt (CPU s) | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Trim procedure and block decks | 158 | 161 | 158 |
+| Converter transient, loop alone | 1035 | 1043 | 1027 |
+| Model from the transistors' state (Python) | 4.4 | 4.2 | 4.0 |
+
+The transient costs 1.71 to 1.74 CPU s per simulated us on the loop alone, against 1.72 on `sp_macro` and 1.54 on the loop alone for 40 us of the `dc` deck at tt in the stage-3 record.
+
+### Start state of the quantizer
+
+The comparators' SR latches start from a `.ic` in the converter deck, so that the operating point no longer picks their state. The two states were run at each corner (UP: `--start up`, the deck's own; DN: the first version of the deck, `signoff sim`), both on the loop alone.
+
+| Corner | Mean error, UP and DN (% FS) | Recovery, UP and DN (clocks) | Largest Vce, UP and DN (V) | int1 pair Vce after the overload, UP and DN (V) |
+| --- | --- | --- | --- | --- |
+| tt | -0.1953, -0.1953 | 18, 17 | 1.2637, 1.0041 | 1.0018, 1.0041 |
+| slow_cold | 0.0000, -0.1953 | 15, 16 | 1.1677, 0.8494 | 0.8088, 0.8115 |
+| fast_hot | 0.0000, -0.1953 | 19, 20 | 1.3348, 1.2022 | 1.2015, 1.2022 |
+
+The means agree within one code in 512 at every corner, and the codes part from clock 144, 156 and 167 on, after the overload. The largest Vce does not agree within 20 mV. In the UP start it is reached within the first clock, on int1's tail units, because the operating point holds the DAC at +1 against the -1.25 FS input with both integrators at the far rail (`doc/failures/converter_start_state_vce.md`). The int1 pair's largest Vce just after the overload agrees within 3 mV. The deck therefore starts in UP, the worse state. The miss is listed as `start_state_vce` in `signoff/pending`.
+
+### Trim replica out of the converter decks
+
+With the start defined, the converter deck was run at each corner on `sp_macro` with the replica disabled (`--macro`) beside the loop alone, both from the same start. The UP pairs ran at the same time on the same machine.
+
+| Corner | Start | Mean error, loop and macro (% FS) | Largest Vce, loop and macro (V) | Converter transient CPU, loop and macro (s) |
+| --- | --- | --- | --- | --- |
+| tt | UP | -0.1953, -0.1953 | 1.2637, 1.2637 | 1035, 1245 |
+| slow_cold | UP | 0.0000, 0.0000 | 1.1677, 1.1677 | 1043, 1241 |
+| fast_hot | UP | 0.0000, 0.0000 | 1.3348, 1.3348 | 1027, 1257 |
+| tt | DN | -0.1953, -0.1953 | 1.0041, 1.0041 | not kept |
+| slow_cold | DN | -0.1953, -0.1953 | 0.8494, 0.8494 | not kept |
+| fast_hot | DN | -0.1953, -0.1953 | 1.2022, 1.2022 | not kept |
+
+Every figure agrees, and so do the agreement figures (0.1953, 0.0000 and 0.0000 % FS), the recovery clocks and the state at the window's first clock (within 7 uV). In the DN pairs every one of the 768 codes is the same. The replica costs 19 to 22 % of the transient, so it has left the converter, `dc`, `startup` and `bias_absent` decks. `power` keeps `sp_macro`. The CPU of the DN runs was not kept, because the first version of the bench stopped on a check of its own (a rounded maximum) after the transient and before its CPU lines.
+
+### Start-up and bias-absent decks
+
+`startup` and `bias_absent` instantiate `sp_modulator`. `startup` runs 104 clocks after the ramp, 64 before, and its last 32 codes give the loop row (`loop_follow`). `signoff sim ... startup bias_absent --corner C -j 1` under `/usr/bin/time -v` (user plus system, extraction and post included, 9 to 13 processes running):
+
+| Deck | tt (CPU s) | slow_cold | fast_hot | Figures |
+| --- | --- | --- | --- | --- |
+| `startup` on `sp_macro`, 60 us | 126 | 131 | 123 | settle_us 0 at every corner |
+| `startup` on `sp_modulator`, 91 us | 202 | 204 | 198 | settle_us 0, tails within 0.01 uA; follow_error_pct 0, 0 and 3.125 |
+| `startup`, 91 us deck on `sp_macro` | 180 | 181 | 180 | the same figures |
+| `bias_absent` on `sp_macro` | 254 | 251 | 241 | vce_max_v 0.9905, 1.1046, 1.1054 |
+| `bias_absent` on `sp_modulator` | 194 | 213 | 189 | vce_max_v 0.9921, 1.1059, 1.1054 |
+
+The replica moves the bias-absent Vce by at most 1.6 mV. The longer start-up deck costs about 75 CPU s a corner more, and 40 % more than its simulated time, because the converting loop costs more per us than the ramp.
+
+### Faults on short rows
+
+| Fault | Row | Bench | Figure at tt, slow_cold, fast_hot | CPU s a corner |
+| --- | --- | --- | --- | --- |
+| `dac1_polarity` | `loop_follow` | `startup` | follow_error_pct 75.0, 75.0, 75.0 | 130 to 140 |
+| `mirror_reference_open` | `startup` | `startup` | settle_us 1000, 1000, 1000 | 160 to 170 |
+| `rpos2_opposite_node` | `sndr` | `model` | sndr_db 59.26, 58.96, 59.46 | 205 to 210 |
+
+Each was a `signoff sim` run on a patched copy of the tree, and each row failed by its figure. The model bench under the fault runs the SNDR again with each error switched off (about 44 CPU s more), which it does only below 64 dB.
+
+### Whole CI at stage 4a
+
+One `.ci/run` on a clean clone of commit 78a9424 with an empty HOME took 28.5 minutes of wall time and 126 CPU minutes (7,497 s user and 67 s system, from `/usr/bin/time`), with both configurations running at the same time. One `make sweeps` tone run ran beside it on one core for its first 25 minutes, so the wall time is a little high. The spec group of `signoff/sinter_pair.toml` took 21.9 minutes (1313 s) and the four faults 6.1 minutes (365 s). It ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for `trim_margin_mismatch`, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. Both aims are met: at most 150 CPU minutes and 35 minutes on 8 cores, so a 2-core machine should finish in about 65 to 80 minutes.
+
+| Bench | CI runs | CPU per run (s) | CPU min in CI | Source |
+| --- | --- | --- | --- | --- |
+| `converter` (trim and block decks, transient, model) | 3 | 1225, 1234, 1215 | 61.2 | the bench's `cpu_*_s` lines in the CI run |
+| `model` (trim and block decks, model) | 3 | 161, 159, 159 | 8.0 | the same |
+| `startup` | 3 | 202, 204, 198 | about 10 | `signoff sim` runs above, under load |
+| `bias_absent` | 3 | 194, 213, 189 | about 10 | the same |
+| `trim`, `trim_margin`, `logic`, `flow` | 3, 1, 1, 1 | as in the stage-3 record | about 12 | stage-3 record |
+| Faults: `startup` at three corners twice, `model` at three corners, `logic` | 10 | 130 to 210 | about 25 | `signoff sim` runs on patched copies, under load |
+
+The transient of the loop alone cost 1055, 1071 and 1050 CPU s at tt, slow_cold and fast_hot in the CI run, 1.75 to 1.78 CPU s per simulated us. The rows above from hand runs were measured with 9 to 13 simulations on the 8 cores, so they overstate the CI's own cost, and with the other benches (`power`, `noise`, `offset`, `stability`, the analog configuration and the tests) they add up to a little more than the 126 minutes measured. `power`, `noise`, `offset` and `stability` were not measured one by one.
+
+## Whole-modulator transient, earlier decks
+
+The figures in this section come from the first script runs, on an 8-core machine that ran other simulations at the same time (load average 5 to 8), so they are higher than on an idle machine. They are schematic runs.
+
 
 | Deck settings | Corner | CPU s per simulated us | Points per clock | Iterations per point |
 | --- | --- | --- | --- | --- |
@@ -98,7 +181,7 @@ The table gives each bench's CPU from rusage (user plus system of `signoff sim .
 
 The `model` figures are the bench's own `cpu_*_s` lines from the CI run of commit dd4af30. The others are from the stage-3 runs named in the sections below, and the faults are estimated from the same runs (the patched `sndr` took 3.7 CPU minutes). The benches above account for about 244 of the 251 CPU minutes of the whole CI, which leaves the layout, DRC, LVS, `noise`, `offset`, `stability`, `power` and the tests about 7 to 10 minutes together.
 
-## Whole CI
+## Whole CI at stage 3
 
 One `.ci/run` on a clean clone of commit dd4af30 with an empty HOME took 60.8 minutes of wall time and 251 CPU minutes (15,025 s user and 53 s system, from `/usr/bin/time`), with both configurations running at the same time and one `make sweeps` tone run beside it. The spec group of `signoff/sinter_pair.toml` took 44.5 minutes and its three faults 15.8 minutes, most of it the faulty `dc` run at tt. Neither aim is met: 45 minutes on 8 cores and 200 CPU minutes, so a 2-core machine would need about 126 minutes, over CI's 120. The run ended SIGNOFF FAIL only because `signoff/pending` still listed the model's rows `sndr` and `agreement`, which both met their limits. They are off the list now.
 
@@ -128,7 +211,7 @@ The run before that (commit d83d424, schematic integrator, the pair dummies stil
 
 Stage 3 adds the model's own transistor `dc` run at three corners and the model fault, which reruns it at three corners: 2,700 simulated us, or about 6,200 CPU s (104 CPU minutes) at 2.3 CPU s/us, on top of the 158 CPU minutes above. That is about 262 CPU minutes, over the 200 aim, so stage 3 needs a cheaper transient or fewer transistor runs.
 
-## Converter decks with and without the trim replica
+## Converter decks with and without the trim replica at stage 3
 
 The converter decks can leave the trim replica out only if no converter figure moves without it. We ran `dc` and `overload` at three corners in two scratch clones, each after `make layout`, with `signoff sim signoff/sinter_pair.toml BENCH --corner CORNER -j 1 --out DIR`, so both sides simulate the extracted first integrator of the models configuration. The loop-alone side is commit 91467fb, whose decks instantiate `sp_modulator`. The macro side is commit 8aa8b4f, with the isolated replica, and a copy of each deck (not committed) that instantiates `sp_macro` with TRIM_EN, TRIM_START and TRIM_SWAP tied low. CPU is user plus system time of the whole command from `/usr/bin/time -v`, extraction and scripts included, with six to eight simulations running on the 8 cores.
 
