@@ -493,8 +493,9 @@ rows stay open in ``signoff/pending`` until then.
        the block decks and the model. The replica leaves the converter,
        ``startup`` and ``bias_absent`` decks. Every circuit fault fails a row
        of a short bench.
-     - ``doc/cpu_time.md`` (per bench and the whole CI), ``ci_budget`` in
-       ``signoff/pending`` while it is missed.
+     - ``doc/cpu_time.md`` (per bench and the whole CI). The whole CI of
+       commit 78a9424 took 126 CPU minutes and 28.5 minutes on 8 cores. The
+       replica's removal moved no converter figure at any corner.
    * - U2
      - The converter gives only zero codes below about -55 dBFS on the model,
        and runs of up to 66 zero codes at +0.001 FS on transistors, while zero

@@ -92,6 +92,7 @@ Every figure below comes from the signoff runs of commit 78a9424 recorded in `do
 
 - Run A: `signoff run signoff/sinter_pair.toml`, extracted sp_int1 with the other blocks as schematics, verdict OPEN.
 - Run B: `signoff run signoff/sinter_pair_int1.toml`, extracted sp_int1, verdict PASS.
+- Run C: `signoff sim signoff/sinter_pair.toml`, every block as its schematic, verdict none (not a sign-off).
 
 The model column holds the behavioural model with its parameters from block decks that the same run simulated at the corner.
 <!-- end of generated sources -->
@@ -107,22 +108,22 @@ The corners are tt (3.3 V, 27 C, all typical), slow_cold (ss, rppd, cap_cmim and
 | 512-clock mean error at +0.25 FS after the overload (% FS) | at most 1.5 | not run | -0.1953 | not run | A |
 | Mean error at +0.25 FS after 128 clocks at -1.25 FS (% FS) | at most 1.5 | not run | -0.1953 | not run | A |
 | Largest npn13G2 Vce over the converter run, overload included (V) | at most 1.5 | not run | 1.264 | not run | A |
-| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
-| Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | 0.8185 | not run | A |
-| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 16.64 | not run | A |
-| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 16.64 | not run | A |
-| First integrator input offset before trim (mV) | at most 2 | not run | 1.207 (sigma of 30 samples) | not run | A |
-| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | -1.614 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | 0 | 0 | not run | A, C |
+| Supply power including IBIAS and VREF (mW) | at most 2.5 | 0.8165 | 0.8185 | not run | A, C |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | 16.64 | 16.64 | not run | A, C |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | 16.64 | 16.64 | not run | A, C |
+| First integrator input offset before trim (mV) | at most 2 | 1.371 (sigma of 30 samples) | 1.207 (sigma of 30 samples) | not run | A, C |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | -0.169 | -1.614 | not run | A, C |
 | SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.49 | A |
 | SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.49 | A |
 | Model against transistors, 512-clock mean at +0.25 FS after the overload (% FS) | at most 1 | not run | not run | +0.1953 | A |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 0.9921 | not run | A |
-| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8696 | not run | A |
-| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.863 | not run | A |
-| Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | 0.8939 (worst of 30 samples) | not run | A |
-| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | not run | 2.132 | not run | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | 1.021 | 0.9921 | not run | A, C |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | 0.8683 | 0.8696 | not run | A, C |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | 0.863 | 0.863 | not run | A, C |
+| Largest beta over the mismatch samples (project's row) | at most 0.92 | 0.8914 (worst of 30 samples) | 0.8939 (worst of 30 samples) | not run | A, C |
+| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | 1.92 | 2.132 | not run | A, C |
 | Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | 5.067 (worst of 30 samples) | not run | A |
-| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | not run | 0 | not run | A |
+| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | 0 | 0 | not run | A, C |
 | Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 16.64 | not run | B |
 
 The trim timer's rows come from its RTL bench in Icarus and its layout flow, which run once with no analog corner.
@@ -145,22 +146,22 @@ The trim timer's rows come from its RTL bench in Icarus and its layout flow, whi
 | 512-clock mean error at +0.25 FS after the overload (% FS) | at most 1.5 | not run | 0 | not run | A |
 | Mean error at +0.25 FS after 128 clocks at -1.25 FS (% FS) | at most 1.5 | not run | 0 | not run | A |
 | Largest npn13G2 Vce over the converter run, overload included (V) | at most 1.5 | not run | 1.168 | not run | A |
-| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | 0 | 0 | not run | A, C |
 | Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | not run | not run | not run |
-| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 15.17 | not run | A |
-| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 15.17 | not run | A |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | 15.17 | 15.17 | not run | A, C |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | 15.17 | 15.17 | not run | A, C |
 | First integrator input offset before trim (mV) | at most 2 | not run | not run | not run | not run |
-| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | -2.418 | not run | A |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | -0.671 | -2.418 | not run | A, C |
 | SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.07 | A |
 | SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.07 | A |
 | Model against transistors, 512-clock mean at +0.25 FS after the overload (% FS) | at most 1 | not run | not run | 0 | A |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 1.106 | not run | A |
-| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8713 | not run | A |
-| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.8665 | not run | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | 1.138 | 1.106 | not run | A, C |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | 0.8701 | 0.8713 | not run | A, C |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | 0.8665 | 0.8665 | not run | A, C |
 | Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | not run | not run | not run |
-| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | not run | 2.999 | not run | A |
+| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | 2.737 | 2.999 | not run | A, C |
 | Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | not run | not run | not run |
-| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | not run | 0 | not run | A |
+| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | 0 | 0 | not run | A, C |
 | Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 15.17 | not run | B |
 
 These rows are judged at the corners named and are not run at slow_cold: `dc_typical` (tt), `power` (tt), `offset` (tt), `leak_beta_mismatch` (tt), `trim_margin_mismatch` (tt).
@@ -175,22 +176,22 @@ These rows are judged at the corners named and are not run at slow_cold: `dc_typ
 | 512-clock mean error at +0.25 FS after the overload (% FS) | at most 1.5 | not run | 0 | not run | A |
 | Mean error at +0.25 FS after 128 clocks at -1.25 FS (% FS) | at most 1.5 | not run | 0 | not run | A |
 | Largest npn13G2 Vce over the converter run, overload included (V) | at most 1.5 | not run | 1.335 | not run | A |
-| Bias start-up after the ramp (us) | at most 20 | not run | 0 | not run | A |
+| Bias start-up after the ramp (us) | at most 20 | 0 | 0 | not run | A, C |
 | Supply power including IBIAS and VREF (mW) | at most 2.5 | not run | not run | not run | not run |
-| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | not run | 16.96 | not run | A |
-| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | not run | 16.96 | not run | A |
+| Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | at most 20 | 16.96 | 16.96 | not run | A, C |
+| Input-referred noise, stretch row (uV rms) | at most 10 (stretch) | 16.96 | 16.96 | not run | A, C |
 | First integrator input offset before trim (mV) | at most 2 | not run | not run | not run | not run |
-| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | not run | +0.68 | not run | A |
+| f_u error after trim at 27 C, against 60.0 kHz (%) | at most 3 | -0.663 | +0.68 | not run | A, C |
 | SNDR, 1953 Hz at -3 dBFS after trim, 16,384 clocks (dB) | at least 64 | not run | not run | 66.7 | A |
 | SNDR, stretch row (dB) | at least 70 (stretch) | not run | not run | 66.7 | A |
 | Model against transistors, 512-clock mean at +0.25 FS after the overload (% FS) | at most 1 | not run | not run | 0 | A |
-| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | not run | 1.105 | not run | A |
-| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | not run | 0.8939 | not run | A |
-| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | not run | 0.883 | not run | A |
+| Largest npn13G2 Vce with IBIAS absent, late, removed (V) (project's row) | at most 1.5 | 1.105 | 1.105 | not run | A, C |
+| Largest leak-compensation loop gain beta (project's row) | at most 0.92 | 0.8939 | 0.8939 | not run | A, C |
+| Smallest leak-compensation loop gain beta (project's row) | at least 0.8 | 0.8816 | 0.883 | not run | A, C |
 | Largest beta over the mismatch samples (project's row) | at most 0.92 | not run | not run | not run | not run |
-| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | not run | 1.863 | not run | A |
+| Worst f_u residual after trim at 27 C, half a step and the prediction error (%) (project's row) | at most 3 | 1.397 | 1.863 | not run | A, C |
 | Worst f_u residual after trim over the mismatch samples (%) (project's row) | at most 3 | not run | not run | not run | not run |
-| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | not run | -3.125 | not run | A |
+| Error of the mean of the last 32 start-up codes at +0.25 FS (% FS) (project's row) | at most 20 | 0 | -3.125 | not run | A, C |
 | Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | not run | 16.96 | not run | B |
 
 These rows are judged at the corners named and are not run at fast_hot: `dc_typical` (tt), `power` (tt), `offset` (tt), `leak_beta_mismatch` (tt), `trim_margin_mismatch` (tt).
@@ -216,6 +217,9 @@ The trim bench runs steps 3 to 6 at each corner with the replica as transistors,
 | tt | 672.5 | 0.795 | 7 | -1.61 | -1.61 | -0.41 | 2.13 | -0.34 | -2.95 | A |
 | slow_cold | 813 | 0.795 | 2 | -18.76 | -2.42 | -0.92 | 3 | -0.89 | -3.98 | A |
 | fast_hot | 545.5 | 0.795 | 13 | +21.16 | +0.68 | -0.43 | 1.86 | +1.82 | -0.55 | A |
+| tt | 672.5 | 0 | 7 | -0.17 | -0.17 | -0.17 | 1.92 | +1.12 | -1.52 | C |
+| slow_cold | 813 | 0 | 2 | -17.69 | -0.67 | -0.62 | 2.74 | +0.89 | -2.26 | C |
+| fast_hot | 545.5 | 0 | 14 | +23.15 | -0.66 | +0.03 | 1.4 | +0.46 | -1.88 | C |
 
 Over 30 mismatch samples at tt (trim margin bench, A) the worst residual is 5.067 %, the prediction error lies between -2.963 and +3.336 %, and the codes picked are 7.
 <!-- end of generated trim -->
@@ -271,7 +275,24 @@ The drawn first integrator is described in `doc/layout_int1.md`, and the trim ti
 ## Not run
 
 <!-- generated by benches/datasheet/tables.py from doc/data/ci_record.json: not_run -->
-Every bench and row of the configurations ran.
+- Run C, bench `converter` of `signoff/sinter_pair.toml`: no folder spec/converter in the run.
+- Run C, bench `trim_margin` of `signoff/sinter_pair.toml`: no folder spec/trim_margin in the run.
+- Run C, bench `model` of `signoff/sinter_pair.toml`: no folder spec/model in the run.
+- Run C, bench `logic` of `signoff/sinter_pair.toml`: no folder spec/logic in the run.
+- Run C, bench `flow` of `signoff/sinter_pair.toml`: no folder spec/flow in the run.
+- Run C, row `dc_typical` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `dc` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `stability` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `vce` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `sndr` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `sndr_stretch` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `agreement` of `signoff/sinter_pair.toml` has no value at tt, slow_cold, fast_hot.
+- Run C, row `logic_bench` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `logic_reset` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `flow_clean` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `flow_setup` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `flow_hold` of `signoff/sinter_pair.toml` has no value at tt.
+- Run C, row `trim_margin_mismatch` of `signoff/sinter_pair.toml` has no value at tt.
 <!-- end of generated not_run -->
 
-The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. Since the first integrator was drawn, no configuration simulates the whole loop on schematics alone. Run C is `signoff sim signoff/sinter_pair.toml noise offset trim stability startup power bias_absent --schematic -j 2` on a clean clone of the same commit, after `make layout`. It leaves out the whole-loop transients, which cost about 20 CPU minutes each a corner, the trim margin samples and the timer's benches, whose views do not change with the first integrator's.
+The noise figures are estimates from .noise on the first integrator, because ngspice has no periodic noise analysis and its devices are silent in a transient. Since the first integrator was drawn, no configuration simulates the whole loop on schematics alone. Run C is `signoff sim signoff/sinter_pair.toml noise offset trim stability startup power bias_absent --schematic -j 6` on a clean clone of the same commit, after `make layout` (4.0 minutes and 18 CPU minutes on 8 cores). It leaves out the whole-loop transients, which cost about 20 CPU minutes each a corner, the trim margin samples and the timer's benches, whose views do not change with the first integrator's.

@@ -41,7 +41,7 @@ The two channels give the same delays to the printed digit, since they are the s
 | `start_d` | out | VDDD | TRIM_START for the timer |
 | `trip_d` | out | VDDD | TRIM_TRIP for the timer |
 
-The macro decks (`dc`, `startup`, `overload`, `power`, `bias_absent`) load each new output with 5 fF as an estimate of the timer input. With TRIM_EN, TRIM_START and TRIM_SWAP tied low both shifter inputs stay low.
+The `power` deck, the one deck that holds the whole macro, loads each new output with 5 fF as an estimate of the timer input. With TRIM_EN, TRIM_START and TRIM_SWAP tied low both shifter inputs stay low. The converter, `dc`, `startup` and `bias_absent` decks hold the loop alone (`doc/cpu_time.md`).
 
 `make cpu` (40 us of the `dc` deck at tt, schematic, `benches/cpu/cpu.py`) gave the same 170.5 time points and 724.4 to 724.6 Newton iterations per clock before and after the shifters were added. Its CPU moved with the load on the machine rather than with the circuit:
 
