@@ -49,7 +49,7 @@ From the signoff runs of commit 78a9424 (`doc/data/ci_record.json`). "not run" m
 | Input-referred noise of the extracted first integrator alone (uV rms) | at most 20 | 16.64 | 15.17 | 16.96 | extracted | `noise` | `sinter_pair_int1` |
 <!-- end of generated results -->
 
-That run ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for the trim margin over mismatch samples, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. All five planted faults were caught, each on a short row. Over 30 mismatch samples at tt the first integrator's f_u at the picked code spreads with a sigma of about 1.6 %, because one npn13G2 sets the tail current of both integrators and moves the pair gain through re. The replica cannot see this, so the worst residual reaches 5.067 % against 3.0 % (`doc/failures/trim_margin_tail_reference.md`).
+That run ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for the trim margin over mismatch samples, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. All five planted faults were caught: the four in the circuits and the logic each on a row of a bench that costs at most 4 CPU minutes a corner, and the layout fault by LVS. Over 30 mismatch samples at tt the first integrator's f_u at the picked code spreads with a sigma of about 1.6 %, because one npn13G2 sets the tail current of both integrators and moves the pair gain through re. The replica cannot see this, so the worst residual reaches 5.067 % against 3.0 % (`doc/failures/trim_margin_tail_reference.md`).
 
 One `converter` run per corner gives the dc, stability, vce and agreement rows. The loop, without the trim replica, takes -1.25 FS for 128 clocks, so that both integrators saturate, then +0.25 FS with 128 clocks to recover before the 512-clock mean. Its error of 0.195 % FS is one code in 512, and so is the agreement figure. The recovery row counts the clocks from the end of the overload to the first clock after which the 32-clock moving mean of the codes stays within 0.2 FS of the input. Both comparator latches start in UP, against the overload, because that start state gives the larger Vce of the two (`doc/failures/converter_start_state_vce.md`). The loop row of the start-up deck holds the loop's own wiring on a short run. The SNDR stretch row (70 dB) and the noise stretch row (10 uV) are missed. `signoff/pending` lists every row and design aim that is not met, with its reason, and CI prints it.
 
