@@ -25,7 +25,7 @@ def netlist_lines(path, depth=0):
 
 
 def subcircuits(lines):
-    """Each .subckt's ports and instance lines, by lower-case name."""
+    """Each .subckt's ports, instance lines and other element lines, by lower-case name."""
     cells, current = {}, None
     for line in lines:
         fields = line.split(";")[0].split()
@@ -37,11 +37,13 @@ def subcircuits(lines):
                 raise ValueError(f"subckt {fields[1]} opens inside {current}")
             current = fields[1].lower()
             ports = [field.lower() for field in fields[2:] if "=" not in field]
-            cells[current] = (ports, [])
+            cells[current] = (ports, [], [])
         elif keyword == ".ends":
             current = None
         elif current is not None and keyword.startswith("x"):
             cells[current][1].append([field.lower() for field in fields])
+        elif current is not None and not keyword.startswith((".", "+")):
+            cells[current][2].append([field.lower() for field in fields])
     if current is not None:
         raise ValueError(f"subckt {current} has no .ends")
     return cells
@@ -64,7 +66,12 @@ def devices(cells, top_cell, top_nodes, prefix, device):
     found = []
 
     def walk(cell, nodes, path):
-        ports, instances = cells[cell]
+        ports, instances, elements = cells[cell]
+        # A device written as a primitive (an extraction's Q line) would escape the
+        # walk, so it is refused rather than left out of the count.
+        for fields in elements:
+            if any(device in field for field in fields[1:]):
+                raise ValueError(f"{'.'.join(path)}: {fields[0]} names {device} but is no subckt instance")
         if len(nodes) != len(ports):
             raise ValueError(f"{'.'.join(path)}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
         binding = dict(zip(ports, nodes))

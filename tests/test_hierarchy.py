@@ -84,3 +84,11 @@ def test_an_unclosed_subckt_fails(tmp_path):
     path.write_text(DECK)
     with pytest.raises(ValueError, match="opens inside"):
         subcircuits(netlist_lines(path))
+
+
+def test_a_device_written_as_a_primitive_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS.replace("XQ3 tail bias vss vss npn13G2", "Q3 tail bias vss vss qnpn13G2"))
+    path = tmp_path / "deck.sp"
+    path.write_text(DECK)
+    with pytest.raises(ValueError, match="q3 names npn13g2"):
+        collector_emitter_pairs(netlist_lines(path))
