@@ -57,7 +57,7 @@ The trim replica (`sp_replica`) copies two Rin1 segments and two C1 units of the
 | TCLK | in | VDDD | Test clock, 81.92 MHz |
 | TRST_N | in | VDDD | Timer reset, asserted low |
 | COUNT[9:0] | out | VDDD | TCLK periods from START to TRIP |
-| DONE | out | VDDD | Count complete, or saturated at 1023 |
+| DONE | out | VDDD | Count complete, or saturated at 1023. It keeps the previous result for up to four TCLK periods after TRIM_START rises. |
 
 ## Key parameters
 
@@ -203,7 +203,7 @@ The first integrator's unity-gain frequency f_u is 60.0 kHz at tt and code 7 by 
 
 1. Raise TRIM_EN. The replica's ramp is held at VREFN while TRIM_START is low, and the trim bench allows it 2 us to settle.
 2. Start TCLK and release TRST_N.
-3. With TRIM_SWAP low, raise TRIM_START. The ramp charges through the replica resistor from VREFN toward VREFP, and the comparator trips at two thirds of the reference (tau ln 3, 8.19 to 8.24 us or 670 to 675 counts at tt in the trim bench of run A on the extracted first integrator, 672.5 averaged over both swaps). Wait for DONE and read COUNT[9:0] as count_low.
+3. With TRIM_SWAP low, raise TRIM_START. The ramp charges through the replica resistor from VREFN toward VREFP, and the comparator trips at two thirds of the reference (tau ln 3, 8.19 to 8.24 us or 670 to 675 counts at tt in the trim bench of run A on the extracted first integrator, 672.5 averaged over both swaps). DONE and COUNT keep the previous result until the third TCLK edge after TRIM_START reaches the timer through its down-shifter, so DONE is polled no earlier than four TCLK periods (49 ns at 81.92 MHz) after TRIM_START is raised. Three periods would leave out the shifter's rise delay of up to 175 ps. Then wait for DONE and read COUNT[9:0] as count_low.
 4. Lower TRIM_START, which discharges the ramp, set TRIM_SWAP high and repeat step 3 for count_high.
 5. Average the two counts. The comparator offset moves the two trips in opposite directions, so it cancels to first order in the mean. A count of 1023 means the replica did not trip, and the part fails.
 6. For every code, predict f_u as (672.5 / count) times C_design / (C(code) + C_wiring), where 672.5 is the averaged count of the design RC at tt through the timer (`REPLICA_DESIGN_COUNT` in `measure/trim.py`, from the trim bench at tt), C_design is C(7) of the schematic and C_wiring is the wiring capacitance on x1 of the netlist in use. It counts the capacitance between x1p and x1n in full and a quarter of each node's capacitance to other nets, and it is zero on the schematic. The trim bench reads it from the extracted netlist of its run (the x1 wiring column below). Pick the code whose prediction lies nearest 60.0 kHz. Nearest in 1/C differs from nearest in C at the low codes, where one step is the larger share of C.
