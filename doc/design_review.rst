@@ -586,6 +586,12 @@ rows stay open in ``signoff/pending`` until then.
      - Stage 4b: ``bias_absent`` restores the input and the reference, and a
        row holds both tails within 2 % of final within 20 us of each return.
      - Not built. Stage 4b.
+   * - W1
+     - The slow process at 85 C gives 23.0 uV, over the 20 uV noise row.
+     - blocks noise
+     - int1's loop resistors at two thirds, C1 at 1.5 times.
+     - ``noise_crossings``: both supply and temperature ends at each process
+       corner.
 
 Not checked
 -----------

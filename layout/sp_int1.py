@@ -25,7 +25,7 @@ WIDE = {"m1": 0.4, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.4, "tm1": 2.0, "tm2"
 # Segment lengths are shortened by 0.269 um per extra segment, because each
 # segment adds two rppd end resistances (35 ohm um / w each) to the chain.
 END_UM = 2 * 35e-6 / 260.0 * 1e6
-UNIT_UM = 27.235                                # C1 unit, 1.117 pF
+UNIT_UM = 32.88                                 # C1 unit, 1.627 pF
 
 
 def segment_length(total_um, count):
@@ -186,18 +186,18 @@ x_nodes = {"xp": [], "xn": []}                 # (x, y, metal) of stacks that re
 # RESISTOR BLOCK
 # Rres and Rpos as plain chains, mirrored about the block's axis. Rin1 and Rd1
 # interdigitated with their partners, PNNP.
-rres_p, rres_n = Chain("resp", 0.5, segment_length(6360, 59)), Chain("resn", 0.5, segment_length(6360, 59))
-rpos_p, rpos_n = Chain("fbp", 0.5, segment_length(991, 9)), Chain("fbn", 0.5, segment_length(991, 9))
-rin_p, rin_n = Chain("inp", 1.0, segment_length(576, 5)), Chain("inn", 1.0, segment_length(576, 5))
-rd_p, rd_n = Chain("dacp", 1.0, segment_length(576, 5)), Chain("dacn", 1.0, segment_length(576, 5))
+rres_p, rres_n = Chain("resp", 0.5, segment_length(4221, 39)), Chain("resn", 0.5, segment_length(4221, 39))
+rpos_p, rpos_n = Chain("fbp", 0.5, segment_length(650, 9)), Chain("fbn", 0.5, segment_length(650, 9))
+rin_p, rin_n = Chain("inp", 1.0, segment_length(384, 5)), Chain("inn", 1.0, segment_length(384, 5))
+rd_p, rd_n = Chain("dacp", 1.0, segment_length(384, 5)), Chain("dacn", 1.0, segment_length(384, 5))
 
 x = 4.0
-x = resistor_group({"P": rres_p}, "P" * 59, x, R_Y0, 1.4) + 2.5
+x = resistor_group({"P": rres_p}, "P" * 39, x, R_Y0, 1.4) + 2.5
 x = resistor_group({"P": rpos_p}, "P" * 9, x, R_Y0, 1.4) + 2.5
 x = resistor_group({"P": rin_p, "N": rin_n}, "PNNPPNNPPN", x, R_Y0, 1.9) + 2.5
 x = resistor_group({"P": rd_p, "N": rd_n}, "PNNPPNNPPN", x, R_Y0, 1.9) + 2.5
 x = resistor_group({"N": rpos_n}, "N" * 9, x, R_Y0, 1.4) + 2.5
-x = resistor_group({"N": rres_n}, "N" * 59, x, R_Y0, 1.4)
+x = resistor_group({"N": rres_n}, "N" * 39, x, R_Y0, 1.4)
 RES_RIGHT = x
 
 for chain, node in ((rres_p, "xp"), (rres_n, "xn"), (rpos_p, "xp"), (rpos_n, "xn"),
@@ -443,7 +443,7 @@ def plates(site):
     return ("xp" if site[1] == "P" else "xn"), "b" + site[0] + site[1].lower()
 
 
-CAP_GAP_X, CAP_PITCH_Y = 2.4, 34.0
+CAP_GAP_X, CAP_PITCH_Y = 2.4, UNIT_UM + 6.765
 CAP_PITCH_X = UNIT_UM + CAP_GAP_X
 DUMMY_UM = 10.0
 cap_x0 = 20.0 + 4.0 + DUMMY_UM + CAP_GAP_X

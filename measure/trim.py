@@ -18,7 +18,7 @@ REPLICA_DESIGN_COUNT = 672.5
 # The replica does not see the wiring on x1, so the table adds the extracted wiring of
 # sp_int1 to every code: the capacitance between x1p and x1n in full, and a quarter of
 # each node's capacitance to other nets, as a floating load. The schematic has none.
-UNIT_PF = 1.117                         # cap_cmim 27.235 um square
+UNIT_PF = 1.627                         # cap_cmim 32.88 um square
 DESIGN_PF = 58 * UNIT_PF                # C(7) of the schematic, which gives the design f_u
 X1_NODES = ("xp", "xn")
 

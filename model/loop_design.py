@@ -12,15 +12,15 @@ from model.modulator import Modulator
 from model.parameters import ideal_parameters
 
 # BLOCK FIGURES AT TT (benches/int1 and benches/int2 AC fixtures)
-GAIN_A1 = 7.32              # x1 to y1', level shift and loads included
+GAIN_A1 = 7.12              # x1 to y1', level shift and loads included
 GAIN_A2 = 8.21
 BETA_TARGET = 0.84          # leak compensation
 PAIR_INPUT_OHM = {1: 790 * (646 + 800) / 1.0, 2: 790 * (1290 + 870)}   # beta_F (re + Re/2), per side
 SHIFT_SOURCE_OHM = 28.9e3   # Thevenin resistance of sp_lshift
 
 # RESISTORS SET BY NOISE AND LOADING
-R_IN1 = 150e3
-R_D1 = 150e3
+R_IN1 = 100e3
+R_D1 = 100e3
 R_IN2 = 500e3
 
 

@@ -14,11 +14,11 @@ TRIM_KEYS = ("code", "design_code")
 INPUT_KEYS = ("full_scale_v", "source_ohm")
 
 # PAIR GAINS OF THE DESIGN (benches/int1 and benches/int2 at tt)
-IDEAL_GAIN_A = {"int1": 7.32, "int2": 8.21}
+IDEAL_GAIN_A = {"int1": 7.12, "int2": 8.21}
 IDEAL_SWING_V = 1e6         # tanh stays linear over any y'
 IDEAL_NODE_RATIO = 1e9      # leak pole far below 1 Hz
 IDEAL_POLE_HZ = 1e12
-IDEAL_R_D1_OHM = 150e3
+IDEAL_R_D1_OHM = 100e3
 
 
 def _number(value, where):

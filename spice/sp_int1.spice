@@ -1,104 +1,104 @@
 .subckt sp_int1 inp inn dacp dacn fbp fbn resp resn xp xn outp outn t0 t1 t2 t3 vtail vcas clamp vdda vssa
 
 * SUMMING NODE
-XRINP inp xp vssa rppd w=1u l=576u b=0          ; Rin1 150 kohm, sets the thermal noise floor
-XRINN inn xn vssa rppd w=1u l=576u b=0
-XRDP dacp xp vssa rppd w=1u l=576u b=0          ; Rd1 = Rin1, full scale 1.0 V
-XRDN dacn xn vssa rppd w=1u l=576u b=0
-XRPOSP fbp xp vssa rppd w=0.5u l=991u b=0       ; Rpos1 510 kohm, leak compensation beta near 0.84
-XRPOSN fbn xn vssa rppd w=0.5u l=991u b=0
-XRRESP resp xp vssa rppd w=0.5u l=6360u b=0     ; Rres 3.3 Mohm, Rin1/Rres = 0.045 puts the NTF zeros at 11.5 kHz
-XRRESN resn xn vssa rppd w=0.5u l=6360u b=0
+XRINP inp xp vssa rppd w=1u l=384u b=0          ; Rin1 100 kohm, for the noise at the slow process and 85 C
+XRINN inn xn vssa rppd w=1u l=384u b=0
+XRDP dacp xp vssa rppd w=1u l=384u b=0          ; Rd1 = Rin1, full scale 1.0 V
+XRDN dacn xn vssa rppd w=1u l=384u b=0
+XRPOSP fbp xp vssa rppd w=0.5u l=650u b=0       ; Rpos1 338 kohm, leak compensation beta near 0.84
+XRPOSN fbn xn vssa rppd w=0.5u l=650u b=0
+XRRESP resp xp vssa rppd w=0.5u l=4221u b=0     ; Rres 2.2 Mohm, Rin1/Rres = 0.045 puts the NTF zeros at 11.5 kHz
+XRRESN resn xn vssa rppd w=0.5u l=4221u b=0
 
 * INTEGRATING CAPACITOR
 * C1 is floating, so the time constant is 2 Rin1 C1. Equal units of half an
-* LSB, 44 fixed and 2 per LSB, so C(code) = C_span (44/60 + code/30), C_span = 67.0 pF.
-XC1P1 xp xn cap_cmim w=27.235u l=27.235u          ; unit 1.117 pF, so that C(7) = 58 units keeps f_u at 60 kHz
-XC1P2 xp xn cap_cmim w=27.235u l=27.235u
-XC1P3 xp xn cap_cmim w=27.235u l=27.235u
-XC1P4 xp xn cap_cmim w=27.235u l=27.235u
-XC1P5 xp xn cap_cmim w=27.235u l=27.235u
-XC1P6 xp xn cap_cmim w=27.235u l=27.235u
-XC1P7 xp xn cap_cmim w=27.235u l=27.235u
-XC1P8 xp xn cap_cmim w=27.235u l=27.235u
-XC1P9 xp xn cap_cmim w=27.235u l=27.235u
-XC1P10 xp xn cap_cmim w=27.235u l=27.235u
-XC1P11 xp xn cap_cmim w=27.235u l=27.235u
-XC1P12 xp xn cap_cmim w=27.235u l=27.235u
-XC1P13 xp xn cap_cmim w=27.235u l=27.235u
-XC1P14 xp xn cap_cmim w=27.235u l=27.235u
-XC1P15 xp xn cap_cmim w=27.235u l=27.235u
-XC1P16 xp xn cap_cmim w=27.235u l=27.235u
-XC1P17 xp xn cap_cmim w=27.235u l=27.235u
-XC1P18 xp xn cap_cmim w=27.235u l=27.235u
-XC1P19 xp xn cap_cmim w=27.235u l=27.235u
-XC1P20 xp xn cap_cmim w=27.235u l=27.235u
-XC1P21 xp xn cap_cmim w=27.235u l=27.235u
-XC1P22 xp xn cap_cmim w=27.235u l=27.235u
-XC1N1 xn xp cap_cmim w=27.235u l=27.235u
-XC1N2 xn xp cap_cmim w=27.235u l=27.235u
-XC1N3 xn xp cap_cmim w=27.235u l=27.235u
-XC1N4 xn xp cap_cmim w=27.235u l=27.235u
-XC1N5 xn xp cap_cmim w=27.235u l=27.235u
-XC1N6 xn xp cap_cmim w=27.235u l=27.235u
-XC1N7 xn xp cap_cmim w=27.235u l=27.235u
-XC1N8 xn xp cap_cmim w=27.235u l=27.235u
-XC1N9 xn xp cap_cmim w=27.235u l=27.235u
-XC1N10 xn xp cap_cmim w=27.235u l=27.235u
-XC1N11 xn xp cap_cmim w=27.235u l=27.235u
-XC1N12 xn xp cap_cmim w=27.235u l=27.235u
-XC1N13 xn xp cap_cmim w=27.235u l=27.235u
-XC1N14 xn xp cap_cmim w=27.235u l=27.235u
-XC1N15 xn xp cap_cmim w=27.235u l=27.235u
-XC1N16 xn xp cap_cmim w=27.235u l=27.235u
-XC1N17 xn xp cap_cmim w=27.235u l=27.235u
-XC1N18 xn xp cap_cmim w=27.235u l=27.235u
-XC1N19 xn xp cap_cmim w=27.235u l=27.235u
-XC1N20 xn xp cap_cmim w=27.235u l=27.235u
-XC1N21 xn xp cap_cmim w=27.235u l=27.235u
-XC1N22 xn xp cap_cmim w=27.235u l=27.235u
+* LSB, 44 fixed and 2 per LSB, so C(code) = C_span (44/60 + code/30), C_span = 97.6 pF.
+XC1P1 xp xn cap_cmim w=32.88u l=32.88u          ; unit 1.627 pF, so that C(7) = 58 units keeps f_u at 60 kHz
+XC1P2 xp xn cap_cmim w=32.88u l=32.88u
+XC1P3 xp xn cap_cmim w=32.88u l=32.88u
+XC1P4 xp xn cap_cmim w=32.88u l=32.88u
+XC1P5 xp xn cap_cmim w=32.88u l=32.88u
+XC1P6 xp xn cap_cmim w=32.88u l=32.88u
+XC1P7 xp xn cap_cmim w=32.88u l=32.88u
+XC1P8 xp xn cap_cmim w=32.88u l=32.88u
+XC1P9 xp xn cap_cmim w=32.88u l=32.88u
+XC1P10 xp xn cap_cmim w=32.88u l=32.88u
+XC1P11 xp xn cap_cmim w=32.88u l=32.88u
+XC1P12 xp xn cap_cmim w=32.88u l=32.88u
+XC1P13 xp xn cap_cmim w=32.88u l=32.88u
+XC1P14 xp xn cap_cmim w=32.88u l=32.88u
+XC1P15 xp xn cap_cmim w=32.88u l=32.88u
+XC1P16 xp xn cap_cmim w=32.88u l=32.88u
+XC1P17 xp xn cap_cmim w=32.88u l=32.88u
+XC1P18 xp xn cap_cmim w=32.88u l=32.88u
+XC1P19 xp xn cap_cmim w=32.88u l=32.88u
+XC1P20 xp xn cap_cmim w=32.88u l=32.88u
+XC1P21 xp xn cap_cmim w=32.88u l=32.88u
+XC1P22 xp xn cap_cmim w=32.88u l=32.88u
+XC1N1 xn xp cap_cmim w=32.88u l=32.88u
+XC1N2 xn xp cap_cmim w=32.88u l=32.88u
+XC1N3 xn xp cap_cmim w=32.88u l=32.88u
+XC1N4 xn xp cap_cmim w=32.88u l=32.88u
+XC1N5 xn xp cap_cmim w=32.88u l=32.88u
+XC1N6 xn xp cap_cmim w=32.88u l=32.88u
+XC1N7 xn xp cap_cmim w=32.88u l=32.88u
+XC1N8 xn xp cap_cmim w=32.88u l=32.88u
+XC1N9 xn xp cap_cmim w=32.88u l=32.88u
+XC1N10 xn xp cap_cmim w=32.88u l=32.88u
+XC1N11 xn xp cap_cmim w=32.88u l=32.88u
+XC1N12 xn xp cap_cmim w=32.88u l=32.88u
+XC1N13 xn xp cap_cmim w=32.88u l=32.88u
+XC1N14 xn xp cap_cmim w=32.88u l=32.88u
+XC1N15 xn xp cap_cmim w=32.88u l=32.88u
+XC1N16 xn xp cap_cmim w=32.88u l=32.88u
+XC1N17 xn xp cap_cmim w=32.88u l=32.88u
+XC1N18 xn xp cap_cmim w=32.88u l=32.88u
+XC1N19 xn xp cap_cmim w=32.88u l=32.88u
+XC1N20 xn xp cap_cmim w=32.88u l=32.88u
+XC1N21 xn xp cap_cmim w=32.88u l=32.88u
+XC1N22 xn xp cap_cmim w=32.88u l=32.88u
 
 * TRIM BANK
 * Each bit is split into two halves of opposite orientation, so that x1p and x1n
 * see the same plates and switch junctions. An open unit leaves its plate floating,
 * because grounding it would add the same differential load as a closed one.
-XCB0P1 xp b0p cap_cmim w=27.235u l=27.235u          ; bit 0 half, 1 unit
-XMB0P b0p t0 xn vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; 2u per unit switched, far below a unit's 2.4 Mohm at 60 kHz
-XCB0N1 xn b0n cap_cmim w=27.235u l=27.235u
+XCB0P1 xp b0p cap_cmim w=32.88u l=32.88u          ; bit 0 half, 1 unit
+XMB0P b0p t0 xn vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; 2u per unit switched, far below a unit's 1.6 Mohm at 60 kHz
+XCB0N1 xn b0n cap_cmim w=32.88u l=32.88u
 XMB0N b0n t0 xp vssa sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u
-XCB1P1 xp b1p cap_cmim w=27.235u l=27.235u          ; bit 1 half, 2 units
-XCB1P2 xp b1p cap_cmim w=27.235u l=27.235u
+XCB1P1 xp b1p cap_cmim w=32.88u l=32.88u          ; bit 1 half, 2 units
+XCB1P2 xp b1p cap_cmim w=32.88u l=32.88u
 XMB1P b1p t1 xn vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB1N1 xn b1n cap_cmim w=27.235u l=27.235u
-XCB1N2 xn b1n cap_cmim w=27.235u l=27.235u
+XCB1N1 xn b1n cap_cmim w=32.88u l=32.88u
+XCB1N2 xn b1n cap_cmim w=32.88u l=32.88u
 XMB1N b1n t1 xp vssa sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.92p as=1.92p pd=8.96u ps=8.96u
-XCB2P1 xp b2p cap_cmim w=27.235u l=27.235u          ; bit 2 half, 4 units
-XCB2P2 xp b2p cap_cmim w=27.235u l=27.235u
-XCB2P3 xp b2p cap_cmim w=27.235u l=27.235u
-XCB2P4 xp b2p cap_cmim w=27.235u l=27.235u
+XCB2P1 xp b2p cap_cmim w=32.88u l=32.88u          ; bit 2 half, 4 units
+XCB2P2 xp b2p cap_cmim w=32.88u l=32.88u
+XCB2P3 xp b2p cap_cmim w=32.88u l=32.88u
+XCB2P4 xp b2p cap_cmim w=32.88u l=32.88u
 XMB2P b2p t2 xn vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
-XCB2N1 xn b2n cap_cmim w=27.235u l=27.235u
-XCB2N2 xn b2n cap_cmim w=27.235u l=27.235u
-XCB2N3 xn b2n cap_cmim w=27.235u l=27.235u
-XCB2N4 xn b2n cap_cmim w=27.235u l=27.235u
+XCB2N1 xn b2n cap_cmim w=32.88u l=32.88u
+XCB2N2 xn b2n cap_cmim w=32.88u l=32.88u
+XCB2N3 xn b2n cap_cmim w=32.88u l=32.88u
+XCB2N4 xn b2n cap_cmim w=32.88u l=32.88u
 XMB2N b2n t2 xp vssa sg13_hv_nmos w=8u l=0.45u ng=1 ad=3.84p as=3.84p pd=16.96u ps=16.96u
-XCB3P1 xp b3p cap_cmim w=27.235u l=27.235u          ; bit 3 half, 8 units
-XCB3P2 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P3 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P4 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P5 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P6 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P7 xp b3p cap_cmim w=27.235u l=27.235u
-XCB3P8 xp b3p cap_cmim w=27.235u l=27.235u
+XCB3P1 xp b3p cap_cmim w=32.88u l=32.88u          ; bit 3 half, 8 units
+XCB3P2 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P3 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P4 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P5 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P6 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P7 xp b3p cap_cmim w=32.88u l=32.88u
+XCB3P8 xp b3p cap_cmim w=32.88u l=32.88u
 XMB3P b3p t3 xn vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u ps=35.84u
-XCB3N1 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N2 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N3 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N4 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N5 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N6 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N7 xn b3n cap_cmim w=27.235u l=27.235u
-XCB3N8 xn b3n cap_cmim w=27.235u l=27.235u
+XCB3N1 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N2 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N3 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N4 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N5 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N6 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N7 xn b3n cap_cmim w=32.88u l=32.88u
+XCB3N8 xn b3n cap_cmim w=32.88u l=32.88u
 XMB3N b3n t3 xp vssa sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.84p as=7.68p pd=17.92u ps=35.84u
 
 * PAIR

@@ -14,12 +14,12 @@ XM9 swapb swap vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68
 XM10 swapb swap vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RC REPLICA
-* Two Rin1 segments and two C1 units of sp_int1, so that R and C follow its corners.
+* rppd of Rin1's width and cap_cmim, so that R and C follow the corners of sp_int1.
 * 298 kohm and 24.8 pF give 7.4 us at tt.
 XM11 head startn vrefp vdda sg13_hv_pmos w=20u l=0.4u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u ; under 0.1% of R at 3.0 V
-XR1 head mid vssa rppd w=1u l=576u b=0                  ; Rin1 segment
+XR1 head mid vssa rppd w=1u l=576u b=0                  ; Rin1's width
 XR2 mid ramp vssa rppd w=1u l=576u b=0
-XC1 ramp vssa cap_cmim w=90.8u l=90.8u                  ; C1 unit, 12.4 pF
+XC1 ramp vssa cap_cmim w=90.8u l=90.8u                  ; 12.4 pF
 XC2 ramp vssa cap_cmim w=90.8u l=90.8u
 
 * DISCHARGE
@@ -34,7 +34,7 @@ XM49 ramp enb vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68
 
 * THRESHOLD LADDER
 * Tap at 2/3 of VREF, so the trip comes at tau ln 3 (8.1 us, about 670 counts).
-XR3 vrefp thresh vssa rppd w=1u l=576u b=0              ; Rin1 segments, 2.2 uA from VREF
+XR3 vrefp thresh vssa rppd w=1u l=576u b=0              ; Rin1's width, 2.2 uA from VREF
 XR4 thresh lad1 vssa rppd w=1u l=576u b=0
 XR5 lad1 foot vssa rppd w=1u l=576u b=0
 XM13 foot en vrefn vssa sg13_hv_nmos w=10u l=0.45u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; under 0.1% of the ladder

@@ -164,3 +164,54 @@ def test_schematic_and_extracted_runs_share_a_line(tmp_path):
     shutil.copytree(schematic, again)
     with pytest.raises(collect.CollectError, match="schematic run of signoff/sinter_pair.toml is given twice"):
         collect.collect([CASE, schematic, again], "1353390")
+
+
+# SUPPLY AND TEMPERATURE ENDS
+def at_row(run, values):
+    run["values"] += [{"row": "noise_crossings", "where": where, "value": value, "unit": "uV rms", "netlist": ""}
+                      for where, value in values]
+    return {"name": "noise_crossings", "figure": "noise.input_uv", "max": 20,
+            "at": {"temp": [-40, 85], "vdd": [3.0, 3.6]}}
+
+
+@pytest.mark.parametrize("low, high", [(11.3, 17.6), (17.6, 11.3)])
+def test_at_row_gives_its_worst_point(record, low, high):
+    run = record["runs"]["sinter_pair"]
+    row = at_row(run, [("tt temp=-40 vdd=3.0", low), ("tt temp=85 vdd=3.0", high),
+                       ("slow_cold temp=85 vdd=3.0", 30.0)])
+    assert tables.row_value(run, row, "tt") == (17.6, "worst of 2 supply and temperature points")
+    floor = {key: value for key, value in row.items() if key != "max"}
+    assert tables.row_value(run, {**floor, "min": 1}, "tt")[0] == 11.3
+    assert tables.row_value(run, row, "fast_hot") == (None, "")
+
+
+def test_at_points_keep_their_order_and_corner(record):
+    run = record["runs"]["sinter_pair"]
+    row = at_row(run, [("tt temp=85 vdd=3.6", 2.0), ("tt_other temp=85 vdd=3.6", 9.0), ("tt temp=-40 vdd=3.0", 1.0),
+                       ("tt sample 1", 5.0)])
+    assert tables.at_points(run, row, "tt") == [("temp=85 vdd=3.6", 2.0), ("temp=-40 vdd=3.0", 1.0)]
+
+
+def test_ends_table(record):
+    run = record["runs"]["sinter_pair"]
+    row = at_row(run, [("tt temp=-40 vdd=3.0", 11.3), ("tt temp=85 vdd=3.0", 15.2),
+                       ("slow_cold temp=85 vdd=3.0", 17.6)])
+    run["spec"] = [each for each in run["spec"] if not each.get("at")] + [row]
+    lines = tables.ends_lines(record)
+    header = lines.index("| Corner | -40 C, 3.0 V | 85 C, 3.0 V | Limit | Run |")
+    assert lines[header + 2:header + 5] == ["| tt | 11.3 | 15.2 | at most 20 | A |",
+                                            "| slow_cold | not run | 17.6 | at most 20 | A |",
+                                            "| fast_hot | not run | not run | at most 20 | A |"]
+
+
+def test_ends_table_without_values(record):
+    run = record["runs"]["sinter_pair"]
+    run["spec"] = [row for row in run["spec"] if not row.get("at")] + [at_row(run, [])]
+    assert tables.ends_lines(record) == ["Run A has no value of `noise_crossings`."]
+    run["spec"].pop()
+    assert tables.ends_lines(record) == ["No row of the record is judged at several supply and temperature points."]
+
+
+def test_setting_text():
+    assert tables.setting_text("temp=-40 vdd=3.0") == "-40 C, 3.0 V"
+    assert tables.setting_text("vdd=3.6 cload=4p") == "3.6 V, cload=4p"

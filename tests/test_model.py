@@ -10,7 +10,7 @@ from model.figures import tone_figure, tone_input
 from model.integrator import Integrator
 from model.loop import BAND_HZ, FS_HZ, INT1_UGF_HZ, T_S, bank_ratio, ntf, ugf_at_code
 from model.modulator import ERRORS, Modulator
-from model.parameters import ideal_parameters, load_parameters
+from model.parameters import IDEAL_GAIN_A, ideal_parameters, load_parameters
 from model.spectrum import coherent_tone, in_band_noise_rms, tone_record
 
 CASES = Path(__file__).parent / "cases"
@@ -120,7 +120,7 @@ def test_leak_lowers_sqnr():
     leaky = tone_figure(Modulator(params, substeps=4), 8192).sndr_db
     lossless = tone_figure(Modulator(params, substeps=4, ideal={"leak"}), 8192).sndr_db
     # tau is solved with the leak in place, so the leak pole is f_u / sqrt(G^2 - 1)
-    gain = 7.32 * 0.4 / 0.5
+    gain = IDEAL_GAIN_A["int1"] * 0.4 / 0.5
     assert Modulator(params).int1.leak_pole_hz == pytest.approx(INT1_UGF_HZ / math.sqrt(gain**2 - 1), rel=1e-6)
     assert lossless > 66.0
     assert leaky < lossless - 4.0
@@ -235,7 +235,7 @@ def test_trim_relation_to_the_bank():
     params["int1"]["ugf_hz"] = ugf_at_code(INT1_UGF_HZ, 7, 2)
     fast = Modulator(params)
     trimmed = Modulator(params, ideal={"trim"})
-    assert trimmed.int1.tau == pytest.approx(7.32 / (2 * np.pi * INT1_UGF_HZ), rel=1e-6)
+    assert trimmed.int1.tau == pytest.approx(IDEAL_GAIN_A["int1"] / (2 * np.pi * INT1_UGF_HZ), rel=1e-6)
     assert fast.int1.tau / trimmed.int1.tau == pytest.approx(bank_ratio(2) / bank_ratio(7), rel=1e-6)
 
 

@@ -149,7 +149,7 @@ def test_wiring_lowers_the_prediction():
     assert predicted_ugf_ratio(DESIGN_COUNT, 7, DESIGN_COUNT, 0.5) < 1.0
     # so a part at the design count takes a lower code than the bank law alone
     assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 0.0) == 7
-    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 2.3) == 6
+    assert pick_code(0.99 * DESIGN_COUNT, DESIGN_COUNT, 2 * UNIT_PF) == 6
 
 
 @pytest.mark.parametrize("count", [None, 0, -5.0, math.nan, "672"])

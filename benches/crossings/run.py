@@ -108,7 +108,7 @@ CHECKS = [
     Check("comp_trip", ("trip_neg_cm215_mv",), "budget, quantizer threshold", low=-50, high=-30),
     Check("comp_delay", ("comp_delay_ns", "logic_delay_ns"),
           "budget, excess loop delay (comparator and decode only)", high=20),
-    Check("dac_ron", ("ron_max_ohm",), "budget, 0.3% of Rd1 (150 kohm)", high=450),
+    Check("dac_ron", ("ron_max_ohm",), "budget, 0.3% of Rd1 (100 kohm)", high=300),
     Check("replica", ("trip_low_us",), "count below the 10-bit limit",
           high=COUNT_LIMIT * TCLK_PERIOD_US),
     Check("replica", ("trip_high_us",), "count below the 10-bit limit",

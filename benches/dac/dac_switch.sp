@@ -41,8 +41,8 @@ Rrefp vrefp_source vrefp 50
 Rrefn vrefn_source vrefn 50
 Xdac1 fp1 fn1 vrefp vrefn up upb dn dnb zero zerob vdda 0 sp_dac
 Xdac2 fp2 fn2 vrefp vrefn up upb dn dnb zero zerob vdda 0 sp_dac
-XRd1p fp1 node 0 rppd w=1u l=576u b=0
-XRd1n fn1 node 0 rppd w=1u l=576u b=0
+XRd1p fp1 node 0 rppd w=1u l=384u b=0
+XRd1n fn1 node 0 rppd w=1u l=384u b=0
 XRd2p fp2 node 0 rppd w=0.5u l=2690u b=0
 XRd2n fn2 node 0 rppd w=0.5u l=2690u b=0
 Vnode node 0 1.5

@@ -17,7 +17,7 @@ CONFIGS = {"sinter_pair": "signoff/sinter_pair.toml", "sinter_pair_int1": "signo
 MAIN_CONFIG = "sinter_pair"
 NOISE_POINTS = 26
 SPEC_KEYS = ("file", "figure", "min", "max", "unit", "about", "corners", "reason", "samples", "statistic", "stretch",
-             "cell")
+             "cell", "at")
 
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+[A-Za-z_]\w*=.*)?$")
 LOOKS_LIKE_FIGURE = re.compile(r"^[A-Za-z_][\w.]*\s*=")

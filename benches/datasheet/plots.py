@@ -219,6 +219,25 @@ def plot_trim(record, path):
     save(figure, path)
 
 
+# A run at one point of a row's `at` settings, such as slow_cold_temp_85_vdd_3.0
+AT_PLACE = re.compile(r"^(" + "|".join(CORNERS) + r")_((?:[a-z]+_[-+0-9.eE]+_?)+)$")
+
+
+def worst_at_place(run):
+    """The run folder of the noisiest point away from the corners' own settings, or None."""
+    figures = run["benches"].get("noise", {}).get("figures", {})
+    places = [(values["input_uv"], place) for place, values in figures.items()
+              if AT_PLACE.match(place) and "input_uv" in values and place in run["noise_density"]]
+    return max(places)[1] if places else None
+
+
+def place_text(place):
+    corner, settings = AT_PLACE.match(place).groups()
+    words = re.findall(r"([a-z]+)_([-+0-9.eE]+)", settings)
+    units = {"temp": " C", "vdd": " V"}
+    return f"{corner} process, " + ", ".join(value + units.get(name, f" {name}") for name, value in words)
+
+
 def plot_noise(record, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     styles = ("-", "--", ":")
@@ -235,6 +254,13 @@ def plot_noise(record, path):
             drawn = True
     if not drawn:
         raise PlotError("the record holds no noise density")
+    run = main_run(record)
+    worst = worst_at_place(run)
+    if worst is not None:
+        density = run["noise_density"][worst]
+        total = run["benches"]["noise"]["figures"][worst]["input_uv"]
+        axis.loglog(density["freq_hz"], 1e9 * np.asarray(density["input_v_rthz"]), "-.", color="black", lw=0.9,
+                    label=f"{place_text(worst)}, worst supply and temperature point, {total:.1f} uV rms")
     axis.axvspan(100, BAND_HZ, color="gray", alpha=0.1, lw=0)
     axis.set_xlabel("frequency (Hz)")
     axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())

@@ -39,6 +39,7 @@ LABELS = {
     "power": "Supply power including IBIAS and VREF (mW)",
     "noise": "Input-referred noise, 100 Hz to 20 kHz, estimate from .noise (uV rms)",
     "noise_stretch": "Input-referred noise, stretch row (uV rms)",
+    "noise_crossings": "Input-referred noise at both ends of the supply and temperature ranges (uV rms)",
     "offset": "First integrator input offset before trim (mV)",
     "trim": "f_u error after trim at 27 C, against 60.0 kHz (%)",
     "trim_margin": "Worst f_u residual after trim at 27 C, half a step and the prediction error (%)",
@@ -165,9 +166,30 @@ def row_value(run, row, corner):
             return entry["value"], entry["where"][len(corner) + 2:]
     samples = [entry["value"] for entry in found if entry["where"].startswith(corner + " sample ")]
     if samples:
-        worst = min(samples) if "min" in row and "max" not in row else max(samples)
-        return worst, f"worst of {len(samples)} samples"
+        return worst_of(row, samples), f"worst of {len(samples)} samples"
+    ends = [value for _, value in at_points(run, row, corner)]
+    if ends:
+        return worst_of(row, ends), f"worst of {len(ends)} supply and temperature points"
     return None, ""
+
+
+def worst_of(row, values):
+    return min(values) if "min" in row and "max" not in row else max(values)
+
+
+# A row with `at` is judged at every combination of its settings, written as
+# "CORNER temp=-40 vdd=3.0" in values.csv
+AT_WHERE = re.compile(r"^(\w+) ((?:\w+=\S+ ?)+)$")
+
+
+def at_points(run, row, corner):
+    """The settings and values of a row with `at` at one corner, in the order of values.csv."""
+    points = []
+    for entry in run["values"]:
+        match = AT_WHERE.match(entry["where"])
+        if entry["row"] == row["name"] and match and match.group(1) == corner:
+            points.append((match.group(2).strip(), entry["value"]))
+    return points
 
 
 def figure(run, bench, name, corner):
@@ -336,6 +358,40 @@ def converter_lines(record):
                   "Model window spread (% FS)", "Largest Vce (V)", "Run"), rows)
 
 
+def setting_text(setting):
+    """Column head of one `at` point, such as "-40 C, 3.0 V" for "temp=-40 vdd=3.0"."""
+    units = {"temp": " C", "vdd": " V"}
+    parts = []
+    for pair in setting.split():
+        name, _, value = pair.partition("=")
+        parts.append(value + units[name] if name in units else pair)
+    return ", ".join(parts)
+
+
+def ends_lines(record):
+    """One table per row with `at`: a line per run and corner, a column per setting."""
+    lines = []
+    for key, run, row in rows_of(record):
+        if not row.get("at"):
+            continue
+        points = {corner: at_points(run, row, corner) for corner in CORNERS}
+        settings = []
+        for found in points.values():
+            settings += [setting for setting, _ in found if setting not in settings]
+        if not settings:
+            lines += [f"Run {run_key(record, key)} has no value of `{row['name']}`.", ""]
+            continue
+        body = []
+        for corner, found in points.items():
+            values = dict(found)
+            body.append([corner] + [number(values.get(setting)) for setting in settings] +
+                        [limit_text(row), run_key(record, key)])
+        header = ["Corner"] + [setting_text(setting) for setting in settings]
+        lines += [f"`{row['name']}`, {label_of(run, row)}, {column_of(run, row)}:", ""]
+        lines += table(header + ["Limit", "Run"], body) + [""]
+    return lines[:-1] or ["No row of the record is judged at several supply and temperature points."]
+
+
 def density_at(run, corner, frequency_hz):
     density = run["noise_density"].get(corner)
     if not density:
@@ -456,6 +512,7 @@ def sections(record):
         result[f"results_{corner}"] = results_lines(record, corner)
     result["trim"] = trim_lines(record)
     result["converter"] = converter_lines(record)
+    result["ends"] = ends_lines(record)
     result["not_run"] = not_run_lines(record)
     result["layout_plots"] = layout_plot_lines(DATASHEET.parent / "plots")
     return result

@@ -24,9 +24,9 @@ RRN vrefn_s vrefn 50
 * the far ends of the first DAC to read each switch path.
 Xdac1 fp1 fn1 vrefp vrefn up upb dn dnb zero zerob vdda 0 sp_dac
 Xdac2 fp2 fn2 vrefp vrefn up upb dn dnb zero zerob vdda 0 sp_dac
-XRd1p fp1 sense 0 rppd w=1u l=576u b=0
+XRd1p fp1 sense 0 rppd w=1u l=384u b=0
 Vsense sense node 0
-XRd1n fn1 node 0 rppd w=1u l=576u b=0
+XRd1n fn1 node 0 rppd w=1u l=384u b=0
 XRd2p fp2 node 0 rppd w=0.5u l=2438u b=0
 XRd2n fn2 node 0 rppd w=0.5u l=2438u b=0
 Vnode node 0 1.5

@@ -60,6 +60,11 @@ VXD xd 0 0
 BXP xsp 0 V = v(xcm) + v(xd)/2
 BXN xsn 0 V = v(xcm) - v(xd)/2
 
+* 10 pS on every junction, as in the loop decks, and 500 Newton iterations before gmin
+* stepping. With either alone the operating point after VXCM moves to x1's common mode
+* failed gmin and source stepping at fast_hot or at slow_cold.
+.options gmin=1e-11 itl1=500
+
 .control
 set num_threads=1
 op

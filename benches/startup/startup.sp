@@ -2,8 +2,19 @@ bias start-up with VDDA and IBIAS ramping together, then 104 clocks at +0.25 FS
 .include spice/sp_modulator.spice
 
 * SUPPLIES
-VDDA vdda 0 pwl(0 0 10u {vdd})
-IBIAS 0 ibias pwl(0 0 10u 10u)
+* Both ramps carry a vertex every 0.5 us. Each is a breakpoint, where the time step and
+* the integration order start again. Without them the run stopped at tt during the ramp,
+* after a tail unit's thermal node went to NaN, and a 20 ns step limit did not help.
+VDDA vdda 0 pwl(0 0
++ 0.5u {0.05*vdd} 1u {0.10*vdd} 1.5u {0.15*vdd} 2u {0.20*vdd} 2.5u {0.25*vdd}
++ 3u {0.30*vdd} 3.5u {0.35*vdd} 4u {0.40*vdd} 4.5u {0.45*vdd} 5u {0.50*vdd}
++ 5.5u {0.55*vdd} 6u {0.60*vdd} 6.5u {0.65*vdd} 7u {0.70*vdd} 7.5u {0.75*vdd}
++ 8u {0.80*vdd} 8.5u {0.85*vdd} 9u {0.90*vdd} 9.5u {0.95*vdd} 10u {vdd})
+IBIAS 0 ibias pwl(0 0
++ 0.5u 0.5u 1u 1u 1.5u 1.5u 2u 2u 2.5u 2.5u
++ 3u 3u 3.5u 3.5u 4u 4u 4.5u 4.5u 5u 5u
++ 5.5u 5.5u 6u 6u 6.5u 6.5u 7u 7u 7.5u 7.5u
++ 8u 8u 8.5u 8.5u 9u 9u 9.5u 9.5u 10u 10u)
 
 * INPUT, +0.25 FS DIFFERENTIAL ABOUT 1.5 V, 500 OHM A SIDE
 VINP inp_s 0 1.625

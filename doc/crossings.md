@@ -21,24 +21,24 @@ passives against the transistors.
 
 | Check | Bound | Source | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- | --- | --- |
-| stability: beta_max | at most 0.92 | row leak_beta | 0.8711 | 0.8931 | 0.828 | 0.9232 **missed** |
-| stability: leak_mean_hz | at most 3200 | budget, leak pole mean | 1997 | 2515 | 4505 **missed** | 1406 |
-| int1: gain_a | within 1% of tt | budget, pair gain A | 0.2377% | -0.06165% | -0.6405% | 0.4281% |
-| int2: gain_a | within 1% of tt | budget, pair gain A | 0.2798% | -0.1191% | -0.6005% | 0.4138% |
+| stability: beta_max | at most 0.92 | row leak_beta | 0.8748 | 0.8929 | 0.8428 | 0.923 **missed** |
+| stability: leak_mean_hz | at most 3200 | budget, leak pole mean | 1983 | 2550 | 4318 **missed** | 1458 |
+| int1: gain_a | within 1% of tt | budget, pair gain A | 0.2329% | -0.05548% | -0.6317% | 0.4209% |
+| int2: gain_a | within 1% of tt | budget, pair gain A | 0.284% | -0.1244% | -0.6% | 0.4134% |
 | comp_trip: trip_pos_cm140_mv | 30 to 50 | budget, quantizer threshold | 39.25 | 39.75 | 39.75 | 39.75 |
 | comp_trip: trip_pos_cm215_mv | 30 to 50 | budget, quantizer threshold | 38.25 | 38.75 | 38.75 | 38.75 |
 | comp_trip: trip_neg_cm140_mv | -50 to -30 | budget, quantizer threshold | -39.25 | -39.75 | -39.75 | -39.75 |
 | comp_trip: trip_neg_cm215_mv | -50 to -30 | budget, quantizer threshold | -38.25 | -38.75 | -38.75 | -38.75 |
-| comp_delay: comp_delay_ns + logic_delay_ns | at most 20 | budget, excess loop delay (comparator and decode only) | 7.949 | 10.97 | 10.39 | 8.608 |
-| dac_ron: ron_max_ohm | at most 450 | budget, 0.3% of Rd1 (150 kohm) | 193.1 | 263 | 294.6 | 194.8 |
-| replica: trip_low_us | at most 12.4878 | count below the 10-bit limit | 9.824 | 6.789 | 6.701 | 9.932 |
+| comp_delay: comp_delay_ns + logic_delay_ns | at most 20 | budget, excess loop delay (comparator and decode only) | 8.059 | 11.08 | 10.52 | 8.709 |
+| dac_ron: ron_max_ohm | at most 300 | budget, 0.3% of Rd1 (100 kohm) | 144.4 | 192.6 | 217.7 | 144.1 |
+| replica: trip_low_us | at most 12.4878 | count below the 10-bit limit | 9.825 | 6.79 | 6.702 | 9.933 |
 | replica: trip_high_us | at most 12.4878 | count below the 10-bit limit | 9.778 | 6.731 | 6.654 | 9.879 |
-| noise: input_uv | at most 20 | row noise | 15.3 | 17.09 | 17.87 | 16.75 |
+| noise: input_uv | at most 20 | row noise | 12.22 | 13.67 | 13.57 | 13.58 |
 
 ## Misses and failures
 
-- stability: beta_max at fast_wcs_rc is 0.9232, against at most 0.92 (row leak_beta).
-- stability: leak_mean_hz at slow_bcs_rc is 4505, against at most 3200 (budget, leak pole mean).
+- stability: beta_max at fast_wcs_rc is 0.923, against at most 0.92 (row leak_beta).
+- stability: leak_mean_hz at slow_bcs_rc is 4318, against at most 3200 (budget, leak pole mean).
 
 ## Figures
 
@@ -46,35 +46,35 @@ passives against the transistors.
 
 | Figure | tt | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- | --- |
-| gain_a | 7.327 | 7.345 | 7.323 | 7.28 | 7.359 |
-| gain_dc | 22.49 | 22.93 | 25.37 | 16.28 | 29.24 |
-| ugf_hz | 6.004e+04 | 5.022e+04 | 7.311e+04 | 7.34e+04 | 4.987e+04 |
-| beta | 0.8482 | 0.8508 | 0.8631 | 0.8009 | 0.8793 |
-| leak_hz | 2670 | 2190 | 2882 | 4508 | 1705 |
-| run time (s) | 2 | 2 | 2 | 2 | 2 |
+| gain_a | 7.119 | 7.136 | 7.115 | 7.074 | 7.149 |
+| gain_dc | 22.95 | 23.37 | 24.96 | 17.84 | 27.78 |
+| ugf_hz | 5.999e+04 | 5.018e+04 | 7.305e+04 | 7.336e+04 | 4.983e+04 |
+| beta | 0.8476 | 0.85 | 0.8581 | 0.8115 | 0.8709 |
+| leak_hz | 2614 | 2147 | 2926 | 4111 | 1794 |
+| run time (s) | 3 | 3 | 7 | 4 | 5 |
 
 ### int2 (`benches/int2/ac_fixture.sp`)
 
 | Figure | tt | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- | --- |
-| gain_a | 8.208 | 8.231 | 8.198 | 8.159 | 8.242 |
-| gain_dc | 22.57 | 23.23 | 28.46 | 13.53 | 37.8 |
-| ugf_hz | 4.931e+04 | 4.136e+04 | 6.008e+04 | 6.032e+04 | 4.104e+04 |
-| beta | 0.8408 | 0.8446 | 0.8696 | 0.7596 | 0.8985 |
-| leak_hz | 2185 | 1781 | 2111 | 4458 | 1086 |
-| run time (s) | 2 | 1 | 1 | 1 | 1 |
+| gain_a | 8.207 | 8.23 | 8.196 | 8.157 | 8.24 |
+| gain_dc | 22.54 | 23.21 | 28.41 | 13.53 | 37.74 |
+| ugf_hz | 4.93e+04 | 4.136e+04 | 6.007e+04 | 6.031e+04 | 4.103e+04 |
+| beta | 0.8406 | 0.8445 | 0.8694 | 0.7595 | 0.8984 |
+| leak_hz | 2187 | 1782 | 2114 | 4459 | 1087 |
+| run time (s) | 1 | 1 | 2 | 1 | 1 |
 
 ### stability (`benches/stability/stability.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| beta1 | 0.8711 | 0.8821 | 0.828 | 0.8959 |
-| beta2 | 0.8671 | 0.8931 | 0.7794 | 0.9232 |
-| beta_max | 0.8711 | 0.8931 | 0.828 | 0.9232 |
-| leak1_hz | 2204 | 2908 | 4524 | 1722 |
-| leak2_hz | 1790 | 2121 | 4486 | 1091 |
-| leak_mean_hz | 1997 | 2515 | 4505 | 1406 |
-| run time (s) | 2 | 2 | 2 | 3 |
+| beta1 | 0.8748 | 0.8819 | 0.8428 | 0.8923 |
+| beta2 | 0.867 | 0.8929 | 0.7792 | 0.923 |
+| beta_max | 0.8748 | 0.8929 | 0.8428 | 0.923 |
+| leak1_hz | 2174 | 2975 | 4147 | 1823 |
+| leak2_hz | 1792 | 2124 | 4489 | 1093 |
+| leak_mean_hz | 1983 | 2550 | 4318 | 1458 |
+| run time (s) | 2 | 5 | 2 | 2 |
 
 ### comp_trip (`benches/comp/comp_trip.sp`)
 
@@ -85,19 +85,19 @@ passives against the transistors.
 | trip_pos_cm215_mv | 38.25 | 38.75 | 38.75 | 38.75 |
 | trip_neg_cm215_mv | -38.25 | -38.75 | -38.75 | -38.75 |
 | trip_error_pct | 4.375 | 3.125 | 3.125 | 3.125 |
-| run time (s) | 383 | 341 | 361 | 336 |
+| run time (s) | 381 | 336 | 355 | 384 |
 
 ### comp_delay (`benches/comp/comp_delay.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
 | comp_delay_ns | 6.614 | 9.503 | 8.848 | 7.377 |
-| logic_delay_ns | 1.336 | 1.468 | 1.543 | 1.23 |
-| kick_fc | 0.1496 | 0.1407 | 0.1217 | 0.1593 |
-| kick_diff_fc | 0.002382 | 0.008743 | 0.00441 | 0.004848 |
-| supply_ua | 6.699 | 4.213 | 4.83 | 5.648 |
+| logic_delay_ns | 1.446 | 1.581 | 1.674 | 1.331 |
+| kick_fc | 0.1401 | 0.1325 | 0.1186 | 0.1604 |
+| kick_diff_fc | 0.002055 | 0.008067 | 0.004189 | 0.004675 |
+| supply_ua | 6.699 | 4.214 | 4.831 | 5.648 |
 | preamp_lag_ns | 17.89 | 15.76 | 15.71 | 17.75 |
-| run time (s) | 74 | 64 | 69 | 69 |
+| run time (s) | 81 | 66 | 78 | 79 |
 
 ### comp_offset (`benches/comp/comp_offset.sp`)
 
@@ -105,54 +105,54 @@ passives against the transistors.
 | --- | --- | --- | --- | --- |
 | trip_pos_mv | 38.5 | 39.5 | 39.5 | 39.5 |
 | trip_neg_mv | -38.5 | -39.5 | -39.5 | -39.5 |
-| run time (s) | 131 | 108 | 124 | 111 |
+| run time (s) | 138 | 130 | 147 | 146 |
 
 ### dac_ron (`benches/dac/dac_ron.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| ron_max_ohm | 193.1 | 263 | 294.6 | 194.8 |
-| leak_open_na | 5.53e-06 | 0.03499 | 2.825e-05 | 0.01501 |
-| leak_through_na | 9.819e-06 | 0.01846 | 6.189e-06 | 0.0001325 |
-| run time (s) | 2 | 2 | 2 | 4 |
+| ron_max_ohm | 144.4 | 192.6 | 217.7 | 144.1 |
+| leak_open_na | 6.044e-06 | 0.04811 | 3.773e-05 | 0.02064 |
+| leak_through_na | 1.109e-05 | 0.0254 | 3.705e-06 | 0.0001864 |
+| run time (s) | 4 | 3 | 3 | 4 |
 
 ### dac_switch (`benches/dac/dac_switch.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| shoot_ns | 0 | 0 | 0 | 0 |
-| spike_ns | 0.618 | 0.6061 | 0.6405 | 0.5006 |
-| spike_peak_ua | 1276 | 1434 | 1261 | 1555 |
-| run time (s) | 47 | 39 | 38 | 43 |
+| shoot_ns | 0.02714 | 0 | 0 | 0 |
+| spike_ns | 0.7024 | 0.5788 | 0.6977 | 0.5429 |
+| spike_peak_ua | 1306 | 1365 | 1148 | 1399 |
+| run time (s) | 54 | 45 | 45 | 49 |
 
 ### replica (`benches/replica/replica.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| trip_low_us | 9.824 | 6.789 | 6.701 | 9.932 |
+| trip_low_us | 9.825 | 6.79 | 6.702 | 9.933 |
 | trip_high_us | 9.778 | 6.731 | 6.654 | 9.879 |
-| overdrive_low_mv | 3.34 | 6.375 | 5.511 | 3.826 |
-| overdrive_high_mv | 2.276 | 4.328 | 4.024 | 2.661 |
-| idd_off_na | 7.492e-05 | 0.4469 | 0.0005796 | 0.06618 |
+| overdrive_low_mv | 3.329 | 6.377 | 5.513 | 3.817 |
+| overdrive_high_mv | 2.263 | 4.304 | 3.982 | 2.631 |
+| idd_off_na | 8.228e-05 | 0.5303 | 0.0006346 | 0.121 |
 | idd_on_ua | 25.51 | 14.45 | 17.6 | 20.78 |
-| glitch_v | 0.0008317 | 0.0004448 | 0.0006564 | 0.0005417 |
-| run time (s) | 10 | 7 | 7 | 9 |
+| glitch_v | 0.0008227 | 0.0004445 | 0.0006648 | 0.0005262 |
+| run time (s) | 10 | 7 | 8 | 11 |
 
 ### noise (`benches/noise/noise.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| input_uv | 15.3 | 17.09 | 17.87 | 16.75 |
-| run time (s) | 2 | 1 | 1 | 1 |
+| input_uv | 12.22 | 13.67 | 13.57 | 13.58 |
+| run time (s) | 3 | 4 | 3 | 2 |
 
 ### offset (`benches/offset/offset.sp`)
 
 | Figure | slow_cold_3v6 | fast_hot_3v0 | slow_bcs_rc | fast_wcs_rc |
 | --- | --- | --- | --- | --- |
-| input_mv | 2.267e-05 | 1.026e-05 | 9.646e-06 | -2.116e-05 |
-| pair_offset_mv | 4.711e-08 | 1.364e-08 | 4.925e-09 | -5.605e-08 |
-| gain_dc | 23.19 | 25.7 | 16.61 | 29.43 |
-| run time (s) | 2 | 1 | 2 | 1 |
+| input_mv | 0.0001055 | 0.0003088 | -0.0001066 | 0.0004445 |
+| pair_offset_mv | -1.001e-08 | 5.503e-07 | 1.577e-07 | 5.784e-07 |
+| gain_dc | 23.7 | 25.35 | 18.29 | 28.07 |
+| run time (s) | 3 | 3 | 2 | 2 |
 
 ## Not run
 

@@ -1,33 +1,36 @@
 # Drawn first integrator
 
-`layout/sp_int1.py` draws `sp_int1` with klayout.db from the kit's PCells (rppd, cmim, the sg13_hv MOS) and the kit's npn13G2 cells, and writes `build/gds/sp_int1.gds` (`make layout`). The cell is 397.5 um wide and 464.6 um high (0.185 mm2). `layout/plot.py` makes `doc/plots/sp_int1_layout.png` from that GDS.
+`layout/sp_int1.py` draws `sp_int1` with klayout.db from the kit's PCells (rppd, cmim, the sg13_hv MOS) and the kit's npn13G2 cells, and writes `build/gds/sp_int1.gds` (`make layout`). The cell is 412.9 um wide and 509.8 um high (0.210 mm2). `layout/plot.py` makes `doc/plots/sp_int1_layout.png` from that GDS.
 
 ![sp_int1 layout](plots/sp_int1_layout.png)
 
 ## Floorplan
 
-- The resistor block runs along the bottom edge: Rres and Rpos of each side as plain chains mirrored about the block's axis, and Rin1 and Rd1 as five equal segments a side, interdigitated PNNP with their partners. Each chain has one pin at its far end and meets its x1 node on Metal4.
+- The resistor block runs along the bottom edge: Rres (39 segments) and Rpos (9 segments) of each side as plain chains mirrored about the block's axis, and Rin1 and Rd1 as five equal segments a side, interdigitated PNNP with their partners. Each chain has one pin at its far end and meets its x1 node on Metal4.
 - The pair array sits right of the resistors: 8 x 14 npn13G2 (56 a side) with side P where row plus column is even, inside a ring of 48 dummies tied to the substrate. A dummy is the kit's npn13G2 cell without its emitter window and emitter contact, so it matches its neighbours' surroundings but extracts as no device (`doc/failures/extracted_dummy_self_heating.md`). The two Re/2 halves of each side lie on the array's axis, PNNP, and the eight tail units (npn13G2 Nx=8) form two rows of four centred on the same axis, with their emitter resistors below.
 - The cascodes and the Rc chains (two segments a side, PNNP) sit to the right of the pair array.
-- The capacitor array fills the top: 8 x 10 sites of the 27.235 um unit (1.117 pF), with the 44 fixed units in both orientations, the two halves of each bit, and 6 inner dummies. The upper half is the lower half turned about the centre with the orientations and the bit halves exchanged, so both are common-centroid. A ring of dummy plates, tied to the substrate, surrounds the array.
+- The capacitor array fills the top: 8 x 10 sites of the 32.88 um unit (1.627 pF), with the 44 fixed units in both orientations, the two halves of each bit, and 6 inner dummies. The upper half is the lower half turned about the centre with the orientations and the bit halves exchanged, so both are common-centroid. A ring of dummy plates, tied to the substrate, surrounds the array.
 - Bottom plates reach Metal4 tracks in the gap between rows 2k and 2k + 1, so each pair of rows shares one set of tracks. In each gap the x1p and x1n tracks lie between bank tracks and never beside each other, and every track ends at its last tab. The tracks meet Metal3 straps at the right of the array, where each x1 strap also runs between two bank straps.
 - Top plates reach one TopMetal2 strap per row and net, 2 um wide, which stops at the last top plate of its net. The x1p straps join a TopMetal1 riser left of the array and the x1n straps one on the right.
 - The bank switches form one row between the pair and the capacitor array. x1p and x1n reach every part through two spines on TopMetal2, 5 um apart, below the switch row.
 
 ## Wiring capacitance on x1
 
-The aim is under 100 fF from each x1 node to VSSA. `signoff extract signoff/sinter_pair.toml sp_int1` of the final layout gives:
+The aim is under 100 fF from each x1 node to VSSA. `signoff extract signoff/sinter_pair_int1.toml sp_int1` gives:
 
-| Capacitance | Before | Final |
-| --- | --- | --- |
-| x1p to VSSA (fF) | 514 | 440 |
-| x1n to VSSA (fF) | 419 | 431 |
-| x1p to x1n (fF) | 788 | 423 |
-| Counted by the trim table (pF) | 1.14 | 0.795 |
+| Capacitance | Before the attempts | After the attempts | Now |
+| --- | --- | --- | --- |
+| Unit capacitor (pF) | 1.117 | 1.117 | 1.627 |
+| x1p to VSSA (fF) | 514 | 440 | 537 |
+| x1n to VSSA (fF) | 419 | 431 | 531 |
+| x1p to x1n (fF) | 788 | 423 | 559 |
+| Counted by the trim table (pF) | 1.14 | 0.795 | 1.008 |
 
-The aim is not met. The trim procedure (`measure/trim.py`) counts the capacitance between x1p and x1n plus a quarter of each node's other wiring as floating capacitance, and reads it from the netlist that it simulates.
+The aim is not met. The trim procedure (`measure/trim.py`) counts the capacitance between x1p and x1n plus a quarter of each node's other wiring as floating capacitance, and reads it from the netlist that it simulates. The unit capacitor grew by half to lower the noise at the slow process and 85 C (`doc/failures/noise_slow_process_hot.md`). The plates' own share grows with their area, and the straps with the array, but the counted wiring fell from 1.23 % to 1.07 % of C(7).
 
 ### Where it comes from
+
+This split was made on the layout with the 1.117 pF unit and was not repeated for the larger one.
 
 We split each x1 net at its vias only, labelled every piece, and extracted that copy with `signoff extract` (its LVS fails by construction, so only Magic's capacitances were read). The pieces add up to within 2 % of the real nets.
 
@@ -90,6 +93,8 @@ Hand runs of the schematic at tt with the kit's mismatch libraries (`benches/han
 Everything but the pair gave 0.48 mV over 120 seeds, so 56 a side leaves about 1.26 mV in expectation against 1.46 mV with 40. We chose 56 rather than 48 (1.32 mV), because a 30-sample sigma spreads by about 13 %, and 48 a side would miss the aim in about one draw of seven against one of fourteen with 56.
 
 The change puts 56 instances a side at 0.71 uA each, with the tail, Re and the gain unchanged (mean gain_dc 22.6 and 22.5 over 120 schematic seeds at 40 and 56). `signoff sim signoff/sinter_pair.toml offset --corner tt` on the extracted integrator gives 1.314 mV with the fixed seeds. That sigma of 30 samples carries about 13 % standard error (about 0.17 mV). The array is 26.8 um wider and adds about 10 fF of base strap to each x1 node.
+
+With Rin1 at 100 kohm and the 1.627 pF unit the same command gives 1.561 mV, over the aim. The ratio of input to pair offset is 2.39 against 2.32 before, and the pair's own spread in this draw is 0.65 mV against 0.51 mV. The extracted netlist lists its devices in another order than before, so the fixed seeds draw other numbers. Hand runs of the schematic offset deck (`benches/hand_run` with `tt_mismatch`, seeds 1 to 150, one run of each design per seed, 149 pairs where both ran) gave 1.343 mV before the rescale and 1.340 mV after, with a slope of 0.997 between the paired samples, so the design's offset did not move. The aim stays listed in `signoff/pending` (`offset_aim`).
 
 ## Results on the extracted integrator
 
