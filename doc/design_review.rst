@@ -589,7 +589,7 @@ rows stay open in ``signoff/pending`` until then.
    * - W1
      - The slow process at 85 C gives 23.0 uV, over the 20 uV noise row.
      - blocks noise
-     - int1's loop resistors at two thirds, C1 at 1.5 times.
+     - int1's loop resistors at about two thirds, C1 up by 46 %.
      - ``noise_crossings``: both supply and temperature ends at each process
        corner.
 

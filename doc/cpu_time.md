@@ -82,6 +82,37 @@ One `.ci/run` on a clean clone of commit 78a9424 with an empty HOME took 28.5 mi
 
 The transient of the loop alone cost 1055, 1071 and 1050 CPU s at tt, slow_cold and fast_hot in the CI run, 1.75 to 1.78 CPU s per simulated us. The rows above from hand runs were measured with 9 to 13 simulations on the 8 cores, so they overstate the CI's own cost, and with the other benches (`power`, `noise`, `offset`, `stability`, the analog configuration and the tests) they add up to a little more than the 126 minutes measured. `power`, `noise`, `offset` and `stability` were not measured one by one.
 
+### First integrator at 100 kohm
+
+Rin1 at 100 kohm, the larger C1 and the wider DAC switches (`doc/failures/noise_slow_process_hot.md`) were measured against the tree before them (commit b57f4f9) in pairs. The two runs of a pair started together on one machine, so that both saw the same load, and ran with four to nine other simulations. CPU is user plus system time of the ngspice children from rusage.
+
+| Run | Before | After |
+| --- | --- | --- |
+| `make cpu` at tt, schematic: CPU s, points and iterations per clock | 131.2, 170.6, 727.9 | 124.1, 170.9, 722.1 |
+| `make cpu` at fast_hot, schematic | 108.8, 174.0, 735.0 | 117.3, 177.2, 749.9 |
+| `make cpu` at fast_hot, extracted | 198.8, 175.5, 740.3 | 194.3, 175.7, 742.7 |
+| `converter.py --hand tt --extracted ...`: transient, CPU s | 2531 | 2362 |
+| The same: trim and block decks, CPU s | 440 | 444 |
+| `signoff sim ... startup --corner tt -j 1`, CPU s | 370 | 358 (mean of three corners, `-j 3`) |
+| `signoff sim ... bias_absent --corner tt -j 1`, CPU s | 437 | 444 |
+
+Every pair agrees within 8 %, and the time points and iterations within 2 %. The `startup` deck of the "after" tree also carries the ramp vertices of `doc/failures/convergence_after_int1_rescale.md`, and the model's int1 deck the gmin and itl1 of the same note.
+
+### Whole CI of commit d54af50
+
+One `.ci/run` on a clean clone of commit d54af50 with an empty HOME exited 0 in 66.0 minutes of wall time and 290.5 CPU minutes (17,302 s user and 128 s system, from `/usr/bin/time`) on 8 cores. Two converter hand runs ran beside it for its last 25 minutes. It ended SIGNOFF OPEN for `signoff/sinter_pair.toml`, open only for `trim_margin_mismatch`, and SIGNOFF PASS for `signoff/sinter_pair_int1.toml`. The spec group took 2906 s and the four faults 981 s.
+
+| Bench | CPU per run in this CI (s) | The same in the CI of commit 78a9424 (s) |
+| --- | --- | --- |
+| `converter` transient | 2327, 2391, 2403 | 1055, 1071, 1050 |
+| `converter` trim and block decks | 336, 354, 347 | 166, 160, 162 |
+| `model` block decks | 301, 328, 310 | 157, 154, 155 |
+| Replica count decks, unchanged by the rescale | 31 to 51 | 16 to 25 |
+| int2 block deck, unchanged | 5.9 to 7.1 | 2.8 to 4.1 |
+| The model's own Python | 7.5 to 10.7 | 3.1 to 4.3 |
+
+The decks that the rescale left untouched cost about twice their earlier figures, and the pure Python of the model 2.1 to 3.2 times, so this machine runs about half as fast per CPU second as that of the earlier record, and the paired runs above put the change's own cost within their spread. The CI aim of 150 CPU minutes is missed on this machine, and the miss is listed as `ci_budget` in `signoff/pending`. The whole CI of the tree before the change was not run on this machine. `startup`, `bias_absent`, `power`, `noise`, `offset`, `stability`, `trim`, `trim_margin`, `logic` and `flow` print no CPU of their own in the CI run, so their share of it was not measured one by one.
+
 ## Whole-modulator transient, earlier decks
 
 The figures in this section come from the first script runs, on an 8-core machine that ran other simulations at the same time (load average 5 to 8), so they are higher than on an idle machine. They are schematic runs.

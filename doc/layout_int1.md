@@ -26,7 +26,7 @@ The aim is under 100 fF from each x1 node to VSSA. `signoff extract signoff/sint
 | x1p to x1n (fF) | 788 | 423 | 559 |
 | Counted by the trim table (pF) | 1.14 | 0.795 | 1.008 |
 
-The aim is not met. The trim procedure (`measure/trim.py`) counts the capacitance between x1p and x1n plus a quarter of each node's other wiring as floating capacitance, and reads it from the netlist that it simulates. The unit capacitor grew by half to lower the noise at the slow process and 85 C (`doc/failures/noise_slow_process_hot.md`). The plates' own share grows with their area, and the straps with the array, but the counted wiring fell from 1.23 % to 1.07 % of C(7).
+The aim is not met. The trim procedure (`measure/trim.py`) counts the capacitance between x1p and x1n plus a quarter of each node's other wiring as floating capacitance, and reads it from the netlist that it simulates. The unit capacitor grew by 46 % to lower the noise at the slow process and 85 C (`doc/failures/noise_slow_process_hot.md`). The plates' own share grows with their area, and the straps with the array, but the counted wiring fell from 1.23 % to 1.07 % of C(7).
 
 ### Where it comes from
 
@@ -100,17 +100,18 @@ With Rin1 at 100 kohm and the 1.627 pF unit the same command gives 1.561 mV, ove
 
 The models configuration simulates this extracted integrator with the other blocks as schematics.
 
-| Figure | tt | slow_cold | fast_hot | Run |
-| --- | --- | --- | --- | --- |
-| Noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 16.6 | 15.2 | 17.0 | `signoff run signoff/sinter_pair_int1.toml` |
-| Offset, sigma of 30 samples (mV) | 1.21 | | | `.ci/run` of commit 45b6fc9 |
-| Trim code | 7 | 2 | 13 | `signoff sim ... trim` |
-| f_u after trim at 27 C (%) | -1.62 | -2.42 | +0.68 | `signoff sim ... trim` |
-| f_u untrimmed at 27 C (%) | -1.6 | -18.8 | +21.2 | `signoff sim ... trim` |
-| f_u at -40 C with the 27 C code (%) | -0.34 | -0.89 | +1.82 | `signoff sim ... trim` |
-| f_u at 85 C with the 27 C code (%) | -2.95 | -3.98 | -0.55 | `signoff sim ... trim` |
+| Figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Noise, 100 Hz to 20 kHz, estimate from .noise (uV rms) | 13.3 | 12.2 | 13.7 |
+| Noise, worst of -40 and 85 C, 3.0 and 3.6 V at the corner's process (uV rms) | 15.2 | 17.6 | 13.7 |
+| Offset, sigma of 30 samples (mV) | 1.56 | | |
+| Trim code | 7 | 2 | 13 |
+| f_u after trim at 27 C (%) | -1.42 | -2.08 | +0.80 |
+| f_u untrimmed at 27 C (%) | -1.42 | -18.58 | +21.39 |
+| f_u at -40 C with the 27 C code (%) | -0.16 | -0.58 | +1.93 |
+| f_u at 85 C with the 27 C code (%) | -2.73 | -3.60 | -0.41 |
 
-Codes 2 and 13 leave two spare codes on each side. With less wiring counted, the picked codes moved from 6, 1 and 13, and the residuals after trim moved with the quantization from +0.78, +0.67 and +0.02 %, still inside the 3 % row. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout. The `.ci/run` of commit 45b6fc9 gave the same trim codes and residuals and an offset sigma of 1.21 mV, where the `signoff sim` run before it gave 1.31 mV. The two runs differ in the netlist that the offset deck reads, because XMKD was added to `sp_bias` in between, and a sigma of 30 samples carries about 13 % standard error.
+Every figure comes from the `.ci/run` of commit d54af50 on a clean clone. `signoff run signoff/sinter_pair_int1.toml` passed drc, lvs, pex and the noise row on this layout in the same run. Codes 2 and 13 leave two spare codes on each side, as they did with Rin1 at 150 kohm, and the worst residual after trim at slow_cold fell from 2.999 to 2.851 %, because the procedure's prediction error there fell from -0.92 to -0.77 %.
 
 ## Planted layout fault
 

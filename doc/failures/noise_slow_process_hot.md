@@ -21,7 +21,7 @@ The wcs npn13G2 at 85 C has the lowest current gain, and the Delta-Vbe tails run
 
 ## Fix
 
-Rin1, Rd1, Rpos1 and Rres were scaled to two thirds and C1 to 1.5 times, so the integrator's time constant, its loop coefficients and the trim bank's ratios stay as they were. The resistors' noise power falls with their value and the base-current noise voltage with Rin1. Rin1 and Rd1 are 100 kohm, Rpos1 338 kohm and Rres 2.2 Mohm, and the unit capacitor is 32.88 um square (1.627 pF). Rpos1 was set on `benches/int1/ac_fixture.sp` to keep beta at 0.848 at tt. The level shift's source resistance is now a larger share of Rpos1, so the pair gain A measured from x1 to y1' fell from 7.33 to 7.12, and the unit capacitor was sized for 60.0 kHz at code 7 with that gain.
+Rin1, Rd1, Rpos1 and Rres were scaled to about two thirds and C1 up by 46 %, so the integrator's time constant, its loop coefficients and the trim bank's ratios stay as they were. The resistors' noise power falls with their value and the base-current noise voltage with Rin1. Rin1 and Rd1 are 100 kohm, Rpos1 338 kohm and Rres 2.2 Mohm, and the unit capacitor is 32.88 um square (1.627 pF). Rpos1 was set on `benches/int1/ac_fixture.sp` to keep beta at 0.848 at tt. The level shift's source resistance is now a larger share of Rpos1, so the pair gain A measured from x1 to y1' fell from 7.33 to 7.12, and the unit capacitor was sized for 60.0 kHz at code 7 with that gain.
 
 The DAC switches were widened from 12 and 32 um to 16 and 44 um, because the 0.3 % budget of Rd1 fell from 450 to 300 ohm and the old switches gave 340 ohm at slow_cold (`benches/dac/dac_ron.sp`, 249 ohm after).
 
