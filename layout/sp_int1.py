@@ -443,6 +443,7 @@ def plates(site):
     return ("xp" if site[1] == "P" else "xn"), "b" + site[0] + site[1].lower()
 
 
+# The 6.765 um between unit rows holds the shared Metal4 bottom-plate tracks and their via pads
 CAP_GAP_X, CAP_PITCH_Y = 2.4, UNIT_UM + 6.765
 CAP_PITCH_X = UNIT_UM + CAP_GAP_X
 DUMMY_UM = 10.0
